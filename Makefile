@@ -1,0 +1,65 @@
+# Kobalt-span build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias ladder integrator comparator pga sh_buffer level_up level_down
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+Q ?= 2.592
+
+.PHONY: all netlists rtl check reset-bench demo test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# One xschem at a time with the undo buffer in memory: parallel runs can lose a netlist.
+.NOTPARALLEL:
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+rtl: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Own tests: frame-record figures, the sequencer's frame order, and the reset test against a planted bug
+check: build/tests/sequencer_tb.vvp
+	tclsh tests/frames.test
+	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/sequencer.log
+	rm -rf build/tests/no_reset && mkdir -p build/tests/no_reset/rtl
+	cp rtl/sequencer.sv build/tests/no_reset/rtl/
+	patch -s -d build/tests/no_reset -p1 < tests/cases/sequencer_no_overrange_reset.patch
+	iverilog -g2012 -o build/tests/no_reset/reset_tb.vvp build/tests/no_reset/rtl/sequencer.sv tests/reset_tb.sv
+	vvp -n build/tests/no_reset/reset_tb.vvp | tee build/tests/no_reset/reset.log
+	@grep -q '^unknown_outputs = [1-9]' build/tests/no_reset/reset.log \
+		&& echo "reset test: the planted missing reset is caught"
+
+build/tests/%_tb.vvp: rtl/sequencer.sv tests/%_tb.sv
+	@mkdir -p build/tests
+	iverilog -g2012 -o $@ $^
+
+# Reset test, run by signoff as the bench reset
+reset-bench: build/tests/reset_tb.vvp
+	@vvp -n build/tests/reset_tb.vvp | grep '^unknown_outputs = '
+
+# One auto-ranged frame at the typical corner: make demo Q=2.592 (pC)
+demo: netlists rtl
+	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
+
+# What CI runs
+test: netlists rtl check
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

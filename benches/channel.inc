@@ -1,0 +1,70 @@
+* Whole-channel harness: supplies, reference, clock, sequencer in d_cosim, the analog channel and the SAR input.
+* The including deck sets tframe, tfirst and the frame count, and drives START, FORCE, FRANGE and IN.
+
+.param tclk = 250n
+.include $ROOT/spice/kobalt_span_analog.spice
+
+* Supplies and reference
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref_source vref_bench 0 2.0
+rref vref_bench vref 50
+
+* Clock, 4 MHz with 1 ns edges
+vclk clk_bench 0 pulse(0 {dvdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_bench clk 100
+
+* Reset, released before the first START
+vrst rst_n_bench 0 pwl(0 0 300n 0 302n {dvdd})
+rrst rst_n_bench rst_n 1k
+
+* Corner's MIM density, carried into the frame records
+vcmim cmim_param 0 {cmim}
+
+* Photodiode
+cpd in 0 25p
+
+* Sequencer
+* The bridges' delays are set to those of a standard-cell flip-flop, because the defaults add 1 ns.
+alogic_in [clk rst_n start force frange2 frange1 frange0 range_hit flash2 flash1 flash0]
++ [d_clk d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0] logic_in
+.model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=50p fall_delay=50p
+asequencer [d_clk d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0]
++ [d_int_reset d_cmi_track d_int_float d_pga_reset d_cc_connect d_uo3 d_uo2 d_uo1 d_uo0 d_ur3 d_ur2 d_ur1 d_ur0
++ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+alogic_out [d_int_reset d_cmi_track d_int_float d_pga_reset d_cc_connect d_uo3 d_uo2 d_uo1 d_uo0 d_ur3 d_ur2 d_ur1 d_ur0
++ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr]
++ [g_int_reset g_cmi_track g_int_float g_pga_reset g_cc_connect g_uo3 g_uo2 g_uo1 g_uo0 g_ur3 g_ur2 g_ur1 g_ur0
++ g_sh_track range2 range1 range0 valid ovr] logic_out
+* The sequencer's outputs are unknown until the first clock edge in reset, so they are driven low until then.
+.model logic_out dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=200p t_fall=200p
+
+* Standard-cell output resistance into the level shifters
+rg_int_reset g_int_reset int_reset 1k
+rg_cmi_track g_cmi_track cmi_track 1k
+rg_int_float g_int_float int_float 1k
+rg_pga_reset g_pga_reset pga_reset 1k
+rg_cc_connect g_cc_connect cc_connect 1k
+rg_uo3 g_uo3 uo3 1k
+rg_uo2 g_uo2 uo2 1k
+rg_uo1 g_uo1 uo1 1k
+rg_uo0 g_uo0 uo0 1k
+rg_ur3 g_ur3 ur3 1k
+rg_ur2 g_ur2 ur2 1k
+rg_ur1 g_ur1 ur1 1k
+rg_ur0 g_ur0 ur0 1k
+rg_sh_track g_sh_track sh_track 1k
+
+* Channel
+xchannel avdd 0 dvdd 0 vref in out clk int_reset cmi_track int_float pga_reset cc_connect
++ uo3 uo2 uo1 uo0 ur3 ur2 ur1 ur0 sh_track range_hit flash2 flash1 flash0 kobalt_span_analog
+
+* SAR input: 4 pF, cleared before each acquisition and connected through 200 ohm for 1 us after VALID
+* rises. Its switches are the SAR's, outside the IP, and are timed from the frame period.
+csar sar 0 4p
+ssar_connect out sar sar_connect 0 sar_switch
+ssar_clear sar 0 sar_clear 0 sar_switch
+.model sar_switch sw vt=0.5 vh=0.1 ron=200 roff=1e12
+vsar_connect sar_connect 0 pulse(0 1 {tfirst + 119*tclk + 10n} 1n 1n {1u - 12n} {tframe})
+vsar_clear sar_clear 0 pulse(0 1 {tfirst + 100*tclk} 1n 1n {8*tclk} {tframe})

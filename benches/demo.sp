@@ -1,0 +1,37 @@
+Kobalt-span demo: one auto-ranged frame at a charge q in pC, whole circuit
+
+.include $ROOT/benches/channel.inc
+.param q = 2.592
+.param tfirst = 1u
+.param tframe = {122*tclk}
+.param window = {tfirst + 8*tclk}
+
+vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
+rstart start_bench start 1k
+vforce force 0 0
+vfrange2 frange2 0 0
+vfrange1 frange1 0 0
+vfrange0 frange0 0 0
+ipd in 0 pwl(0 0 {window - 1u} 0 {window - 1u + 2n} {q*1p/25u} {window + 26u} {q*1p/25u} {window + 26u + 2n} 0)
+
+* Charge, carried into the frame record
+vq q_param 0 {q}
+
+.save v(q_param) v(cmim_param) v(dvdd) v(out) v(sar) v(vref) v(range2) v(range1) v(range0) v(valid) v(ovr)
+
+.control
+let tclk = 250n
+let tframe = 122*tclk
+let tfirst = 1u
+let tend = tfirst + 119*tclk + 1.2u
+tran 1n $&tend 0 5n
+* A vector needs two values, so the one frame's entries are given twice.
+let nframes = 1
+let qv = v(q_param)[0]
+compose charges values $&qv $&qv
+compose ranges values 0 0
+compose ovrs values 0 0
+compose clips values 0 0
+.endc
+.include $ROOT/benches/frames_record.inc
+.end

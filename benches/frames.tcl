@@ -1,0 +1,249 @@
+# Figures of whole-channel frames from the records a deck writes (frames.csv, power.csv).
+# Usage: tclsh benches/frames.tcl autorange|frames8|swing|demo DIR
+
+namespace eval frames {
+    variable full_scale 1.2
+    variable unit_pf 1.5
+    variable columns {frame q_pc range_expected ovr_expected clip_expected out_v vref_v
+        range2_v range1_v range0_v ovr_v valid_v dvdd_v cmim read_s sim_end_s}
+}
+
+proc frames::fail {message} {
+    return -code error -errorcode FRAMES $message
+}
+
+proc frames::number {text where} {
+    set text [string trim $text]
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        fail "$where: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# Records
+proc frames::read_csv {path required} {
+    if {![file readable $path]} {
+        fail "missing $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 2} {
+        fail "$path holds no record"
+    }
+    set header [split [string trim [lindex $lines 0]] ,]
+    foreach name $required {
+        if {$name ni $header} {
+            fail "$path has no column $name"
+        }
+    }
+    set rows {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $header]} {
+            fail "$path line $line_number: [llength $fields] fields, [llength $header] expected"
+        }
+        set row [dict create]
+        foreach name $header field $fields {
+            dict set row $name [number $field "$path line $line_number, $name"]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Logic levels: a bit between 30 % and 70 % of DVDD is undecided.
+proc frames::bit {volts dvdd} {
+    if {$volts > 0.7 * $dvdd} {
+        return 1
+    }
+    if {$volts < 0.3 * $dvdd} {
+        return 0
+    }
+    return {}
+}
+
+proc frames::decode {row} {
+    set dvdd [dict get $row dvdd_v]
+    set code 0
+    foreach name {range2_v range1_v range0_v} {
+        set value [bit [dict get $row $name] $dvdd]
+        if {$value eq {}} {
+            return {}
+        }
+        set code [expr {2 * $code + $value}]
+    }
+    return $code
+}
+
+proc frames::out_pct {row} {
+    variable full_scale
+    return [expr {100.0 * ([dict get $row vref_v] - [dict get $row out_v]) / $full_scale}]
+}
+
+# Charge that an output stands for in a range, at the corner's MIM density
+proc frames::charge_pc {row code} {
+    variable unit_pf
+    set feedback_pf [expr {$code >= 4 ? 8 * $unit_pf : $unit_pf}]
+    set pga_gain [expr {8 >> ($code & 3)}]
+    set volts [expr {[dict get $row vref_v] - [dict get $row out_v]}]
+    return [expr {$volts * $feedback_pf * [dict get $row cmim] / $pga_gain}]
+}
+
+proc frames::code_error {row} {
+    set dvdd [dict get $row dvdd_v]
+    if {[dict get $row read_s] > [dict get $row sim_end_s]} {
+        fail "frame [dict get $row frame] is read after the simulation ended"
+    }
+    set code [decode $row]
+    set ovr [bit [dict get $row ovr_v] $dvdd]
+    set valid [bit [dict get $row valid_v] $dvdd]
+    if {$code eq {} || $ovr eq {} || $valid ne 1} {
+        return 1
+    }
+    if {$code != int([dict get $row range_expected])} {
+        return 1
+    }
+    return [expr {$ovr != int([dict get $row ovr_expected])}]
+}
+
+proc frames::charge_error_pct {row} {
+    set code [decode $row]
+    if {$code eq {}} {
+        set code [expr {int([dict get $row range_expected])}]
+    }
+    set charge [dict get $row q_pc]
+    return [expr {100.0 * abs([charge_pc $row $code] - $charge) / $charge}]
+}
+
+# Figures
+proc frames::figures {mode frames_path {power_path {}}} {
+    variable columns
+    set rows [read_csv $frames_path $columns]
+    set figures [dict create]
+
+    if {$mode eq "demo"} {
+        return [demo [lindex $rows 0]]
+    }
+
+    set code_errors 0
+    foreach row $rows {
+        incr code_errors [code_error $row]
+    }
+    dict set figures code_errors $code_errors
+
+    set read [lmap row $rows {
+        if {[dict get $row q_pc] <= 0 || [dict get $row clip_expected] != 0} continue
+        set row
+    }]
+    if {$mode ne "swing"} {
+        if {[llength $read] == 0} {
+            fail "no frame with a charge to read"
+        }
+        dict set figures max_err_pct [tcl::mathfunc::max {*}[lmap row $read {charge_error_pct $row}]]
+    }
+
+    switch -- $mode {
+        autorange {
+            set below_64 [lmap row $rows {
+                if {[dict get $row range_expected] == 0} continue
+                out_pct $row
+            }]
+            if {[llength $below_64] == 0} {
+                fail "no frame below gain 64"
+            }
+            dict set figures min_out_pct [tcl::mathfunc::min {*}$below_64]
+            dict set figures max_out_pct [tcl::mathfunc::max {*}[lmap row $rows {out_pct $row}]]
+            dict set figures power_mw [power_mw $power_path]
+        }
+        frames8 {
+            set clip_errors 0
+            foreach row $rows {
+                if {[dict get $row ovr_expected] == 0} continue
+                set over [expr {[out_pct $row] > 90.0}]
+                if {$over != ([dict get $row clip_expected] != 0)} {
+                    incr clip_errors
+                }
+            }
+            dict set figures ovr_clip_errors $clip_errors
+        }
+        swing {
+            dict set figures gain_dev_pct [gain_deviation_pct $rows]
+        }
+        default {
+            fail "unknown mode $mode"
+        }
+    }
+    return $figures
+}
+
+# Gain at the largest charge against gain at the smallest non-zero one, both from the zero-charge frame
+proc frames::gain_deviation_pct {rows} {
+    set zero {}
+    set charged {}
+    foreach row $rows {
+        if {[dict get $row q_pc] == 0} {
+            set zero $row
+        } else {
+            lappend charged $row
+        }
+    }
+    if {$zero eq {} || [llength $charged] < 2} {
+        fail "swing needs a zero-charge frame and two charged frames"
+    }
+    set charged [lsort -real -command {apply {{a b} {
+        expr {[dict get $a q_pc] < [dict get $b q_pc] ? -1 : [dict get $a q_pc] > [dict get $b q_pc]}
+    }}} $charged]
+    set gains [lmap row [list [lindex $charged 0] [lindex $charged end]] {
+        expr {([dict get $zero out_v] - [dict get $row out_v]) / [dict get $row q_pc]}
+    }]
+    lassign $gains small large
+    if {$small == 0} {
+        fail "zero gain at the smallest charge"
+    }
+    return [expr {100.0 * abs($large / $small - 1.0)}]
+}
+
+# One frame as a user reads it
+proc frames::demo {row} {
+    set code [decode $row]
+    if {$code eq {}} {
+        fail "RANGE is undecided"
+    }
+    return [dict create range $code out_v [dict get $row out_v] out_pct [out_pct $row] \
+        charge_pc [charge_pc $row $code] ovr [bit [dict get $row ovr_v] [dict get $row dvdd_v]]]
+}
+
+proc frames::power_mw {path} {
+    set rows [read_csv $path {avdd_v iavdd_a dvdd_v idvdd_a vref_v ivref_a}]
+    set row [lindex $rows 0]
+    # Source currents are negative when a supply delivers power.
+    set watts 0.0
+    foreach {volts amps} {avdd_v iavdd_a dvdd_v idvdd_a vref_v ivref_a} {
+        set watts [expr {$watts - [dict get $row $volts] * [dict get $row $amps]}]
+    }
+    return [expr {1e3 * $watts}]
+}
+
+proc frames::main {arguments} {
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh frames.tcl autorange|frames8|swing|demo DIR"
+        exit 2
+    }
+    lassign $arguments mode directory
+    set paths [list [file join $directory frames.csv] [file join $directory power.csv]]
+    if {[catch {figures $mode {*}$paths} figures]} {
+        puts stderr "frames: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    frames::main $argv
+}

@@ -1,0 +1,26 @@
+* Frame records for benches/frames.tcl: one row a frame, read at the end of the SAR's 1 us.
+* The including deck sets nframes, the vectors charges, ranges, ovrs and clips, and tclk, tframe and tfirst,
+* and runs tran.
+.control
+let sim_end = time[length(time) - 1]
+let dvdd_v = v(dvdd)[0]
+let cmim_v = v(cmim_param)[0]
+echo "frame,q_pc,range_expected,ovr_expected,clip_expected,out_v,vref_v,range2_v,range1_v,range0_v,ovr_v,valid_v,dvdd_v,cmim,read_s,sim_end_s" > frames.csv
+let i = 0
+while i < nframes
+  let tread = tfirst + i*tframe + 119*tclk + 1u - 5n
+  meas tran out_v find v(sar) at=$&tread
+  meas tran vref_v find v(vref) at=$&tread
+  meas tran range2_v find v(range2) at=$&tread
+  meas tran range1_v find v(range1) at=$&tread
+  meas tran range0_v find v(range0) at=$&tread
+  meas tran ovr_v find v(ovr) at=$&tread
+  meas tran valid_v find v(valid) at=$&tread
+  let q = charges[i]
+  let r = ranges[i]
+  let o = ovrs[i]
+  let c = clips[i]
+  echo "$&i,$&q,$&r,$&o,$&c,$&out_v,$&vref_v,$&range2_v,$&range1_v,$&range0_v,$&ovr_v,$&valid_v,$&dvdd_v,$&cmim_v,$&tread,$&sim_end" >> frames.csv
+  let i = i + 1
+end
+.endc

@@ -1,0 +1,37 @@
+Kobalt-span swing: forced range 7 at 0, 3 and 12 pC, whole circuit
+* The gain at 12 pC against the gain at 3 pC shows whether 12 pC stays in the integrator's linear swing.
+
+.include $ROOT/benches/channel.inc
+.param tfirst = 1u
+.param tframe = {122*tclk}
+.param q0 = 0 q1 = 3p q2 = 12p
+.func window(i) {tfirst + i*tframe + 8*tclk}
+
+vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
+rstart start_bench start 1k
+vforce force 0 {dvdd}
+vfrange2 frange2 0 {dvdd}
+vfrange1 frange1 0 {dvdd}
+vfrange0 frange0 0 {dvdd}
+
+ipd in 0 pwl(0 0
++ {window(0) - 1u} 0 {window(0) - 1u + 2n} {q0/25u} {window(0) + 26u} {q0/25u} {window(0) + 26u + 2n} 0
++ {window(1) - 1u} 0 {window(1) - 1u + 2n} {q1/25u} {window(1) + 26u} {q1/25u} {window(1) + 26u + 2n} 0
++ {window(2) - 1u} 0 {window(2) - 1u + 2n} {q2/25u} {window(2) + 26u} {q2/25u} {window(2) + 26u + 2n} 0)
+
+.save v(cmim_param) v(dvdd) v(out) v(sar) v(vref) v(range2) v(range1) v(range0) v(valid) v(ovr)
+
+.control
+compose charges values 0 3 12
+compose ranges values 7 7 7
+compose ovrs values 0 0 0
+compose clips values 0 0 0
+let nframes = 3
+let tclk = 250n
+let tframe = 122*tclk
+let tfirst = 1u
+let tend = tfirst + 2*tframe + 119*tclk + 1.2u
+tran 1n $&tend 0 5n
+.endc
+.include $ROOT/benches/frames_record.inc
+.end

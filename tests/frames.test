@@ -1,0 +1,80 @@
+# Tests of the frame-record figures in benches/frames.tcl
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches frames.tcl]
+set cases [file join $here cases frames]
+
+proc case {name} {
+    return [file join $::cases $name.csv]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Known answers
+test autorange-exact {exact readings and one 6.25 % low at gain 64} -body {
+    set figures [frames::figures autorange [case exact_and_high] [case power]]
+    list [dict get $figures code_errors] \
+        [near [dict get $figures max_err_pct] 6.25 1e-6] \
+        [near [dict get $figures min_out_pct] 66.6667 1e-3] \
+        [near [dict get $figures max_out_pct] 72.0 1e-6] \
+        [near [dict get $figures power_mw] 1.702 1e-9]
+} -result {0 1 1 1 1}
+
+test autorange-order {the worst error and extremes do not depend on the row order} -body {
+    set figures [frames::figures autorange [case high_first] [case power]]
+    list [near [dict get $figures max_err_pct] 6.25 1e-6] \
+        [near [dict get $figures min_out_pct] 66.6667 1e-3] \
+        [near [dict get $figures max_out_pct] 72.0 1e-6]
+} -result {1 1 1}
+
+test mim-density {readings use the corner's MIM density} -body {
+    set figures [frames::figures autorange [case slow_mim] [case power]]
+    near [dict get $figures max_err_pct] 0.0 1e-3
+} -result 1
+
+test charge-sign {an output above VREF reads as a negative charge} -body {
+    set row [dict create vref_v 2.0 out_v 2.1 cmim 1.0]
+    near [frames::charge_pc $row 0] -0.01875 1e-9
+} -result 1
+
+test codes {a wrong code and an undecided bit are both code errors} -body {
+    dict get [frames::figures autorange [case wrong_codes] [case power]] code_errors
+} -result 2
+
+test swing-gain {gain at 12 pC against 3 pC, rows in any order} -body {
+    near [dict get [frames::figures swing [case swing]] gain_dev_pct] 1.0 1e-6
+} -result 1
+
+test overrange {a missing OVR is a code error; clip classification against 0.9 FS} -body {
+    set figures [frames::figures frames8 [case overrange]]
+    list [dict get $figures code_errors] [dict get $figures ovr_clip_errors] \
+        [near [dict get $figures max_err_pct] 0.0434783 1e-5]
+} -result {1 1 1}
+
+# Inputs that must fail
+foreach {name message} {
+    read_after_end "read after the simulation ended"
+    short_line "16 expected"
+    not_a_number "is not a number"
+    missing_column "no column"
+    header_only "no record"
+    no_such_file "missing"
+} {
+    test fails-$name "a bad record set ($name) fails" -body {
+        frames::figures autorange [case $name] [case power]
+    } -returnCodes error -match glob -result "*$message*"
+}
+
+test fails-mode {an unknown mode fails} -body {
+    frames::figures sweep [case exact_and_high]
+} -returnCodes error -result "unknown mode sweep"
+
+set failed [expr {$::tcltest::numTests(Failed)}]
+set passed [expr {$::tcltest::numTests(Passed)}]
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
