@@ -3,7 +3,7 @@ Kobalt-span autorange: four auto-ranged frames, whole circuit
 * below 40 % or over full scale. The photocurrent runs from 1 us before each window to 1 us after it.
 
 .include $ROOT/benches/channel.inc
-.param tfirst = 1u
+.param tfirst = 4u
 .param tframe = {122*tclk}
 .param q0 = 9.6p q1 = 5.184p q2 = 2.592p q3 = 0.162p
 .func window(i) {tfirst + i*tframe + 8*tclk}
@@ -32,9 +32,9 @@ compose clips values 0 0 0 0
 let nframes = 4
 let tclk = 250n
 let tframe = 122*tclk
-let tfirst = 1u
+let tfirst = 4u
 let tend = tfirst + 3*tframe + 119*tclk + 1.2u
-tran 1n $&tend 0 5n
+tran 1n $&tend 0 5n uic
 
 * Power over the second frame
 let t1 = tfirst + tframe
@@ -42,8 +42,8 @@ let t2 = tfirst + 2*tframe
 meas tran iavdd avg i(vavdd) from=$&t1 to=$&t2
 meas tran idvdd avg i(vdvdd) from=$&t1 to=$&t2
 meas tran ivref avg i(vref_source) from=$&t1 to=$&t2
-let avdd_v = v(avdd)[0]
-let dvdd_v = v(dvdd)[0]
+let avdd_v = v(avdd)[length(v(avdd)) - 1]
+let dvdd_v = v(dvdd)[length(v(dvdd)) - 1]
 echo "avdd_v,iavdd_a,dvdd_v,idvdd_a,vref_v,ivref_a" > power.csv
 echo "$&avdd_v,$&iavdd,$&dvdd_v,$&idvdd,2.0,$&ivref" >> power.csv
 .endc

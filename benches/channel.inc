@@ -2,20 +2,40 @@
 * The including deck sets tframe, tfirst and the frame count, and drives START, FORCE, FRANGE and IN.
 
 .param tclk = 250n
+
+* Looser charge and current tolerances than the block benches' halve the time points of a frame. One frame at
+* 2.592 pC read 1.14905 V at tt against 1.14906 V with reltol 1e-4 and the default abstol and chgtol.
+* The decks keep the largest time step at 5 ns: with 10 ns or more the transient stopped with "timestep too
+* small" at clock edges, where the sequencer in d_cosim cannot step back in time.
+.options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .include $ROOT/spice/kobalt_span_analog.spice
 
-* Supplies and reference
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vref_source vref_bench 0 2.0
+* Supplies and reference, ramped up in 100 ns
+* The run starts from all nodes at 0 V (tran uic), because the whole circuit has no reliable operating point.
+vavdd avdd 0 pwl(0 0 100n {vdd})
+vdvdd dvdd 0 pwl(0 0 100n {dvdd})
+vref_source vref_bench 0 pwl(0 0 100n 2.0)
 rref vref_bench vref 50
 
-* Clock, 4 MHz with 1 ns edges
-vclk clk_bench 0 pulse(0 {dvdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+* Clock, 4 MHz, started once the supplies are up
+* A digital oscillator clocks the sequencer directly and reaches the CLK pin through a bridge with 1 ns
+* edges and 100 ohm. An analog pulse source here, seen by the sequencer through a bridge, made the
+* transient stop at clock edges with "timestep too small".
+vclk_control clk_control 0 0
+aclk_free clk_control d_clk_free clock_oscillator
+.model clock_oscillator d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=180
++ rise_delay=10p fall_delay=10p
+vclk_enable clk_enable 0 pwl(0 0 {5.5*tclk} 0 {5.5*tclk + 1n} 1)
+aclk_enable [clk_enable] [d_clk_enable] enable_bridge
+.model enable_bridge adc_bridge in_low=0.5 in_high=0.5
+aclk_gate [d_clk_free d_clk_enable] d_clk clock_gate
+.model clock_gate d_and rise_delay=10p fall_delay=10p
+aclk_out [d_clk] [clk_bench] clock_bridge
+.model clock_bridge dac_bridge out_low=0 out_high={dvdd} t_rise=1n t_fall=1n
 rclk clk_bench clk 100
 
-* Reset, released before the first START
-vrst rst_n_bench 0 pwl(0 0 300n 0 302n {dvdd})
+* Reset, released once the supplies are up
+vrst rst_n_bench 0 pwl(0 0 1.5u 0 1.502u {dvdd})
 rrst rst_n_bench rst_n 1k
 
 * Corner's MIM density, carried into the frame records
@@ -25,10 +45,11 @@ vcmim cmim_param 0 {cmim}
 cpd in 0 25p
 
 * Sequencer
-* The bridges' delays are set to those of a standard-cell flip-flop, because the defaults add 1 ns.
-alogic_in [clk rst_n start force frange2 frange1 frange0 range_hit flash2 flash1 flash0]
-+ [d_clk d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0] logic_in
-.model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=50p fall_delay=50p
+* The input bridges keep XSPICE's 1 ns delay: with 50 ps the transient stopped at clock edges with
+* "timestep too small". The output bridges' 200 ps edges are those of standard cells.
+alogic_in [rst_n start force frange2 frange1 frange0 range_hit flash2 flash1 flash0]
++ [d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0] logic_in
+.model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 asequencer [d_clk d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0]
 + [d_int_reset d_cmi_track d_int_float d_pga_reset d_cc_connect d_uo3 d_uo2 d_uo1 d_uo0 d_ur3 d_ur2 d_ur1 d_ur0
 + d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr] sequencer

@@ -2,7 +2,7 @@ Kobalt-span demo: one auto-ranged frame at a charge q in pC, whole circuit
 
 .include $ROOT/benches/channel.inc
 .param q = 2.592
-.param tfirst = 1u
+.param tfirst = 4u
 .param tframe = {122*tclk}
 .param window = {tfirst + 8*tclk}
 
@@ -22,9 +22,9 @@ vq q_param 0 {q}
 .control
 let tclk = 250n
 let tframe = 122*tclk
-let tfirst = 1u
+let tfirst = 4u
 let tend = tfirst + 119*tclk + 1.2u
-tran 1n $&tend 0 5n
+tran 1n $&tend 0 5n uic
 * A vector needs two values, so the one frame's entries are given twice.
 let nframes = 1
 let qv = v(q_param)[0]

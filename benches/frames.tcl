@@ -1,5 +1,5 @@
 # Figures of whole-channel frames from the records a deck writes (frames.csv, power.csv).
-# Usage: tclsh benches/frames.tcl autorange|frames8|swing|demo DIR
+# Usage: tclsh benches/frames.tcl autorange|frames|swing|demo DIR
 
 namespace eval frames {
     variable full_scale 1.2
@@ -159,7 +159,7 @@ proc frames::figures {mode frames_path {power_path {}}} {
             dict set figures max_out_pct [tcl::mathfunc::max {*}[lmap row $rows {out_pct $row}]]
             dict set figures power_mw [power_mw $power_path]
         }
-        frames8 {
+        frames {
             set clip_errors 0
             foreach row $rows {
                 if {[dict get $row ovr_expected] == 0} continue
@@ -230,7 +230,7 @@ proc frames::power_mw {path} {
 
 proc frames::main {arguments} {
     if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh frames.tcl autorange|frames8|swing|demo DIR"
+        puts stderr "usage: tclsh frames.tcl autorange|frames|swing|demo DIR"
         exit 2
     }
     lassign $arguments mode directory

@@ -3,7 +3,7 @@
 * and runs tran.
 .control
 let sim_end = time[length(time) - 1]
-let dvdd_v = v(dvdd)[0]
+let dvdd_v = v(dvdd)[length(v(dvdd)) - 1]
 let cmim_v = v(cmim_param)[0]
 echo "frame,q_pc,range_expected,ovr_expected,clip_expected,out_v,vref_v,range2_v,range1_v,range0_v,ovr_v,valid_v,dvdd_v,cmim,read_s,sim_end_s" > frames.csv
 let i = 0

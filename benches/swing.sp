@@ -2,7 +2,7 @@ Kobalt-span swing: forced range 7 at 0, 3 and 12 pC, whole circuit
 * The gain at 12 pC against the gain at 3 pC shows whether 12 pC stays in the integrator's linear swing.
 
 .include $ROOT/benches/channel.inc
-.param tfirst = 1u
+.param tfirst = 4u
 .param tframe = {122*tclk}
 .param q0 = 0 q1 = 3p q2 = 12p
 .func window(i) {tfirst + i*tframe + 8*tclk}
@@ -29,9 +29,9 @@ compose clips values 0 0 0
 let nframes = 3
 let tclk = 250n
 let tframe = 122*tclk
-let tfirst = 1u
+let tfirst = 4u
 let tend = tfirst + 2*tframe + 119*tclk + 1.2u
-tran 1n $&tend 0 5n
+tran 1n $&tend 0 5n uic
 .endc
 .include $ROOT/benches/frames_record.inc
 .end

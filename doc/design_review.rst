@@ -22,7 +22,7 @@ First review
        (0.135 pC acquired at 0.09 FS stayed there at "x8").
      - blocks autorange, function, settle
      - Classic scheme: in reset every unit sits between the summing node and VREF, and switched-out units
-       return to the VREF pin, which is decoupled on chip (15 pF in ``kobalt_span_analog``) and never a held copy.
+       return to the VREF pin, which is decoupled on chip (10 pF inside the PGA cell) and never a held copy.
      - autorange and frames8 (every PGA gain), settle
    * - 2
      - After a range switch, charge held at the first CDS sample counted -7 times (9.6 pC read 8.93 pC with
@@ -70,7 +70,7 @@ First review
      - Light after the last decision can overflow gain 8 (2 pC in cycles 106 and 107 gives a 1.6 V step).
      - special case, no row
      - OVR flags a decision that was not acted on, and the datasheet states the limit.
-     - frames8 frames 10 and 11 (late pulses must raise OVR); check "late decision raises OVR at range 3"
+     - frames8 frame 9 (a late 1.2 pC pulse must raise OVR); check "late decision raises OVR at range 3"
 
 Second review
 -------------
@@ -96,5 +96,5 @@ Second review
        so a user who discards OVR frames loses the whole record.
      - special case, ambiguous flag
      - The datasheet states that an OVR frame is valid when OUT lies within 0.9 FS and clipped otherwise.
-     - frames8 frame 9 (steady 1.15 pC, OVR and sound) and frame 11 (2.0 pC late pulse, OVR past 0.9 FS),
-       row frames8_overrange
+     - overrange bench: frame 0 (steady 1.15 pC, OVR and sound) and frame 1 (2.0 pC late pulse, OVR past 0.9 FS),
+       rows overrange_codes and overrange_clip

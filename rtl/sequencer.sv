@@ -51,6 +51,23 @@ module sequencer #(
   logic [3:0] kept_units;
   logic [5:0] read_count;
 
+  // Switch controls, reset state first
+  typedef struct packed {
+    logic       int_reset;
+    logic       cmi_track;
+    logic       int_float;
+    logic       pga_reset;
+    logic       cc_connect;
+    logic [3:0] unit_out;
+    logic [3:0] unit_ref;
+    logic       sh_track;
+  } controls_t;
+
+  localparam controls_t RESET_CONTROLS = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 4'b0000, 4'b1111, 1'b0};
+
+  controls_t controls;
+  assign {int_reset, cmi_track, int_float, pga_reset, cc_connect, unit_out, unit_ref, sh_track} = controls;
+
   // Frame counter
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -121,52 +138,37 @@ module sequencer #(
   // Analog switch controls
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      int_reset <= 1'b1;
-      cmi_track <= 1'b1;
-      int_float <= 1'b0;
-      pga_reset <= 1'b1;
-      cc_connect <= 1'b1;
-      unit_out <= 4'b0000;
-      unit_ref <= 4'b1111;
-      sh_track <= 1'b0;
+      controls <= RESET_CONTROLS;
     end else if (!running) begin
-      if (start) begin
-        int_reset <= 1'b1;
-        cmi_track <= 1'b1;
-        int_float <= 1'b0;
-        pga_reset <= 1'b1;
-        cc_connect <= 1'b1;
-        unit_out <= 4'b0000;
-        unit_ref <= 4'b1111;
-      end
+      if (start) controls <= RESET_CONTROLS;
     end else begin
       case (cycle + 7'd1)
-        7'(CMI_HOLD): cmi_track <= 1'b0;
-        7'(INT_RELEASE): int_reset <= 1'b0;
+        7'(CMI_HOLD): controls.cmi_track <= 1'b0;
+        7'(INT_RELEASE): controls.int_reset <= 1'b0;
         7'(WINDOW_START): begin
-          pga_reset <= 1'b0;
-          unit_ref <= 4'b0000;
-          unit_out <= 4'b1111;
-          int_float <= !gain_one;
+          controls.pga_reset <= 1'b0;
+          controls.unit_ref <= 4'b0000;
+          controls.unit_out <= 4'b1111;
+          controls.int_float <= !gain_one;
         end
-        7'(WINDOW_END): cc_connect <= 1'b0;
-        7'(FLASH_LATCH): int_reset <= 1'b1;
-        7'(UNITS_LEAVE): unit_out <= kept_units;
+        7'(WINDOW_END): controls.cc_connect <= 1'b0;
+        7'(FLASH_LATCH): begin
+          controls.int_reset <= 1'b1;
+          controls.int_float <= 1'b0;
+        end
+        7'(UNITS_LEAVE): controls.unit_out <= kept_units;
         7'(UNITS_TO_REF): begin
-          unit_ref <= ~kept_units;
-          sh_track <= 1'b1;
+          controls.unit_ref <= ~kept_units;
+          controls.sh_track <= 1'b1;
         end
-        7'(HOLD): sh_track <= 1'b0;
+        7'(HOLD): controls.sh_track <= 1'b0;
         default: ;
       endcase
 
       // A range decision reconnects the floating units at once.
       if (hit_sampled && !forced && !gain_one && hit_cycle >= 7'(WINDOW_START)
           && hit_cycle <= 7'(LAST_DECISION))
-        int_float <= 1'b0;
-
-      if (cycle + 7'd1 == 7'(FLASH_LATCH))
-        int_float <= 1'b0;
+        controls.int_float <= 1'b0;
     end
   end
 

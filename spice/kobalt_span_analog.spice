@@ -9,12 +9,7 @@
 xbias AVDD AVSS ib_int ib_pga ib_sh ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 bias
 xladder VREF AVSS vcmi vcms vrc t1 t2 t3 ladder
 
-* VREF decoupling, 15 pF
-* The amplify charge (up to 0.5 pC) dips VREF by about 30 mV, which the 50 ohm source restores within a few ns.
-xcref0 VREF AVSS cap_cmim w=50e-6 l=50e-6 m=1
-xcref1 VREF AVSS cap_cmim w=50e-6 l=50e-6 m=1
-xcref2 VREF AVSS cap_cmim w=50e-6 l=50e-6 m=1
-xcref3 VREF AVSS cap_cmim w=50e-6 l=50e-6 m=1
+* VREF is decoupled inside the PGA cell, where the amplify charge is drawn.
 
 * Level shifters into the analog domain
 xlu_clk DVDD DVSS AVDD AVSS CLK clk_a clk_a_b level_up
@@ -71,4 +66,8 @@ cw_hit hit_b AVSS 20f
 cw_flash0 flash0_a_b AVSS 20f
 cw_flash1 flash1_a_b AVSS 20f
 cw_flash2 flash2_a_b AVSS 20f
+cw_range_hit RANGE_HIT DVSS 20f
+cw_flash0_out FLASH0 DVSS 20f
+cw_flash1_out FLASH1 DVSS 20f
+cw_flash2_out FLASH2 DVSS 20f
 .ends kobalt_span_analog

@@ -50,7 +50,7 @@ test swing-gain {gain at 12 pC against 3 pC, rows in any order} -body {
 } -result 1
 
 test overrange {a missing OVR is a code error; clip classification against 0.9 FS} -body {
-    set figures [frames::figures frames8 [case overrange]]
+    set figures [frames::figures frames [case overrange]]
     list [dict get $figures code_errors] [dict get $figures ovr_clip_errors] \
         [near [dict get $figures max_err_pct] 0.0434783 1e-5]
 } -result {1 1 1}

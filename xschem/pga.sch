@@ -1,0 +1,730 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Charge-redistribution PGA} 160 40 0 0 0.4 0.4 {}
+C {iopin.sym} 60 120 0 0 {name=p0 lab=AVDD}
+C {iopin.sym} 60 160 0 0 {name=p1 lab=AVSS}
+C {ipin.sym} 60 200 0 0 {name=p2 lab=IBIAS}
+C {ipin.sym} 60 240 0 0 {name=p3 lab=VREF}
+C {ipin.sym} 60 280 0 0 {name=p4 lab=IN}
+C {opin.sym} 60 320 0 0 {name=p5 lab=OUT}
+C {ipin.sym} 60 360 0 0 {name=p6 lab=RST}
+C {ipin.sym} 60 400 0 0 {name=p7 lab=RST_B}
+C {ipin.sym} 60 440 0 0 {name=p8 lab=CC}
+C {ipin.sym} 60 480 0 0 {name=p9 lab=CC_B}
+C {ipin.sym} 60 520 0 0 {name=p10 lab=U0_OUT}
+C {ipin.sym} 60 560 0 0 {name=p11 lab=U0_OUT_B}
+C {ipin.sym} 60 600 0 0 {name=p12 lab=U1_OUT}
+C {ipin.sym} 60 640 0 0 {name=p13 lab=U1_OUT_B}
+C {ipin.sym} 60 680 0 0 {name=p14 lab=U2_OUT}
+C {ipin.sym} 60 720 0 0 {name=p15 lab=U2_OUT_B}
+C {ipin.sym} 60 760 0 0 {name=p16 lab=U3_OUT}
+C {ipin.sym} 60 800 0 0 {name=p17 lab=U3_OUT_B}
+C {ipin.sym} 60 840 0 0 {name=p18 lab=U0_REF}
+C {ipin.sym} 60 880 0 0 {name=p19 lab=U0_REF_B}
+C {ipin.sym} 60 920 0 0 {name=p20 lab=U1_REF}
+C {ipin.sym} 60 960 0 0 {name=p21 lab=U1_REF_B}
+C {ipin.sym} 60 1000 0 0 {name=p22 lab=U2_REF}
+C {ipin.sym} 60 1040 0 0 {name=p23 lab=U2_REF_B}
+C {ipin.sym} 60 1080 0 0 {name=p24 lab=U3_REF}
+C {ipin.sym} 60 1120 0 0 {name=p25 lab=U3_REF_B}
+T {bias} 180 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 200 0 0 {name=MB0
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 170 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 640 230 0 0 {name=l3 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 600 200 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 640 200 0 0 {name=l5 sig_type=std_logic lab=AVSS}
+T {input diode, 5 uA, long L for matching} 660 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=MB1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 170 0 0 {name=l8 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1060 230 0 0 {name=l9 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1020 200 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1060 200 0 0 {name=l11 sig_type=std_logic lab=AVSS}
+T {5 uA for VBP} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 200 0 0 {name=MB2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 170 0 0 {name=l14 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1480 230 0 0 {name=l15 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1440 200 0 0 {name=l16 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1480 200 0 0 {name=l17 sig_type=std_logic lab=AVSS}
+T {5 uA for VCP} 1500 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 200 0 0 {name=MPB1
+l=2u
+w=17.1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 230 0 0 {name=l20 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1900 170 0 0 {name=l21 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1860 200 0 0 {name=l22 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1900 200 0 0 {name=l23 sig_type=std_logic lab=AVDD}
+T {1/7 of the folding sources} 1920 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 200 0 0 {name=MPB2
+l=1u
+w=7u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 230 0 0 {name=l26 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 2320 170 0 0 {name=l27 sig_type=std_logic lab=RCP}
+C {lab_pin.sym} 2280 200 0 0 {name=l28 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 2320 200 0 0 {name=l29 sig_type=std_logic lab=AVDD}
+T {1/3 of the PMOS cascode, same density} 2340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 200 0 0 {name=RCP
+w=1u
+l=269u
+model=rppd
+body=AVSS
+spiceprefix=X
+b=0
+m=1
+value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"
+}
+C {lab_pin.sym} 2720 170 0 0 {name=l32 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2720 230 0 0 {name=l33 sig_type=std_logic lab=RCP}
+T {70 kohm, 0.35 V across the folding sources} 2750 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3140 200 0 0 {name=MPB3
+l=2u
+w=17.1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 230 0 0 {name=l36 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 3160 170 0 0 {name=l37 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 3120 200 0 0 {name=l38 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3160 200 0 0 {name=l39 sig_type=std_logic lab=AVDD}
+T {5 uA for VCN} 3180 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 460 0 0 {name=MNB3
+l=2u
+w=6.7u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 430 0 0 {name=l42 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 220 490 0 0 {name=l43 sig_type=std_logic lab=RCN}
+C {lab_pin.sym} 180 460 0 0 {name=l44 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 220 460 0 0 {name=l45 sig_type=std_logic lab=AVSS}
+T {1/3 of the NMOS cascode, same density} 240 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 460 0 0 {name=RCN
+w=1u
+l=269u
+model=rppd
+body=AVSS
+spiceprefix=X
+b=0
+m=1
+value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"
+}
+C {lab_pin.sym} 620 430 0 0 {name=l48 sig_type=std_logic lab=RCN}
+C {lab_pin.sym} 620 490 0 0 {name=l49 sig_type=std_logic lab=AVSS}
+T {70 kohm, 0.35 V across the sinks} 650 500 0 0 0.2 0.2 {}
+T {OTA} 1020 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 460 0 0 {name=MT
+l=2u
+w=32u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 430 0 0 {name=l53 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1480 490 0 0 {name=l54 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1440 460 0 0 {name=l55 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1480 460 0 0 {name=l56 sig_type=std_logic lab=AVSS}
+T {tail 40 uA, 8 x MB0} 1500 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 460 0 0 {name=M1
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 430 0 0 {name=l59 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1900 490 0 0 {name=l60 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1860 460 0 0 {name=l61 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1900 460 0 0 {name=l62 sig_type=std_logic lab=AVSS}
+T {input, 20 uA, gm near 250 uS} 1920 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 460 0 0 {name=M2
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 430 0 0 {name=l65 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 2320 490 0 0 {name=l66 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 2280 460 0 0 {name=l67 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2320 460 0 0 {name=l68 sig_type=std_logic lab=AVSS}
+T {input, 20 uA, gm near 250 uS} 2340 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 460 0 0 {name=MP1
+l=2u
+w=120u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 490 0 0 {name=l71 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 2740 430 0 0 {name=l72 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2700 460 0 0 {name=l73 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2740 460 0 0 {name=l74 sig_type=std_logic lab=AVDD}
+T {folding source 35 uA, long L for gain} 2760 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3140 460 0 0 {name=MP2
+l=2u
+w=120u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 490 0 0 {name=l77 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 3160 430 0 0 {name=l78 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 3120 460 0 0 {name=l79 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3160 460 0 0 {name=l80 sig_type=std_logic lab=AVDD}
+T {folding source 35 uA, long L for gain} 3180 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=MP3
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 750 0 0 {name=l83 sig_type=std_logic lab=X}
+C {lab_pin.sym} 220 690 0 0 {name=l84 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 180 720 0 0 {name=l85 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 220 720 0 0 {name=l86 sig_type=std_logic lab=AVDD}
+T {cascode 15 uA} 240 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 720 0 0 {name=MP4
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 750 0 0 {name=l89 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 640 690 0 0 {name=l90 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 600 720 0 0 {name=l91 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 640 720 0 0 {name=l92 sig_type=std_logic lab=AVDD}
+T {cascode 15 uA} 660 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 720 0 0 {name=MN3
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 690 0 0 {name=l95 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l96 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1020 720 0 0 {name=l97 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1060 720 0 0 {name=l98 sig_type=std_logic lab=AVSS}
+T {mirror cascode, long L for gain} 1080 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 720 0 0 {name=MN4
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 690 0 0 {name=l101 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1480 750 0 0 {name=l102 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1440 720 0 0 {name=l103 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1480 720 0 0 {name=l104 sig_type=std_logic lab=AVSS}
+T {mirror cascode, long L for gain} 1500 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 720 0 0 {name=MN1
+l=2u
+w=24u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 690 0 0 {name=l107 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1900 750 0 0 {name=l108 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1860 720 0 0 {name=l109 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1900 720 0 0 {name=l110 sig_type=std_logic lab=AVSS}
+T {wide-swing mirror, wide for a low Vdsat} 1920 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 720 0 0 {name=MN2
+l=2u
+w=24u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 690 0 0 {name=l113 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 2320 750 0 0 {name=l114 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 2280 720 0 0 {name=l115 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2320 720 0 0 {name=l116 sig_type=std_logic lab=AVSS}
+T {wide-swing mirror, wide for a low Vdsat} 2340 760 0 0 0.2 0.2 {}
+T {VREF decoupling} 2700 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 720 0 0 {name=CREF
+model=cap_cmim
+w=81.6u
+l=81.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3140 690 0 0 {name=l120 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3140 750 0 0 {name=l121 sig_type=std_logic lab=AVSS}
+T {10 pF takes the unit charge in amplify} 3170 760 0 0 0.2 0.2 {}
+T {Cc, 8 x 0.5 pF} 180 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 980 0 0 {name=CC0
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 620 950 0 0 {name=l125 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 1010 0 0 {name=l126 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 650 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 980 0 0 {name=CC1
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1040 950 0 0 {name=l129 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1040 1010 0 0 {name=l130 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 1070 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 980 0 0 {name=CC2
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1460 950 0 0 {name=l133 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1460 1010 0 0 {name=l134 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 1490 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 980 0 0 {name=CC3
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1880 950 0 0 {name=l137 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1880 1010 0 0 {name=l138 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 1910 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 980 0 0 {name=CC4
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2300 950 0 0 {name=l141 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2300 1010 0 0 {name=l142 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 2330 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 980 0 0 {name=CC5
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2720 950 0 0 {name=l145 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2720 1010 0 0 {name=l146 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 2750 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 980 0 0 {name=CC6
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3140 950 0 0 {name=l149 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3140 1010 0 0 {name=l150 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 3170 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1240 0 0 {name=CC7
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 1210 0 0 {name=l153 sig_type=std_logic lab=S}
+C {lab_pin.sym} 200 1270 0 0 {name=l154 sig_type=std_logic lab=A}
+T {0.5 pF unit, summing node on the top plate} 230 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1240 0 0 {name=MSCN
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1210 0 0 {name=l157 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 640 1270 0 0 {name=l158 sig_type=std_logic lab=A}
+C {lab_pin.sym} 600 1240 0 0 {name=l159 sig_type=std_logic lab=CC}
+C {lab_pin.sym} 640 1240 0 0 {name=l160 sig_type=std_logic lab=AVSS}
+T {small, charge lands on Cc when it opens} 660 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1240 0 0 {name=MSCP
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1270 0 0 {name=l163 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1060 1210 0 0 {name=l164 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1020 1240 0 0 {name=l165 sig_type=std_logic lab=CC_B}
+C {lab_pin.sym} 1060 1240 0 0 {name=l166 sig_type=std_logic lab=VREF}
+T {3 x NMOS to balance injection, well at VREF for low leakage} 1080 1280 0 0 0.2 0.2 {}
+T {feedback units} 1440 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 1240 0 0 {name=CU0_0
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1880 1210 0 0 {name=l170 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1880 1270 0 0 {name=l171 sig_type=std_logic lab=B0}
+T {0.5 pF unit} 1910 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1240 0 0 {name=MUON0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 1210 0 0 {name=l174 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2320 1270 0 0 {name=l175 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 2280 1240 0 0 {name=l176 sig_type=std_logic lab=U0_OUT}
+C {lab_pin.sym} 2320 1240 0 0 {name=l177 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 2340 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 1240 0 0 {name=MUOP0
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 1270 0 0 {name=l180 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2740 1210 0 0 {name=l181 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 2700 1240 0 0 {name=l182 sig_type=std_logic lab=U0_OUT_B}
+C {lab_pin.sym} 2740 1240 0 0 {name=l183 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 2760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 1240 0 0 {name=MURN0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 1210 0 0 {name=l186 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3160 1270 0 0 {name=l187 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 3120 1240 0 0 {name=l188 sig_type=std_logic lab=U0_REF}
+C {lab_pin.sym} 3160 1240 0 0 {name=l189 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 3180 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1500 0 0 {name=MURP0
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1530 0 0 {name=l192 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 220 1470 0 0 {name=l193 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 180 1500 0 0 {name=l194 sig_type=std_logic lab=U0_REF_B}
+C {lab_pin.sym} 220 1500 0 0 {name=l195 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 1500 0 0 {name=CU1_0
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l198 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 1530 0 0 {name=l199 sig_type=std_logic lab=B1}
+T {0.5 pF unit} 650 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1500 0 0 {name=MUON1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1470 0 0 {name=l202 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1060 1530 0 0 {name=l203 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1020 1500 0 0 {name=l204 sig_type=std_logic lab=U1_OUT}
+C {lab_pin.sym} 1060 1500 0 0 {name=l205 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 1080 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1500 0 0 {name=MUOP1
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1530 0 0 {name=l208 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1480 1470 0 0 {name=l209 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1440 1500 0 0 {name=l210 sig_type=std_logic lab=U1_OUT_B}
+C {lab_pin.sym} 1480 1500 0 0 {name=l211 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 1500 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 1500 0 0 {name=MURN1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 1470 0 0 {name=l214 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1900 1530 0 0 {name=l215 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1860 1500 0 0 {name=l216 sig_type=std_logic lab=U1_REF}
+C {lab_pin.sym} 1900 1500 0 0 {name=l217 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 1920 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1500 0 0 {name=MURP1
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 1530 0 0 {name=l220 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2320 1470 0 0 {name=l221 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2280 1500 0 0 {name=l222 sig_type=std_logic lab=U1_REF_B}
+C {lab_pin.sym} 2320 1500 0 0 {name=l223 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 2340 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 1500 0 0 {name=CU2_0
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2720 1470 0 0 {name=l226 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2720 1530 0 0 {name=l227 sig_type=std_logic lab=B2}
+T {0.5 pF unit} 2750 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 1500 0 0 {name=CU2_1
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3140 1470 0 0 {name=l230 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3140 1530 0 0 {name=l231 sig_type=std_logic lab=B2}
+T {0.5 pF unit} 3170 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1760 0 0 {name=MUON2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1730 0 0 {name=l234 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 220 1790 0 0 {name=l235 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 180 1760 0 0 {name=l236 sig_type=std_logic lab=U2_OUT}
+C {lab_pin.sym} 220 1760 0 0 {name=l237 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 240 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1760 0 0 {name=MUOP2
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1790 0 0 {name=l240 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 640 1730 0 0 {name=l241 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 600 1760 0 0 {name=l242 sig_type=std_logic lab=U2_OUT_B}
+C {lab_pin.sym} 640 1760 0 0 {name=l243 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 660 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1760 0 0 {name=MURN2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1730 0 0 {name=l246 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1060 1790 0 0 {name=l247 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1020 1760 0 0 {name=l248 sig_type=std_logic lab=U2_REF}
+C {lab_pin.sym} 1060 1760 0 0 {name=l249 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 1080 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1760 0 0 {name=MURP2
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1790 0 0 {name=l252 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1480 1730 0 0 {name=l253 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1440 1760 0 0 {name=l254 sig_type=std_logic lab=U2_REF_B}
+C {lab_pin.sym} 1480 1760 0 0 {name=l255 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 1500 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 1760 0 0 {name=CU3_0
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1880 1730 0 0 {name=l258 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1880 1790 0 0 {name=l259 sig_type=std_logic lab=B3}
+T {0.5 pF unit} 1910 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1760 0 0 {name=CU3_1
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2300 1730 0 0 {name=l262 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2300 1790 0 0 {name=l263 sig_type=std_logic lab=B3}
+T {0.5 pF unit} 2330 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 1760 0 0 {name=CU3_2
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2720 1730 0 0 {name=l266 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2720 1790 0 0 {name=l267 sig_type=std_logic lab=B3}
+T {0.5 pF unit} 2750 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 1760 0 0 {name=CU3_3
+model=cap_cmim
+w=18.2u
+l=18.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3140 1730 0 0 {name=l270 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3140 1790 0 0 {name=l271 sig_type=std_logic lab=B3}
+T {0.5 pF unit} 3170 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2020 0 0 {name=MUON3
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1990 0 0 {name=l274 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 220 2050 0 0 {name=l275 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 180 2020 0 0 {name=l276 sig_type=std_logic lab=U3_OUT}
+C {lab_pin.sym} 220 2020 0 0 {name=l277 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 240 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 2020 0 0 {name=MUOP3
+l=0.45u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 2050 0 0 {name=l280 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 640 1990 0 0 {name=l281 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 600 2020 0 0 {name=l282 sig_type=std_logic lab=U3_OUT_B}
+C {lab_pin.sym} 640 2020 0 0 {name=l283 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 660 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2020 0 0 {name=MURN3
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1990 0 0 {name=l286 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1060 2050 0 0 {name=l287 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 1020 2020 0 0 {name=l288 sig_type=std_logic lab=U3_REF}
+C {lab_pin.sym} 1060 2020 0 0 {name=l289 sig_type=std_logic lab=AVSS}
+T {scaled with the unit count} 1080 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 2020 0 0 {name=MURP3
+l=0.45u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 2050 0 0 {name=l292 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1480 1990 0 0 {name=l293 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 1440 2020 0 0 {name=l294 sig_type=std_logic lab=U3_REF_B}
+C {lab_pin.sym} 1480 2020 0 0 {name=l295 sig_type=std_logic lab=AVDD}
+T {scaled with the unit count} 1500 2060 0 0 0.2 0.2 {}
+T {reset} 1860 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 2020 0 0 {name=MRP
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 2050 0 0 {name=l299 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2320 1990 0 0 {name=l300 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2280 2020 0 0 {name=l301 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 2320 2020 0 0 {name=l302 sig_type=std_logic lab=VREF}
+T {PMOS only, S sits at VREF in reset} 2340 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 2020 0 0 {name=MRDP
+l=0.45u
+w=5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 2050 0 0 {name=l305 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2740 1990 0 0 {name=l306 sig_type=std_logic lab=S}
+C {lab_pin.sym} 2700 2020 0 0 {name=l307 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2740 2020 0 0 {name=l308 sig_type=std_logic lab=VREF}
+T {dummy takes the channel charge, sized on the settle bench offset} 2760 2060 0 0 0.2 0.2 {}
+C {capa.sym} 3140 2020 0 0 {name=Cw1
+m=1
+value=20f}
+C {lab_pin.sym} 3140 1990 0 0 {name=l311 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3140 2050 0 0 {name=l312 sig_type=std_logic lab=AVSS}
+T {wire load estimate} 3170 2060 0 0 0.2 0.2 {}
+C {capa.sym} 200 2280 0 0 {name=Cw2
+m=1
+value=30f}
+C {lab_pin.sym} 200 2250 0 0 {name=l315 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 200 2310 0 0 {name=l316 sig_type=std_logic lab=AVSS}
+T {wire load estimate} 230 2320 0 0 0.2 0.2 {}
+C {capa.sym} 620 2280 0 0 {name=Cw3
+m=1
+value=10f}
+C {lab_pin.sym} 620 2250 0 0 {name=l319 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 2310 0 0 {name=l320 sig_type=std_logic lab=AVSS}
+T {wire load estimate} 650 2320 0 0 0.2 0.2 {}

@@ -1,0 +1,71 @@
+# Kobalt-span datasheet
+
+Kobalt-span is one auto-ranging charge channel for a 25 pF photodiode on IHP SG13G2. A charge integrator turns the
+photodiode charge into a voltage at gain 1 or 8, a charge-redistribution PGA multiplies the correlated-double-sampled
+result by 1, 2, 4 or 8, and a flip-around sample and hold drives the 4 pF input of a SAR ADC. A latched range
+comparator drops the integrator to gain 1 while it integrates, and a three-threshold flash picks the PGA gain once
+the window has closed. The eight ranges run from gain 1 (up to 12 pC) to gain 64 (up to 0.2 pC).
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply and ground, photodiode anode |
+| DVDD, DVSS | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| VREF | input | analog | 2.000 V reference through at most 50 ohm; about 20 uA static and charge pulses in amplify |
+| IN | input | analog | photodiode cathode |
+| OUT | output | analog | held output, VREF at zero charge, falling by 1.2 V at full scale |
+| CLK | input | DVDD | 4 MHz |
+| RST_N | input | DVDD | asynchronous reset, low active; the frame restarts from reset |
+| START | input | DVDD | starts a frame when seen on a rising CLK edge; ignored while a frame runs |
+| FORCE, FRANGE[2:0] | input | DVDD | forced range for test, sampled with START |
+| RANGE[2:0] | output | DVDD | range of the held output |
+| VALID | output | DVDD | high while OUT holds a finished frame that may be read |
+| OVR | output | DVDD | a range decision came too late to be acted on |
+
+## Normal operation
+
+A frame takes 120 cycles of CLK (30 us) from the edge on which START is seen. The window of integration runs from
+cycle 8 to cycle 108 (25.0 us) and is set by the two correlated double samples: the release of the PGA reset and the
+opening of the PGA's input capacitor. The integrator starts each frame at gain 8. While it integrates, the range
+comparator compares its output with V_RC on every falling CLK edge, and a crossing reconnects the integrator's
+remaining feedback units within two cycles, which puts the integrator at gain 1 with every charge since its reset
+counted once. After the window the flash counts how many of its three thresholds the acquired PGA output has passed,
+the PGA amplifies by 8, 4, 2 or 1 in cycles 110 to 118, and the S/H holds from cycle 119.
+
+RANGE = {integrator at gain 1, PGA code}. The output stands for the charge
+
+    Q = (VREF - OUT) x C_f / G_PGA
+
+with C_f = 1.5 pF for ranges 0 to 3 and 12 pF for ranges 4 to 7 (both scale with the MIM density, which trim
+calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
+
+| RANGE | Integrator | PGA | Gain | Charge (pC, typical MIM) | Output (FS) |
+|---|---|---|---|---|---|
+| 0 | 1 unit | x8 | 64 | 0 to 0.2025 | 0 to 0.9 |
+| 1 | 1 unit | x4 | 32 | 0.2025 to 0.405 | 0.45 to 0.9 |
+| 2 | 1 unit | x2 | 16 | 0.405 to 0.81 | 0.45 to 0.9 |
+| 3 | 1 unit | x1 | 8 | 0.81 to about 1.1 | 0.45 to 0.65 |
+| 4 | 8 units | x8 | 8 | about 1.1 to 1.62 | 0.6 to 0.9 |
+| 5 | 8 units | x4 | 4 | 1.62 to 3.24 | 0.45 to 0.9 |
+| 6 | 8 units | x2 | 2 | 3.24 to 6.48 | 0.45 to 0.9 |
+| 7 | 8 units | x1 | 1 | 6.48 to 12 | 0.45 to 0.83 |
+
+## Reading the output
+
+VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALID is high, which is for 40 cycles
+(10 us), or until the S/H tracks again at cycle 111 of the next frame if that comes first. The hold capacitor
+droops, so a read after VALID has fallen is not specified. RANGE and OVR keep their values until the next frame
+updates them.
+
+OVR is raised when the range comparator crossed V_RC after the decision deadline (cycle 99) while the integrator was
+still at gain 8, or at any time in a frame forced to gain 8. Such a frame may have clipped. An OVR frame whose
+output lies within 0.9 FS is sound and reads in its range like any other frame, and an OVR frame with the output
+past 0.9 FS has clipped and must be discarded. Steady light between about 1.09 and 1.19 pC per window crosses V_RC
+after cycle 99, so it raises OVR on sound range-3 frames. Light that arrives after cycle 99 at gain 8 clips when it
+exceeds about 0.7 pC.
+
+## Test mode
+
+With FORCE high at START, FRANGE[2] sets the integrator gain for the whole window (1 for gain 1) and FRANGE[1:0] sets
+the PGA code. The range comparator is not acted on in a forced frame, and a crossing at forced gain 8 raises OVR.

@@ -1,0 +1,77 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Figures name the bench and corner that
+showed them.
+
+## Integrator
+
+- **DC gain of 75 dB at 0.6 V out** (stability, tt). The cascode sat at 0.25 V of Vds and the 2 um sinks were
+  close to triode. Fixed with 4 um sinks, 3 um cascodes in weak inversion and fold nodes near 0.35 V.
+- **Noise of 0.88 fC** (noise, tt, ideal bias current). Noise of the bias mirrors, multiplied by 16 and 12, reached
+  the floating 2 pF hold node through the input device's gate capacitance. Fixed with smaller input devices, a
+  20 uA PMOS reference, rppd source degeneration and a 3 pF capacitor on OUT.
+- **Noise operating point wrong.** With the summing and hold nodes floating, OUT sat at 3.3 V and the hold node at
+  0.37 V. Large inductors to IN and to the hold node now set the operating point only, and the deck prints no
+  figure when the operating point is off.
+- **Floating-plate leakage of 0.44 fC per window** (scratch leakage deck, fast). The 4 um PMOS unit switches had
+  their n-well on AVDD. Fixed with 2 um PMOS in a well tied to OUT; the reset PMOS well also moved to OUT and the
+  track PMOS well to VCMI.
+- **Loop gain read 1 to 3.5 deg high.** The first method drove the non-inverting input, so the common-mode gain
+  entered, and shared reference nodes coupled the instances. Replaced by an impedance-matrix method with separate
+  sources for every instance.
+- **DC gain driven from the hold node was 1.2 dB off** (common-mode gain times loop gain). Now driven by a current
+  into IN.
+- **Noise of 0.77 fC with the bias cell in place of an ideal 5 uA** (noise, tt). The bias cell's own noise reaches
+  the OTA through its current mirrors. The row (1.0 fC) is met; the stretch (0.6 fC) is not.
+
+## PGA and S/H
+
+- **Stability deck operating point failed with two or more cell instances.** 1e15 H inductors tied to internal
+  nodes were the cause; replaced by large resistors, which the loop-gain arithmetic treats as part of the network.
+- **Operating point failed again at the fast corner with 1 Gohm resistors.** Lowered to 10 Mohm on the PGA summing
+  node and node A, and 1 Mohm in the S/H load's own loop; tt figures moved by 0.2 deg or less.
+- **DC gain read 40 dB where hand arithmetic gave 65 dB.** Nested `define` functions in ngspice returned wrong
+  values; every step is now an explicit `let`.
+- **Crossover found at about 2 Hz.** A rising crossing near the servo pole was taken; the sweep starts at 10 Hz and
+  the measure takes the first fall.
+- **First PGA OTA had 63 to 67 dB of DC gain.** The bottom mirror was in triode (Vds 0.235 V against a Vdsat of
+  0.29 V). Fixed with 0.35 V rppd drops, wider sinks and 2 um cascodes, giving 86 to 89 dB.
+- **Settle reading took the acquired level after cycle 110**, where the opening unit switches' charge sits on the
+  floating plates (27 mV at OUT) until they join VREF. The acquired level is now read before cycle 110.
+- **Reset-switch charge gave -14 mV at gain 8 with no charge** (settle, tt). A 5 um dummy device fixed it
+  (+0.2 mV).
+- **Fast-corner settle error of 0.027 %.** Junction leakage from PMOS wells at AVDD onto the summing node and node A
+  drifted the output by 43 uV/us. The wells moved to VREF and the reset switch lost its NMOS, giving 0.0098 %.
+- **S/H DC gain of 62.6 dB at the fast corner** (sinks at the triode edge). Fixed as in the PGA, 75 dB or more.
+- **S/H switch delay of only about 1 ns.** L = 3 um inverters give 2.4 and 3.9 ns, so the summing node is isolated
+  before any plate moves.
+
+## Bias, ladder, comparator, level shifters
+
+- **Comparator hysteresis.** A NAND SR latch sat directly on the StrongARM outputs and loaded them unequally, so
+  decisions 1 mV either side of the threshold repeated the previous result (21 wrong at tt). Fixed with equal
+  inverters on both latch outputs and a NOR SR latch; the preamp loads rose from 200 to 300 kohm and the latch pair
+  was halved to cut kickback.
+- **Bias current 5.5 times too high.** The first 40 um resistor (10.5 kohm) gave 27.6 uA per output; 110 um gives
+  5.0 uA at tt.
+
+## Whole channel
+
+- **Control ports shorted to their own level-shifted copies.** In `kobalt_span_analog` the port INT_FLOAT and the
+  level shifter's output int_float were one net, since ngspice ignores case, so the integrator never floated its
+  units. The level-shifted nets are now named sw_*.
+- **No operating point for the whole channel.** Gmin and source stepping failed with NaN on VREF and IN. The
+  whole-circuit decks now ramp AVDD, DVDD and VREF from 0 V in 1 us and start the transient from 0 V (`tran uic`),
+  as the chip powers up, with RST_N low until 1.5 us and the first START at 4 us.
+- **Transient stopped with "timestep too small" at clock edges** (autorange, overrange and swing at tt and slow).
+  The sequencer in d_cosim cannot step back in time, so every clock event must land on an accepted analog time
+  point. With a largest step of 10 ns or more, an analog bench clock seen through a bridge, or a few fF less on
+  the comparator's latch nodes, the run stopped within a few microseconds. The decks now clock the sequencer from
+  a digital oscillator that also drives the CLK pin through a bridge with 1 ns edges, keep the largest step at
+  5 ns, ramp the supplies in 100 ns, and the comparator has wire-load estimates on its latch and SR nodes.
+- **A whole-circuit frame took 8 CPU minutes at reltol 1e-4** (demo, tt). Device evaluation took 80 % of the time.
+  reltol 1e-3 with abstol 1e-10 and chgtol 1e-13 halves the time points and reads the output within 10 uV of the
+  tight run.
+- **The swapped-input fault ran the stability bench for 30 minutes** at the fast corner, in ngspice's transient
+  fallback for the operating point. The bench now limits that fallback to 1 us.
+
