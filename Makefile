@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 
-.PHONY: all netlists rtl check reset-bench demo test clean
+.PHONY: all netlists rtl check reset-bench demo plot test clean
 
 all: netlists rtl
 
@@ -52,6 +52,11 @@ reset-bench: build/tests/reset_tb.vvp
 # One auto-ranged frame at the typical corner: make demo Q=2.592 (pC)
 demo: netlists rtl
 	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
+
+# Waveforms of the demo frame at the typical corner into doc/frame.png (needs matplotlib)
+plot: demo
+	python3 scripts/plot_frame.py build/signoff/kobalt_span.sim.demo/spec/demo/tt_q_$(Q)/frame_waves.txt \
+		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
 
 # What CI runs
 test: netlists rtl check

@@ -5,8 +5,7 @@
 
 * Looser charge and current tolerances than the block benches' halve the time points of a frame. One frame at
 * 2.592 pC read 1.14905 V at tt against 1.14906 V with reltol 1e-4 and the default abstol and chgtol.
-* The decks keep the largest time step at 5 ns: with 10 ns or more the transient stopped with "timestep too
-* small" at clock edges, where the sequencer in d_cosim cannot step back in time.
+* The decks keep the largest time step at 5 ns, which stopped fewer runs at clock events than 10 ns or more.
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .include $ROOT/spice/kobalt_span_analog.spice
 
@@ -18,20 +17,19 @@ vref_source vref_bench 0 pwl(0 0 100n 2.0)
 rref vref_bench vref 50
 
 * Clock, 4 MHz, started once the supplies are up
-* A digital oscillator clocks the sequencer directly and reaches the CLK pin through a bridge with 1 ns
-* edges and 100 ohm. An analog pulse source here, seen by the sequencer through a bridge, made the
-* transient stop at clock edges with "timestep too small".
+* The sequencer is clocked by a digital oscillator, 1 ns after the bench's pulse source reaches the CLK pin,
+* so that no analog edge starts on a clock event. The transient stopped with "timestep too small" within
+* 70 ps of such events, because the sequencer in d_cosim cannot step back in time.
 vclk_control clk_control 0 0
 aclk_free clk_control d_clk_free clock_oscillator
 .model clock_oscillator d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=180
-+ rise_delay=10p fall_delay=10p
++ rise_delay=1n fall_delay=1n
 vclk_enable clk_enable 0 pwl(0 0 {5.5*tclk} 0 {5.5*tclk + 1n} 1)
 aclk_enable [clk_enable] [d_clk_enable] enable_bridge
 .model enable_bridge adc_bridge in_low=0.5 in_high=0.5
 aclk_gate [d_clk_free d_clk_enable] d_clk clock_gate
 .model clock_gate d_and rise_delay=10p fall_delay=10p
-aclk_out [d_clk] [clk_bench] clock_bridge
-.model clock_bridge dac_bridge out_low=0 out_high={dvdd} t_rise=1n t_fall=1n
+vclk clk_bench 0 pulse(0 {dvdd} {6*tclk} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_bench clk 100
 
 * Reset, released once the supplies are up

@@ -18,6 +18,7 @@ ipd in 0 pwl(0 0 {window - 1u} 0 {window - 1u + 2n} {q*1p/25u} {window + 26u} {q
 vq q_param 0 {q}
 
 .save v(q_param) v(cmim_param) v(dvdd) v(out) v(sar) v(vref) v(range2) v(range1) v(range0) v(valid) v(ovr)
+.save v(xchannel.int_out) v(xchannel.pga_out)
 
 .control
 let tclk = 250n
@@ -25,6 +26,7 @@ let tframe = 122*tclk
 let tfirst = 4u
 let tend = tfirst + 119*tclk + 1.2u
 tran 1n $&tend 0 5n uic
+wrdata frame_waves.txt v(xchannel.int_out) v(xchannel.pga_out) v(out) v(sar)
 * A vector needs two values, so the one frame's entries are given twice.
 let nframes = 1
 let qv = v(q_param)[0]

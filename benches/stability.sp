@@ -4,22 +4,19 @@ Kobalt-span loop stability: integrator, PGA and S/H
 
 * Every name in this part carries int_ after the element letter, as the PGA's carry pga_ and
 * the S/H's sh_, so that the three parts share nothing but ground and one AC analysis serves all.
+* The bias cell is left out: with one for each of the 40 instances the operating point did not
+* converge at the fast corner. Its output spans 3.7 to 6.8 uA over the corners against the 5 uA here.
 
 * supplies and references
 Vint_avdd int_avdd 0 {vdd}
 Vint_vcmi int_vcmi_src 0 dc 0.6
 Vint_vref int_vref_src 0 2.0
 
-* Every instance has its own output of a bias cell, its own 25 kohm
+* Every instance has its own 5 uA bias current from the bench, its own 25 kohm
 * V_CMI source resistance, photodiode, load and 1 A AC current source. TRACK stays closed.
 * No signal may pass between instances through a shared node, since each figure is read from
 * the node voltages of its own instances.
 * Ports: AVDD AVSS IBIAS VCMI IN OUT RST RST_B TRACK TRACK_B FLOAT
-
-* bias cells, one output for each instance below
-Xint_bias1 int_avdd 0 int_ib_reset_o int_ib_reset_i int_ib_reset8_o int_ib_reset8_i int_ib_gain1_o int_ib_gain1_i int_ib_gain8_o bias
-Xint_bias2 int_avdd 0 int_ib_gain8_i int_ib_dc1 int_ib_dc2 int_ib_dc3 int_ib_dc4 int_ib_spare int_ib_spare bias
-Xint_dspare int_ib_spare int_ib_spare 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 
 * Loop gain. Each configuration is two instances of the cell, one with an AC current into OUT
 * and one into IN. The two responses give the impedance matrix of OUT and IN. Its non-reciprocal
@@ -29,12 +26,14 @@ Xint_dspare int_ib_spare int_ib_spare 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 * operating point at the reset level; it is open at every frequency of the analysis.
 
 * reset at gain 1
+Iint_b_reset_o int_avdd int_ib_reset_o 5u
 Rint_cm_reset_o int_vcmi_src int_cm_reset_o 25k
 Xint_reset_o int_avdd 0 int_ib_reset_o int_cm_reset_o int_in_reset_o int_out_reset_o int_avdd 0 int_avdd 0 0 integrator
 Cint_pd_reset_o int_in_reset_o 0 25p
 Rint_vr_reset_o int_vref_src int_vr_reset_o 50
 Xint_ld_reset_o int_out_reset_o int_vr_reset_o int_avdd int_load
 Iint_ac_reset_o 0 int_out_reset_o dc 0 ac 1
+Iint_b_reset_i int_avdd int_ib_reset_i 5u
 Rint_cm_reset_i int_vcmi_src int_cm_reset_i 25k
 Xint_reset_i int_avdd 0 int_ib_reset_i int_cm_reset_i int_in_reset_i int_out_reset_i int_avdd 0 int_avdd 0 0 integrator
 Cint_pd_reset_i int_in_reset_i 0 25p
@@ -43,12 +42,14 @@ Xint_ld_reset_i int_out_reset_i int_vr_reset_i int_avdd int_load
 Iint_ac_reset_i 0 int_in_reset_i dc 0 ac 1
 
 * reset at gain 8
+Iint_b_reset8_o int_avdd int_ib_reset8_o 5u
 Rint_cm_reset8_o int_vcmi_src int_cm_reset8_o 25k
 Xint_reset8_o int_avdd 0 int_ib_reset8_o int_cm_reset8_o int_in_reset8_o int_out_reset8_o int_avdd 0 int_avdd 0 int_avdd integrator
 Cint_pd_reset8_o int_in_reset8_o 0 25p
 Rint_vr_reset8_o int_vref_src int_vr_reset8_o 50
 Xint_ld_reset8_o int_out_reset8_o int_vr_reset8_o int_avdd int_load
 Iint_ac_reset8_o 0 int_out_reset8_o dc 0 ac 1
+Iint_b_reset8_i int_avdd int_ib_reset8_i 5u
 Rint_cm_reset8_i int_vcmi_src int_cm_reset8_i 25k
 Xint_reset8_i int_avdd 0 int_ib_reset8_i int_cm_reset8_i int_in_reset8_i int_out_reset8_i int_avdd 0 int_avdd 0 int_avdd integrator
 Cint_pd_reset8_i int_in_reset8_i 0 25p
@@ -57,6 +58,7 @@ Xint_ld_reset8_i int_out_reset8_i int_vr_reset8_i int_avdd int_load
 Iint_ac_reset8_i 0 int_in_reset8_i dc 0 ac 1
 
 * integration at gain 1, all units
+Iint_b_gain1_o int_avdd int_ib_gain1_o 5u
 Rint_cm_gain1_o int_vcmi_src int_cm_gain1_o 25k
 Xint_gain1_o int_avdd 0 int_ib_gain1_o int_cm_gain1_o int_in_gain1_o int_out_gain1_o 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_gain1_o int_in_gain1_o 0 25p
@@ -64,6 +66,7 @@ Rint_vr_gain1_o int_vref_src int_vr_gain1_o 50
 Xint_ld_gain1_o int_out_gain1_o int_vr_gain1_o int_avdd int_load
 Iint_ac_gain1_o 0 int_out_gain1_o dc 0 ac 1
 Lint_gain1_o int_out_gain1_o int_in_gain1_o 1e12
+Iint_b_gain1_i int_avdd int_ib_gain1_i 5u
 Rint_cm_gain1_i int_vcmi_src int_cm_gain1_i 25k
 Xint_gain1_i int_avdd 0 int_ib_gain1_i int_cm_gain1_i int_in_gain1_i int_out_gain1_i 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_gain1_i int_in_gain1_i 0 25p
@@ -73,6 +76,7 @@ Iint_ac_gain1_i 0 int_in_gain1_i dc 0 ac 1
 Lint_gain1_i int_out_gain1_i int_in_gain1_i 1e12
 
 * integration at gain 8, unit 0 only
+Iint_b_gain8_o int_avdd int_ib_gain8_o 5u
 Rint_cm_gain8_o int_vcmi_src int_cm_gain8_o 25k
 Xint_gain8_o int_avdd 0 int_ib_gain8_o int_cm_gain8_o int_in_gain8_o int_out_gain8_o 0 int_avdd int_avdd 0 int_avdd integrator
 Cint_pd_gain8_o int_in_gain8_o 0 25p
@@ -80,6 +84,7 @@ Rint_vr_gain8_o int_vref_src int_vr_gain8_o 50
 Xint_ld_gain8_o int_out_gain8_o int_vr_gain8_o int_avdd int_load
 Iint_ac_gain8_o 0 int_out_gain8_o dc 0 ac 1
 Lint_gain8_o int_out_gain8_o int_in_gain8_o 1e12
+Iint_b_gain8_i int_avdd int_ib_gain8_i 5u
 Rint_cm_gain8_i int_vcmi_src int_cm_gain8_i 25k
 Xint_gain8_i int_avdd 0 int_ib_gain8_i int_cm_gain8_i int_in_gain8_i int_out_gain8_i 0 int_avdd int_avdd 0 int_avdd integrator
 Cint_pd_gain8_i int_in_gain8_i 0 25p
@@ -93,6 +98,7 @@ Lint_gain8_i int_out_gain8_i int_in_gain8_i 1e12
 * and a large L, so that OUT sits at V_CMI plus the shift.
 
 * OUT at 0.6 V
+Iint_b_dc1 int_avdd int_ib_dc1 5u
 Rint_cm_dc1 int_vcmi_src int_cm_dc1 25k
 Xint_dc1 int_avdd 0 int_ib_dc1 int_cm_dc1 int_in_dc1 int_out_dc1 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_dc1 int_in_dc1 0 25p
@@ -103,6 +109,7 @@ Vint_sh_dc1 int_out_dc1 int_sh_dc1 0
 Lint_dc1 int_sh_dc1 int_in_dc1 1e12
 
 * OUT at 1.0 V
+Iint_b_dc2 int_avdd int_ib_dc2 5u
 Rint_cm_dc2 int_vcmi_src int_cm_dc2 25k
 Xint_dc2 int_avdd 0 int_ib_dc2 int_cm_dc2 int_in_dc2 int_out_dc2 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_dc2 int_in_dc2 0 25p
@@ -113,6 +120,7 @@ Vint_sh_dc2 int_out_dc2 int_sh_dc2 0.4
 Lint_dc2 int_sh_dc2 int_in_dc2 1e12
 
 * OUT at 1.4 V
+Iint_b_dc3 int_avdd int_ib_dc3 5u
 Rint_cm_dc3 int_vcmi_src int_cm_dc3 25k
 Xint_dc3 int_avdd 0 int_ib_dc3 int_cm_dc3 int_in_dc3 int_out_dc3 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_dc3 int_in_dc3 0 25p
@@ -123,6 +131,7 @@ Vint_sh_dc3 int_out_dc3 int_sh_dc3 0.8
 Lint_dc3 int_sh_dc3 int_in_dc3 1e12
 
 * OUT at 1.75 V
+Iint_b_dc4 int_avdd int_ib_dc4 5u
 Rint_cm_dc4 int_vcmi_src int_cm_dc4 25k
 Xint_dc4 int_avdd 0 int_ib_dc4 int_cm_dc4 int_in_dc4 int_out_dc4 0 int_avdd int_avdd 0 0 integrator
 Cint_pd_dc4 int_in_dc4 0 25p
@@ -157,8 +166,8 @@ Cint_comp out 0 20f
 
 * configuration: switches from DC sources, own VREF, IN and bias, S/H input and comparator loads
 .subckt pga_cfg out vdd params: rst=0 cc=0 o0=0 o1=0 o2=0 o3=0 r0=0 r1=0 r2=0 r3=0 lvl=2.0 vin=1.2 trk=0 inj=0
-Xbias vdd 0 ib ibs ib_spare ib_spare ib_spare ib_spare ib_spare bias
-Xdspare ib_spare ib_spare 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
+Ib vdd ib 5u
+Ibs vdd ibs 5u
 Vref refsrc 0 2.0
 Rref refsrc ref 50
 Vin insrc 0 {vin}
@@ -204,8 +213,7 @@ Cwire out 0 30f
 
 * the same without the S/H, for the DC gain
 .subckt pga_bare out vdd params: rst=0 cc=0 o0=0 o1=0 o2=0 o3=0 r0=0 r1=0 r2=0 r3=0 lvl=2.0 vin=1.2 inj=0
-Xbias vdd 0 ib ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare bias
-Xdspare ib_spare ib_spare 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
+Ib vdd ib 5u
 Vref refsrc 0 2.0
 Rref refsrc ref 50
 Vin insrc 0 {vin}
@@ -284,8 +292,7 @@ Xpga_g200_s pga_g200_s pga_vdd pga_bare o0=1 o1=1 o2=1 o3=1 lvl=2.0 inj=1
 
 * configuration: own bias, VCMS tap, input source and SAR input
 .subckt sh_cfg out vdd params: trk=0 lvl=1.5 inj=0 sar=1
-Xbias vdd 0 ib ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare bias
-Xdspare ib_spare ib_spare 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
+Ib vdd ib 5u
 Vcms cmssrc 0 1.1
 Rcms cmssrc cms 25k
 Vin insrc 0 {lvl}

@@ -28,11 +28,12 @@ First review
      - After a range switch, charge held at the first CDS sample counted -7 times (9.6 pC read 8.93 pC with
        the current starting 1 us early).
      - blocks function, frames8, trim, agree
-     - The integrator reset is released with all eight units in feedback. Seven units float a few ns after the
-       first CDS sample, by a delay in their switch driver inside the integrator cell, and reconnect on a
-       decision.
+     - The integrator reset is released with all eight units in feedback. Seven units float one cycle after the
+       first CDS sample (cycle 9), once the integrator output has settled from the PGA's release, and reconnect
+       on a decision. Charge of that cycle counts at gain 1, a gain error of 0.9 % at gain 8 that trim removes.
      - autorange and frames8 feed the photocurrent from 1 us before each window; frames8 frame 8 (range 4 after a
-       switch near cycle 99); check "integrator released at 7 with all units"
+       switch near cycle 99); checks "integrator released at 7 with all units" and "units float at 9 only at
+       gain 8"
    * - 3
      - Cc opening and the integrator reset on the same edge: 1 ns of overlap moves a 12 pC reading by 11 %.
      - blocks swing, autorange, agree

@@ -422,7 +422,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 1210 0 0 {name=l174 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2320 1270 0 0 {name=l175 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 2280 1240 0 0 {name=l176 sig_type=std_logic lab=U0_OUT}
+C {lab_pin.sym} 2280 1240 0 0 {name=l176 sig_type=std_logic lab=u0_out_d}
 C {lab_pin.sym} 2320 1240 0 0 {name=l177 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 2340 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 1240 0 0 {name=MUOP0
@@ -435,7 +435,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2740 1270 0 0 {name=l180 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2740 1210 0 0 {name=l181 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 2700 1240 0 0 {name=l182 sig_type=std_logic lab=U0_OUT_B}
+C {lab_pin.sym} 2700 1240 0 0 {name=l182 sig_type=std_logic lab=u0_out_b_d}
 C {lab_pin.sym} 2740 1240 0 0 {name=l183 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 2760 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 1240 0 0 {name=MURN0
@@ -448,7 +448,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3160 1210 0 0 {name=l186 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3160 1270 0 0 {name=l187 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 3120 1240 0 0 {name=l188 sig_type=std_logic lab=U0_REF}
+C {lab_pin.sym} 3120 1240 0 0 {name=l188 sig_type=std_logic lab=u0_ref_d}
 C {lab_pin.sym} 3160 1240 0 0 {name=l189 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 3180 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1500 0 0 {name=MURP0
@@ -461,7 +461,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 1530 0 0 {name=l192 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 220 1470 0 0 {name=l193 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 180 1500 0 0 {name=l194 sig_type=std_logic lab=U0_REF_B}
+C {lab_pin.sym} 180 1500 0 0 {name=l194 sig_type=std_logic lab=u0_ref_b_d}
 C {lab_pin.sym} 220 1500 0 0 {name=l195 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 1500 0 0 {name=CU1_0
@@ -483,7 +483,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1060 1470 0 0 {name=l202 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1060 1530 0 0 {name=l203 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1020 1500 0 0 {name=l204 sig_type=std_logic lab=U1_OUT}
+C {lab_pin.sym} 1020 1500 0 0 {name=l204 sig_type=std_logic lab=u1_out_d}
 C {lab_pin.sym} 1060 1500 0 0 {name=l205 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 1080 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1500 0 0 {name=MUOP1
@@ -496,7 +496,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 1530 0 0 {name=l208 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 1470 0 0 {name=l209 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1440 1500 0 0 {name=l210 sig_type=std_logic lab=U1_OUT_B}
+C {lab_pin.sym} 1440 1500 0 0 {name=l210 sig_type=std_logic lab=u1_out_b_d}
 C {lab_pin.sym} 1480 1500 0 0 {name=l211 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 1500 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 1500 0 0 {name=MURN1
@@ -509,7 +509,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1900 1470 0 0 {name=l214 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1900 1530 0 0 {name=l215 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1860 1500 0 0 {name=l216 sig_type=std_logic lab=U1_REF}
+C {lab_pin.sym} 1860 1500 0 0 {name=l216 sig_type=std_logic lab=u1_ref_d}
 C {lab_pin.sym} 1900 1500 0 0 {name=l217 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 1920 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1500 0 0 {name=MURP1
@@ -522,7 +522,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 1530 0 0 {name=l220 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2320 1470 0 0 {name=l221 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 2280 1500 0 0 {name=l222 sig_type=std_logic lab=U1_REF_B}
+C {lab_pin.sym} 2280 1500 0 0 {name=l222 sig_type=std_logic lab=u1_ref_b_d}
 C {lab_pin.sym} 2320 1500 0 0 {name=l223 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 2340 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 1500 0 0 {name=CU2_0
@@ -553,7 +553,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 1730 0 0 {name=l234 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 220 1790 0 0 {name=l235 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 180 1760 0 0 {name=l236 sig_type=std_logic lab=U2_OUT}
+C {lab_pin.sym} 180 1760 0 0 {name=l236 sig_type=std_logic lab=u2_out_d}
 C {lab_pin.sym} 220 1760 0 0 {name=l237 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 240 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 1760 0 0 {name=MUOP2
@@ -566,7 +566,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 1790 0 0 {name=l240 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 640 1730 0 0 {name=l241 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 600 1760 0 0 {name=l242 sig_type=std_logic lab=U2_OUT_B}
+C {lab_pin.sym} 600 1760 0 0 {name=l242 sig_type=std_logic lab=u2_out_b_d}
 C {lab_pin.sym} 640 1760 0 0 {name=l243 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 660 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1760 0 0 {name=MURN2
@@ -579,7 +579,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1060 1730 0 0 {name=l246 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1060 1790 0 0 {name=l247 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1020 1760 0 0 {name=l248 sig_type=std_logic lab=U2_REF}
+C {lab_pin.sym} 1020 1760 0 0 {name=l248 sig_type=std_logic lab=u2_ref_d}
 C {lab_pin.sym} 1060 1760 0 0 {name=l249 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 1080 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1760 0 0 {name=MURP2
@@ -592,7 +592,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 1790 0 0 {name=l252 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1480 1730 0 0 {name=l253 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1440 1760 0 0 {name=l254 sig_type=std_logic lab=U2_REF_B}
+C {lab_pin.sym} 1440 1760 0 0 {name=l254 sig_type=std_logic lab=u2_ref_b_d}
 C {lab_pin.sym} 1480 1760 0 0 {name=l255 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 1500 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 1760 0 0 {name=CU3_0
@@ -641,7 +641,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 1990 0 0 {name=l274 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 220 2050 0 0 {name=l275 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 180 2020 0 0 {name=l276 sig_type=std_logic lab=U3_OUT}
+C {lab_pin.sym} 180 2020 0 0 {name=l276 sig_type=std_logic lab=u3_out_d}
 C {lab_pin.sym} 220 2020 0 0 {name=l277 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 240 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 2020 0 0 {name=MUOP3
@@ -654,7 +654,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 2050 0 0 {name=l280 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 640 1990 0 0 {name=l281 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 600 2020 0 0 {name=l282 sig_type=std_logic lab=U3_OUT_B}
+C {lab_pin.sym} 600 2020 0 0 {name=l282 sig_type=std_logic lab=u3_out_b_d}
 C {lab_pin.sym} 640 2020 0 0 {name=l283 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 660 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2020 0 0 {name=MURN3
@@ -667,7 +667,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1060 1990 0 0 {name=l286 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1060 2050 0 0 {name=l287 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 1020 2020 0 0 {name=l288 sig_type=std_logic lab=U3_REF}
+C {lab_pin.sym} 1020 2020 0 0 {name=l288 sig_type=std_logic lab=u3_ref_d}
 C {lab_pin.sym} 1060 2020 0 0 {name=l289 sig_type=std_logic lab=AVSS}
 T {scaled with the unit count} 1080 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 2020 0 0 {name=MURP3
@@ -680,7 +680,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 2050 0 0 {name=l292 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1480 1990 0 0 {name=l293 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 1440 2020 0 0 {name=l294 sig_type=std_logic lab=U3_REF_B}
+C {lab_pin.sym} 1440 2020 0 0 {name=l294 sig_type=std_logic lab=u3_ref_b_d}
 C {lab_pin.sym} 1480 2020 0 0 {name=l295 sig_type=std_logic lab=AVDD}
 T {scaled with the unit count} 1500 2060 0 0 0.2 0.2 {}
 T {reset} 1860 1980 0 0 0.2 0.2 {}
@@ -728,3 +728,404 @@ value=10f}
 C {lab_pin.sym} 620 2250 0 0 {name=l319 sig_type=std_logic lab=A}
 C {lab_pin.sym} 620 2310 0 0 {name=l320 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 650 2320 0 0 0.2 0.2 {}
+T {Unit switch drivers. One long inverter on every control, so that the reset switch opens about 3 ns before any unit plate moves; with all three on one edge the output at gain 8 moved by 8 mV.} 4200 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 200 0 0 {name=MDP0O
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 170 0 1 {name=ldp1s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4180 200 0 0 {name=ldp1g sig_type=std_logic lab=U0_OUT_B}
+C {lab_pin.sym} 4220 230 0 1 {name=ldp1d sig_type=std_logic lab=u0_out_d}
+C {lab_pin.sym} 4220 200 0 1 {name=ldp1b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 320 0 0 {name=MDN0O
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 290 0 1 {name=ldn1d sig_type=std_logic lab=u0_out_d}
+C {lab_pin.sym} 4180 320 0 0 {name=ldn1g sig_type=std_logic lab=U0_OUT_B}
+C {lab_pin.sym} 4220 350 0 1 {name=ldn1s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4220 320 0 1 {name=ldn1b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U0_OUT_B} 4140 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 200 0 0 {name=MDP0OB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 170 0 1 {name=ldp2s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4600 200 0 0 {name=ldp2g sig_type=std_logic lab=U0_OUT}
+C {lab_pin.sym} 4640 230 0 1 {name=ldp2d sig_type=std_logic lab=u0_out_b_d}
+C {lab_pin.sym} 4640 200 0 1 {name=ldp2b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 320 0 0 {name=MDN0OB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 290 0 1 {name=ldn2d sig_type=std_logic lab=u0_out_b_d}
+C {lab_pin.sym} 4600 320 0 0 {name=ldn2g sig_type=std_logic lab=U0_OUT}
+C {lab_pin.sym} 4640 350 0 1 {name=ldn2s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 320 0 1 {name=ldn2b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U0_OUT} 4560 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 200 0 0 {name=MDP0R
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 170 0 1 {name=ldp3s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5020 200 0 0 {name=ldp3g sig_type=std_logic lab=U0_REF_B}
+C {lab_pin.sym} 5060 230 0 1 {name=ldp3d sig_type=std_logic lab=u0_ref_d}
+C {lab_pin.sym} 5060 200 0 1 {name=ldp3b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 320 0 0 {name=MDN0R
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 290 0 1 {name=ldn3d sig_type=std_logic lab=u0_ref_d}
+C {lab_pin.sym} 5020 320 0 0 {name=ldn3g sig_type=std_logic lab=U0_REF_B}
+C {lab_pin.sym} 5060 350 0 1 {name=ldn3s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 320 0 1 {name=ldn3b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U0_REF_B} 4980 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5460 200 0 0 {name=MDP0RB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 170 0 1 {name=ldp4s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5440 200 0 0 {name=ldp4g sig_type=std_logic lab=U0_REF}
+C {lab_pin.sym} 5480 230 0 1 {name=ldp4d sig_type=std_logic lab=u0_ref_b_d}
+C {lab_pin.sym} 5480 200 0 1 {name=ldp4b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 320 0 0 {name=MDN0RB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 290 0 1 {name=ldn4d sig_type=std_logic lab=u0_ref_b_d}
+C {lab_pin.sym} 5440 320 0 0 {name=ldn4g sig_type=std_logic lab=U0_REF}
+C {lab_pin.sym} 5480 350 0 1 {name=ldn4s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5480 320 0 1 {name=ldn4b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U0_REF} 5400 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 500 0 0 {name=MDP1O
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 470 0 1 {name=ldp5s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4180 500 0 0 {name=ldp5g sig_type=std_logic lab=U1_OUT_B}
+C {lab_pin.sym} 4220 530 0 1 {name=ldp5d sig_type=std_logic lab=u1_out_d}
+C {lab_pin.sym} 4220 500 0 1 {name=ldp5b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 620 0 0 {name=MDN1O
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 590 0 1 {name=ldn5d sig_type=std_logic lab=u1_out_d}
+C {lab_pin.sym} 4180 620 0 0 {name=ldn5g sig_type=std_logic lab=U1_OUT_B}
+C {lab_pin.sym} 4220 650 0 1 {name=ldn5s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4220 620 0 1 {name=ldn5b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U1_OUT_B} 4140 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 500 0 0 {name=MDP1OB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 470 0 1 {name=ldp6s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4600 500 0 0 {name=ldp6g sig_type=std_logic lab=U1_OUT}
+C {lab_pin.sym} 4640 530 0 1 {name=ldp6d sig_type=std_logic lab=u1_out_b_d}
+C {lab_pin.sym} 4640 500 0 1 {name=ldp6b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 620 0 0 {name=MDN1OB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 590 0 1 {name=ldn6d sig_type=std_logic lab=u1_out_b_d}
+C {lab_pin.sym} 4600 620 0 0 {name=ldn6g sig_type=std_logic lab=U1_OUT}
+C {lab_pin.sym} 4640 650 0 1 {name=ldn6s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 620 0 1 {name=ldn6b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U1_OUT} 4560 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 500 0 0 {name=MDP1R
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 470 0 1 {name=ldp7s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5020 500 0 0 {name=ldp7g sig_type=std_logic lab=U1_REF_B}
+C {lab_pin.sym} 5060 530 0 1 {name=ldp7d sig_type=std_logic lab=u1_ref_d}
+C {lab_pin.sym} 5060 500 0 1 {name=ldp7b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 620 0 0 {name=MDN1R
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 590 0 1 {name=ldn7d sig_type=std_logic lab=u1_ref_d}
+C {lab_pin.sym} 5020 620 0 0 {name=ldn7g sig_type=std_logic lab=U1_REF_B}
+C {lab_pin.sym} 5060 650 0 1 {name=ldn7s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 620 0 1 {name=ldn7b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U1_REF_B} 4980 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5460 500 0 0 {name=MDP1RB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 470 0 1 {name=ldp8s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5440 500 0 0 {name=ldp8g sig_type=std_logic lab=U1_REF}
+C {lab_pin.sym} 5480 530 0 1 {name=ldp8d sig_type=std_logic lab=u1_ref_b_d}
+C {lab_pin.sym} 5480 500 0 1 {name=ldp8b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 620 0 0 {name=MDN1RB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 590 0 1 {name=ldn8d sig_type=std_logic lab=u1_ref_b_d}
+C {lab_pin.sym} 5440 620 0 0 {name=ldn8g sig_type=std_logic lab=U1_REF}
+C {lab_pin.sym} 5480 650 0 1 {name=ldn8s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5480 620 0 1 {name=ldn8b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U1_REF} 5400 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 800 0 0 {name=MDP2O
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 770 0 1 {name=ldp9s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4180 800 0 0 {name=ldp9g sig_type=std_logic lab=U2_OUT_B}
+C {lab_pin.sym} 4220 830 0 1 {name=ldp9d sig_type=std_logic lab=u2_out_d}
+C {lab_pin.sym} 4220 800 0 1 {name=ldp9b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 920 0 0 {name=MDN2O
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 890 0 1 {name=ldn9d sig_type=std_logic lab=u2_out_d}
+C {lab_pin.sym} 4180 920 0 0 {name=ldn9g sig_type=std_logic lab=U2_OUT_B}
+C {lab_pin.sym} 4220 950 0 1 {name=ldn9s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4220 920 0 1 {name=ldn9b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U2_OUT_B} 4140 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 800 0 0 {name=MDP2OB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 770 0 1 {name=ldp10s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4600 800 0 0 {name=ldp10g sig_type=std_logic lab=U2_OUT}
+C {lab_pin.sym} 4640 830 0 1 {name=ldp10d sig_type=std_logic lab=u2_out_b_d}
+C {lab_pin.sym} 4640 800 0 1 {name=ldp10b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 920 0 0 {name=MDN2OB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 890 0 1 {name=ldn10d sig_type=std_logic lab=u2_out_b_d}
+C {lab_pin.sym} 4600 920 0 0 {name=ldn10g sig_type=std_logic lab=U2_OUT}
+C {lab_pin.sym} 4640 950 0 1 {name=ldn10s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 920 0 1 {name=ldn10b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U2_OUT} 4560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 800 0 0 {name=MDP2R
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 770 0 1 {name=ldp11s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5020 800 0 0 {name=ldp11g sig_type=std_logic lab=U2_REF_B}
+C {lab_pin.sym} 5060 830 0 1 {name=ldp11d sig_type=std_logic lab=u2_ref_d}
+C {lab_pin.sym} 5060 800 0 1 {name=ldp11b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 920 0 0 {name=MDN2R
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 890 0 1 {name=ldn11d sig_type=std_logic lab=u2_ref_d}
+C {lab_pin.sym} 5020 920 0 0 {name=ldn11g sig_type=std_logic lab=U2_REF_B}
+C {lab_pin.sym} 5060 950 0 1 {name=ldn11s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 920 0 1 {name=ldn11b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U2_REF_B} 4980 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5460 800 0 0 {name=MDP2RB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 770 0 1 {name=ldp12s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5440 800 0 0 {name=ldp12g sig_type=std_logic lab=U2_REF}
+C {lab_pin.sym} 5480 830 0 1 {name=ldp12d sig_type=std_logic lab=u2_ref_b_d}
+C {lab_pin.sym} 5480 800 0 1 {name=ldp12b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 920 0 0 {name=MDN2RB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 890 0 1 {name=ldn12d sig_type=std_logic lab=u2_ref_b_d}
+C {lab_pin.sym} 5440 920 0 0 {name=ldn12g sig_type=std_logic lab=U2_REF}
+C {lab_pin.sym} 5480 950 0 1 {name=ldn12s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5480 920 0 1 {name=ldn12b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U2_REF} 5400 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1100 0 0 {name=MDP3O
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1070 0 1 {name=ldp13s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4180 1100 0 0 {name=ldp13g sig_type=std_logic lab=U3_OUT_B}
+C {lab_pin.sym} 4220 1130 0 1 {name=ldp13d sig_type=std_logic lab=u3_out_d}
+C {lab_pin.sym} 4220 1100 0 1 {name=ldp13b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1220 0 0 {name=MDN3O
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1190 0 1 {name=ldn13d sig_type=std_logic lab=u3_out_d}
+C {lab_pin.sym} 4180 1220 0 0 {name=ldn13g sig_type=std_logic lab=U3_OUT_B}
+C {lab_pin.sym} 4220 1250 0 1 {name=ldn13s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4220 1220 0 1 {name=ldn13b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U3_OUT_B} 4140 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 1100 0 0 {name=MDP3OB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 1070 0 1 {name=ldp14s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4600 1100 0 0 {name=ldp14g sig_type=std_logic lab=U3_OUT}
+C {lab_pin.sym} 4640 1130 0 1 {name=ldp14d sig_type=std_logic lab=u3_out_b_d}
+C {lab_pin.sym} 4640 1100 0 1 {name=ldp14b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 1220 0 0 {name=MDN3OB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 1190 0 1 {name=ldn14d sig_type=std_logic lab=u3_out_b_d}
+C {lab_pin.sym} 4600 1220 0 0 {name=ldn14g sig_type=std_logic lab=U3_OUT}
+C {lab_pin.sym} 4640 1250 0 1 {name=ldn14s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 1220 0 1 {name=ldn14b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U3_OUT} 4560 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 1100 0 0 {name=MDP3R
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 1070 0 1 {name=ldp15s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5020 1100 0 0 {name=ldp15g sig_type=std_logic lab=U3_REF_B}
+C {lab_pin.sym} 5060 1130 0 1 {name=ldp15d sig_type=std_logic lab=u3_ref_d}
+C {lab_pin.sym} 5060 1100 0 1 {name=ldp15b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 1220 0 0 {name=MDN3R
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 1190 0 1 {name=ldn15d sig_type=std_logic lab=u3_ref_d}
+C {lab_pin.sym} 5020 1220 0 0 {name=ldn15g sig_type=std_logic lab=U3_REF_B}
+C {lab_pin.sym} 5060 1250 0 1 {name=ldn15s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 1220 0 1 {name=ldn15b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U3_REF_B} 4980 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5460 1100 0 0 {name=MDP3RB
+l=3u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 1070 0 1 {name=ldp16s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5440 1100 0 0 {name=ldp16g sig_type=std_logic lab=U3_REF}
+C {lab_pin.sym} 5480 1130 0 1 {name=ldp16d sig_type=std_logic lab=u3_ref_b_d}
+C {lab_pin.sym} 5480 1100 0 1 {name=ldp16b sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 1220 0 0 {name=MDN3RB
+l=3u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 1190 0 1 {name=ldn16d sig_type=std_logic lab=u3_ref_b_d}
+C {lab_pin.sym} 5440 1220 0 0 {name=ldn16g sig_type=std_logic lab=U3_REF}
+C {lab_pin.sym} 5480 1250 0 1 {name=ldn16s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5480 1220 0 1 {name=ldn16b sig_type=std_logic lab=AVSS}
+T {3 ns, inverts U3_REF} 5400 1270 0 0 0.2 0.2 {}

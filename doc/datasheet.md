@@ -27,7 +27,9 @@ the window has closed. The eight ranges run from gain 1 (up to 12 pC) to gain 64
 
 A frame takes 120 cycles of CLK (30 us) from the edge on which START is seen. The window of integration runs from
 cycle 8 to cycle 108 (25.0 us) and is set by the two correlated double samples: the release of the PGA reset and the
-opening of the PGA's input capacitor. The integrator starts each frame at gain 8. While it integrates, the range
+opening of the PGA's input capacitor. The integrator starts each frame with all eight feedback units and floats
+seven of them one cycle after the window opens, which puts it at gain 8; the charge of that first cycle is
+therefore counted at gain 1, which reads 0.9 % low at gain 8 until trim. While it integrates, the range
 comparator compares its output with V_RC on every falling CLK edge, and a crossing reconnects the integrator's
 remaining feedback units within two cycles, which puts the integrator at gain 1 with every charge since its reset
 counted once. After the window the flash counts how many of its three thresholds the acquired PGA output has passed,

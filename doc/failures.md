@@ -21,6 +21,12 @@ showed them.
   sources for every instance.
 - **DC gain driven from the hold node was 1.2 dB off** (common-mode gain times loop gain). Now driven by a current
   into IN.
+- **Offset of 9 fC at gain 8** (demo at 0 pC, tt). The seven unit switches opened 8 ns after the PGA's reset
+  release, while the integrator output still rang from it by a few mV through Cc, and each floating plate kept that
+  error; seven plates over one unit made it 10 mV at the integrator output. Their own charge added 7.6 mV more. The
+  sequencer now floats the units one cycle after the first CDS sample, and a 0.3 um dummy on each plate takes back
+  the switch charge (float step within 0.2 mV at every corner on the integrator alone; 0.5 um dummies overshot to
+  -5.2 mV).
 - **Noise of 0.77 fC with the bias cell in place of an ideal 5 uA** (noise, tt). The bias cell's own noise reaches
   the OTA through its current mirrors. The row (1.0 fC) is met; the stretch (0.6 fC) is not.
 
@@ -38,6 +44,10 @@ showed them.
   0.29 V). Fixed with 0.35 V rppd drops, wider sinks and 2 um cascodes, giving 86 to 89 dB.
 - **Settle reading took the acquired level after cycle 110**, where the opening unit switches' charge sits on the
   floating plates (27 mV at OUT) until they join VREF. The acquired level is now read before cycle 110.
+- **Offset of 4.3 fC at gain 64 from the PGA's release** (demo at 0 pC, tt). In the whole channel the reset switch,
+  the units leaving VREF and the units joining OUT switched on one clock edge, and the acquired output moved by
+  2.9 mV. One 3 ns inverter on every unit-switch control inside the PGA now lets the reset open first; the output
+  at 0 pC went from 33.6 mV to 1.2 mV above VREF (0.23 fC).
 - **Reset-switch charge gave -14 mV at gain 8 with no charge** (settle, tt). A 5 um dummy device fixed it
   (+0.2 mV).
 - **Fast-corner settle error of 0.027 %.** Junction leakage from PMOS wells at AVDD onto the summing node and node A
