@@ -7,7 +7,7 @@ Kobalt-span frames8: one charge in each of the eight ranges and two late-decisio
 .param tfirst = 4u
 .param tframe = {122*tclk}
 .param q0 = 0.1p q1 = 0.3p q2 = 0.6p q3 = 0.95p q4 = 1.35p q5 = 2.4p q6 = 4.8p q7 = 9.0p
-.param q8 = 1.19p q9 = 1.2p
+.param q8 = 1.22p q9 = 1.2p
 .func window(i) {tfirst + i*tframe + 8*tclk}
 .func late(i) {tfirst + i*tframe + 100.5*tclk}
 
@@ -36,7 +36,7 @@ ilate in 0 pwl(0 0 {late(9)} 0 {late(9) + 2n} {q9/1.5u} {late(9) + 1.5u} {q9/1.5
 .save v(cmim_param) v(dvdd) v(out) v(sar) v(vref) v(range2) v(range1) v(range0) v(valid) v(ovr)
 
 .control
-compose charges values 0.1 0.3 0.6 0.95 1.35 2.4 4.8 9.0 1.19 1.2
+compose charges values 0.1 0.3 0.6 0.95 1.35 2.4 4.8 9.0 1.22 1.2
 compose ranges values 0 1 2 3 4 5 6 7 4 3
 compose ovrs values 0 0 0 0 0 0 0 0 0 1
 compose clips values 0 0 0 0 0 0 0 0 0 0

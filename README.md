@@ -43,6 +43,26 @@ Two commands do all the set-up and the work on a fresh machine:
 tests: the frame-record figures of `benches/frames.tcl`, the sequencer's frame order in Icarus, and the reset test
 against a planted missing reset.
 
+## Simulation time
+
+CPU time of each bench at the typical corner, from `signoff sim` runs on this machine with three to five runs
+side by side (user time, one ngspice thread each). The whole-circuit benches start with 4 us of power-up and then
+run back-to-back frames of 30.5 us.
+
+| Bench | Contents | CPU time |
+|---|---|---|
+| noise | .noise of integrator, PGA and bias | 14 s |
+| settle | three PGA and S/H copies, one frame | 17 s (slow corner) |
+| stability | 40 cell instances, one AC analysis | 3.6 min |
+| startup, shifters, comparator | bias ramp; shifter edges; comparator decisions | 3 s, 2 s, 16 s |
+| autorange | 4 frames | 11.5 min, so 2.9 min a frame |
+| swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
+| overrange | 2 frames | 5.6 min |
+| frames8 | 10 frames | FRAMES8_TIME |
+
+One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
+were planned, so `make test` needs about CI_TIME on 8 cores.
+
 ## Layout of the repository
 
 | Path | Contents |

@@ -84,4 +84,6 @@ showed them.
   tight run.
 - **The swapped-input fault ran the stability bench for 30 minutes** at the fast corner, in ngspice's transient
   fallback for the operating point. The bench now limits that fallback to 1 us.
+- **frames8's deadline frame stopped switching** (frames8, tt). With the units floating one cycle later, 1.19 pC
+  crossed V_RC after cycle 99 and read range 3 with OVR. The frame now holds 1.22 pC, which crosses near cycle 98.
 
