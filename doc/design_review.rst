@@ -90,8 +90,9 @@ Second review
        2 pF hold capacitor saw up to 8 % of FS of droop while VALID claimed a good value.
      - special case, wrong data to the SAR
      - VALID is cleared 40 cycles (10 us) after the hold starts, or earlier when the next frame tracks. The
-       datasheet gives the read window, and the S/H bench prints its droop over 10 us at the fast corner.
-     - check "VALID cleared after 40 cycles, RANGE kept"; settle bench figure ``sh_droop_10us_pct``
+       datasheet gives the read window, and the settle bench prints the S/H droop over 10 us (1.6 uV at the
+       fast corner).
+     - check "VALID cleared after 40 cycles, RANGE kept"; settle bench figure ``sh_droop_uv``
    * - 11
      - Steady light between 1.09 and 1.19 pC crosses V_RC after cycle 99 and raises OVR on a sound range-3 frame,
        so a user who discards OVR frames loses the whole record.

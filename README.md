@@ -2,11 +2,11 @@
 
 Kobalt-span is an auto-ranging photodiode charge front end for IHP SG13G2, delivered as an analog hard macro. It
 integrates the charge of a 25 pF photodiode over a 25 us window and hands a held voltage and a 3-bit range code to
-a SAR ADC. Eight ranges from gain 1 (12 pC) to gain 64 (0.2 pC) keep every reading between 45 % and 90 % of full
-scale, so small pulsatile signals and bright ambient light are read by the same channel. The range is chosen in two
-steps: a latched range comparator drops the integrator from gain 8 to gain 1 while it integrates, and after the
-window a three-threshold flash sets a charge-redistribution PGA to x8, x4, x2 or x1. A SystemVerilog sequencer runs
-the frame.
+a SAR ADC. Eight ranges, from gain 1 (up to 12 pC) to gain 64 (up to 0.2 pC), keep every reading outside the most
+sensitive range between 45 % and 90 % of full scale, so small pulsatile signals and bright ambient light are read
+by the same channel. The range is chosen in two steps: a latched range comparator drops the integrator from gain 8
+to gain 1 while it integrates, and after the window a three-threshold flash sets a charge-redistribution PGA to x8,
+x4, x2 or x1. A SystemVerilog sequencer runs the frame. `doc/frame.png`, made by `make plot`, shows one frame.
 
 ```
             AVDD 2.7-3.6 V                                    VREF 2.0 V
@@ -25,7 +25,49 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan an
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's specification table from `make test` on a clean clone of commit 3c10319 (the CI run of
+2026-12-20, 67 minutes on 8 cores), whose verdict was SIGNOFF OPEN: every failing item is on the pending list. Every
+figure comes from the schematic with estimated wire loads, since no layout is drawn yet. The rows of the model, the
+trim, the agreement and the sequencer's bench and flow are not measured because those parts are not built, and the
+swing row misses its limit at the fast corner; all of them stand in [signoff/pending](signoff/pending). The planted
+fault (swapped integrator OTA inputs) was caught by the stability row in the same run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise at gain 64, 25 pF source, .noise through the CDS transfer (estimate) | at most 1 | 0.864 | fC | fast | 0.68836 | 0.864 | met on the schematic |
+| Input-referred noise at gain 64, stretch | at most 0.6 | 0.864 | fC | fast | 0.68836 | 0.864 | missed on the schematic (stretch) |
+| Gain at 12 pC against gain at 3 pC, forced gain 1, whole circuit | at most 0.5 | 0.56112 | % | fast | 0.04514 | 0.56112 | missed on the schematic |
+| PGA settling error 2 us after the amplify edge at gain 8, of the output step | at most 0.02 | 0.009879 | % | fast | 4.128e-05 | 0.009879 | met on the schematic |
+| Lowest auto-ranged output of the three charges below gain 64, of FS | at least 40 | 60.813 | % | fast | 60.813 | 74.229 | met on the schematic |
+| Highest auto-ranged output of the four charges, of FS | at most 100 | 80.071 | % | slow | 65.647 | 80.071 | met on the schematic |
+| Lowest auto-ranged output below gain 64, fixed-seed mismatch | at least 40 | 66.877 | % | tt sample 4 | 66.877 | 66.912 | met on the schematic |
+| Highest auto-ranged output, fixed-seed mismatch | at most 100 | 72.308 | % | tt sample 2 | 72.238 | 72.308 | met on the schematic |
+| Lowest output below gain 64 over the 16-charge sweep, model | at least 40 |  | % |  |  |  | not measured |
+| Highest output over the 16-charge sweep, model | at most 100 |  | % |  |  |  | not measured |
+| Adjacent-range gain mismatch at the boundary charges after trim at 3.3 V and 25 C, model | at most 0.5 |  | % |  |  |  | not measured |
+| Adjacent-range gain mismatch after trim, stretch | at most 0.2 |  | % |  |  |  | not measured (stretch) |
+| Supply power over a frame, whole circuit | at most 2.1 | 1.5632 | mW | tt | 1.5632 | 1.5632 | met on the schematic |
+| Model against the whole transistor circuit on the auto-ranged output, of FS | at most 0.3 |  | % |  |  |  | not measured |
+| Range codes that differ from the designed range, four charges, whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Untrimmed charge error of the auto-ranged output against Q/C at the corner's MIM density, of reading, whole circuit | at most 5 | 3.1156 | % | slow | 2.2349 | 3.1156 | met on the schematic |
+| Range codes that differ from the designed range, one charge in each of the eight ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Untrimmed charge error over the eight ranges against Q/C at the typical MIM density, of reading | at most 5 | 4.6775 | % | tt | 4.6775 | 4.6775 | met on the schematic |
+| Integrator loop phase margin, worst of reset and integration at either gain | at least 60 | 68.023 | deg | slow | 68.023 | 70.615 | met on the schematic |
+| PGA loop phase margin, worst of reset, acquire and amplify at each gain | at least 60 | 91.38 | deg | tt | 91.38 | 93.264 | met on the schematic |
+| Sample-and-hold loop phase margin in hold, driving the 4 pF SAR input | at least 60 | 83.841 | deg | slow | 83.841 | 84.754 | met on the schematic |
+| Bias start-up: time from AVDD at 90% until the master current stays within 5% of its final value | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Frames that the self-checking bench checked | at least 16 |  |  |  |  |  | not measured |
+| Sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Range codes or OVR flags that differ from the designed ones, steady light past the deadline and a clipping pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| OVR frames whose output does not tell a sound frame (within 0.9 FS) from a clipped one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong comparator decisions 1 mV either side of the threshold at 1.3 and 2.0 V of common mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Comparator output valid after its clock edge | at most 20 | 0.90775 | ns | slow | 0.7265 | 0.90775 | met on the schematic |
+| Level shifter from DVDD to AVDD logic, 50 % to 50 % | at most 20 | 3.4169 | ns | slow | 2.1587 | 3.4169 | met on the schematic |
+| Level shifter from AVDD to DVDD logic, 50 % to 50 % | at most 20 | 1.7781 | ns | slow | 1.0015 | 1.7781 | met on the schematic |
 
 ## Getting started
 
@@ -58,10 +100,10 @@ run back-to-back frames of 30.5 us.
 | autorange | 4 frames | 11.5 min, so 2.9 min a frame |
 | swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
 | overrange | 2 frames | 5.6 min |
-| frames8 | 10 frames | FRAMES8_TIME |
+| frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
 
 One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
-were planned, so `make test` needs about CI_TIME on 8 cores.
+were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.
 
 ## Layout of the repository
 

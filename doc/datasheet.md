@@ -53,6 +53,28 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 | 6 | 8 units | x2 | 2 | 3.24 to 6.48 | 0.45 to 0.9 |
 | 7 | 8 units | x1 | 1 | 6.48 to 12 | 0.45 to 0.83 |
 
+## Performance
+
+Figures from `make test` on a clean clone (signoff run of `signoff/kobalt_span.toml`), every one on the schematic
+with estimated wire loads; no layout is drawn yet. The corners are tt (3.3 V, 25 C), slow (ss, 2.7 V, -40 C,
+smallest MIM) and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the worst of the four charges.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Input-referred noise at gain 64, estimate from .noise through the CDS transfer | 0.78 fC | 0.69 fC | 0.86 fC | 1.0 fC |
+| Gain at 12 pC against 3 pC, forced range 7 | 0.05 % | 0.12 % | 0.56 % | 0.5 % (not met at fast) |
+| PGA settling 2 us after the amplify edge, gain 8 | 0.00007 % | 0.00004 % | 0.0099 % | 0.02 % |
+| Untrimmed charge error, auto-ranged | 2.2 % | 3.1 % | 2.7 % | 5 % |
+| Lowest output below gain 64 | 66.9 % FS | 74.2 % FS | 60.8 % FS | at least 40 % FS |
+| Highest output | 72.3 % FS | 80.1 % FS | 65.6 % FS | at most 100 % FS |
+| Supply power (AVDD, DVDD and VREF) | 1.56 mW | 0.94 mW | 2.32 mW | 2.1 mW at tt |
+| Phase margin, integrator, PGA, S/H | 69.7, 91.4, 84.4 deg | 68.0, 93.3, 83.8 deg | 70.6, 92.2, 84.8 deg | 60 deg |
+| Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
+
+In five fixed-seed mismatch samples at tt the untrimmed error stays between 2.2 % and 2.3 % with no range-code
+error. The S/H droops by 1.6 uV over the 10 us read window at the fast corner (settle bench figure
+`sh_droop_uv`).
+
 ## Reading the output
 
 VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALID is high, which is for 40 cycles
@@ -63,7 +85,7 @@ updates them.
 OVR is raised when the range comparator crossed V_RC after the decision deadline (cycle 99) while the integrator was
 still at gain 8, or at any time in a frame forced to gain 8. Such a frame may have clipped. An OVR frame whose
 output lies within 0.9 FS is sound and reads in its range like any other frame, and an OVR frame with the output
-past 0.9 FS has clipped and must be discarded. Steady light between about 1.09 and 1.19 pC per window crosses V_RC
+past 0.9 FS has clipped and must be discarded. Steady light between about 1.1 and 1.2 pC per window crosses V_RC
 after cycle 99, so it raises OVR on sound range-3 frames. Light that arrives after cycle 99 at gain 8 clips when it
 exceeds about 0.7 pC.
 
