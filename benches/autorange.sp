@@ -8,8 +8,6 @@ Kobalt-span autorange: four auto-ranged frames, whole circuit
 .param q0 = 9.6p q1 = 5.184p q2 = 2.592p q3 = 0.162p
 .func window(i) {tfirst + i*tframe + 8*tclk}
 
-vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
-rstart start_bench start 1k
 vforce force 0 0
 vfrange2 frange2 0 0
 vfrange1 frange1 0 0

@@ -1,5 +1,5 @@
 * Whole-channel harness: supplies, reference, clock, sequencer in d_cosim, the analog channel and the SAR input.
-* The including deck sets tframe, tfirst and the frame count, and drives START, FORCE, FRANGE and IN.
+* The including deck sets tframe, tfirst and the frame count, and drives FORCE, FRANGE and IN.
 
 .param tclk = 250n
 
@@ -35,6 +35,10 @@ rclk clk_bench clk 100
 * Reset, released once the supplies are up
 vrst rst_n_bench 0 pwl(0 0 1.5u 0 1.502u {dvdd})
 rrst rst_n_bench rst_n 1k
+
+* START, one cycle long, seen on the rising edge at tfirst and then once a frame period
+vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
+rstart start_bench start 1k
 
 * Corner's MIM density, carried into the frame records
 vcmim cmim_param 0 {cmim}

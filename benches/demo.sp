@@ -6,8 +6,6 @@ Kobalt-span demo: one auto-ranged frame at a charge q in pC, whole circuit
 .param tframe = {122*tclk}
 .param window = {tfirst + 8*tclk}
 
-vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
-rstart start_bench start 1k
 vforce force 0 0
 vfrange2 frange2 0 0
 vfrange1 frange1 0 0

@@ -11,8 +11,6 @@ Kobalt-span frames8: one charge in each of the eight ranges and two late-decisio
 .func window(i) {tfirst + i*tframe + 8*tclk}
 .func late(i) {tfirst + i*tframe + 100.5*tclk}
 
-vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
-rstart start_bench start 1k
 vforce force 0 0
 vfrange2 frange2 0 0
 vfrange1 frange1 0 0

@@ -10,8 +10,6 @@ Kobalt-span overrange: how OVR frames read, whole circuit at tt
 .func window(i) {tfirst + i*tframe + 8*tclk}
 .func late(i) {tfirst + i*tframe + 100.5*tclk}
 
-vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
-rstart start_bench start 1k
 vforce force 0 0
 vfrange2 frange2 0 0
 vfrange1 frange1 0 0

@@ -7,8 +7,6 @@ Kobalt-span swing: forced range 7 at 0, 3 and 12 pC, whole circuit
 .param q0 = 0 q1 = 3p q2 = 12p
 .func window(i) {tfirst + i*tframe + 8*tclk}
 
-vstart start_bench 0 pulse(0 {dvdd} {tfirst - 100n} 1n 1n {tclk - 2n} {tframe})
-rstart start_bench start 1k
 vforce force 0 {dvdd}
 vfrange2 frange2 0 {dvdd}
 vfrange1 frange1 0 {dvdd}
