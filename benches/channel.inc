@@ -3,8 +3,9 @@
 
 .param tclk = 250n
 
-* Looser charge and current tolerances than the block benches' halve the time points of a frame. One frame at
-* 2.592 pC read 1.14905 V at tt against 1.14906 V with reltol 1e-4 and the default abstol and chgtol.
+* Looser charge and current tolerances than the block benches' halve the time points of a frame. One demo frame
+* of 2.592 pC, run on the first-cut cells before the later float, read 1.14905 V at tt against 1.14906 V with
+* reltol 1e-4 and the default abstol and chgtol.
 * The decks keep the largest time step at 5 ns, which stopped fewer runs at clock events than 10 ns or more.
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .include $ROOT/spice/kobalt_span_analog.spice

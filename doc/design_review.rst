@@ -66,7 +66,7 @@ First review
      - CI time did not close at 30 minutes with 61 whole-circuit frames.
      - costs CI margin
      - agree runs 2 frames a corner, frames8 has 60 minutes, and the CPU time of one frame is measured.
-     - CPU minutes per bench in ``doc/failures.md``
+     - CPU minutes per bench in the README, section Simulation time
    * - 9
      - Light after the last decision can overflow gain 8 (2 pC in cycles 106 and 107 gives a 1.6 V step).
      - special case, no row

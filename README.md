@@ -87,15 +87,17 @@ against a planted missing reset.
 
 ## Simulation time
 
-CPU time of each bench at the typical corner, from `signoff sim` runs on this machine with three to five runs
-side by side (user time, one ngspice thread each). The whole-circuit benches start with 4 us of power-up and then
-run back-to-back frames of 30.5 us.
+CPU time of each bench, user time of one ngspice thread, from `signoff sim` runs made while the first cut was
+designed, with three to five runs side by side. The autorange, swing and overrange times come from runs with the
+final harness but before the last circuit changes (the later float, the plate dummies and the PGA switch delays);
+the startup, shifters and comparator times come from the runs that designed those cells. The whole-circuit benches
+start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 
 | Bench | Contents | CPU time |
 |---|---|---|
 | noise | .noise of integrator, PGA and bias | 14 s |
 | settle | three PGA and S/H copies, one frame | 17 s (slow corner) |
-| stability | 40 cell instances, one AC analysis | 3.6 min |
+| stability | 40 cell instances, one AC analysis | 3.6 min (fast corner) |
 | startup, shifters, comparator | bias ramp; shifter edges; comparator decisions | 3 s, 2 s, 16 s |
 | autorange | 4 frames | 11.5 min, so 2.9 min a frame |
 | swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |

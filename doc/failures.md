@@ -86,4 +86,8 @@ showed them.
   fallback for the operating point. The bench now limits that fallback to 1 us.
 - **frames8's deadline frame stopped switching** (frames8, tt). With the units floating one cycle later, 1.19 pC
   crossed V_RC after cycle 99 and read range 3 with OVR. The frame now holds 1.22 pC, which crosses near cycle 98.
+- **Stability operating point did not converge with the bias cell** (stability, fast). With one bias cell feeding
+  each of the 40 instances, gmin and source stepping failed and the transient fallback ran past 8 minutes. The bench
+  went back to 5 uA bench currents for each instance, which is listed as an open item, and the fallback is cut to
+  1 us.
 
