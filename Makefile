@@ -53,8 +53,9 @@ reset-bench: build/tests/reset_tb.vvp
 demo: netlists rtl
 	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
 
-# Waveforms of the demo frame at the typical corner into doc/frame.png (needs matplotlib)
+# Waveforms of the demo frame at the typical corner into doc/frame.png; matplotlib comes from PyPI if missing
 plot: demo
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_frame.py build/signoff/kobalt_span.sim.demo/spec/demo/tt_q_$(Q)/frame_waves.txt \
 		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
 

@@ -4,6 +4,7 @@
 namespace eval frames {
     variable full_scale 1.2
     variable unit_pf 1.5
+    variable settle_limit 0.001
     variable columns {frame q_pc range_expected ovr_expected clip_expected out_v vref_v
         range2_v range1_v range0_v ovr_v valid_v dvdd_v cmim read_s sim_end_s}
 }
@@ -152,10 +153,10 @@ proc frames::figures {mode frames_path {power_path {}}} {
                 if {[dict get $row range_expected] == 0} continue
                 out_pct $row
             }]
-            if {[llength $below_64] == 0} {
-                fail "no frame below gain 64"
+            # A run of one gain-64 frame has no lowest output below gain 64, and its row is not judged there.
+            if {[llength $below_64] > 0} {
+                dict set figures min_out_pct [tcl::mathfunc::min {*}$below_64]
             }
-            dict set figures min_out_pct [tcl::mathfunc::min {*}$below_64]
             dict set figures max_out_pct [tcl::mathfunc::max {*}[lmap row $rows {out_pct $row}]]
             dict set figures power_mw [power_mw $power_path]
         }
@@ -228,6 +229,24 @@ proc frames::power_mw {path} {
     return [expr {1e3 * $watts}]
 }
 
+# Power-up settled before the first CDS sample: the master current, read across the bias resistor, and V_CMI
+# within 0.1 % of their final values
+proc frames::check_settled {path} {
+    variable settle_limit
+    set row [lindex [read_csv $path {rs_first_v rs_final_v vcmi_first_v vcmi_final_v}] 0]
+    foreach {name first final} {"master current" rs_first_v rs_final_v V_CMI vcmi_first_v vcmi_final_v} {
+        set final_value [dict get $row $final]
+        if {$final_value <= 0} {
+            fail "$name has no final value ($final_value V)"
+        }
+        set deviation [expr {abs([dict get $row $first] / $final_value - 1.0)}]
+        if {$deviation > $settle_limit} {
+            fail [format "%s not settled at the first CDS sample: %.3g %% from its final value" \
+                $name [expr {100.0 * $deviation}]]
+        }
+    }
+}
+
 proc frames::main {arguments} {
     if {[llength $arguments] != 2} {
         puts stderr "usage: tclsh frames.tcl autorange|frames|swing|demo DIR"
@@ -235,7 +254,10 @@ proc frames::main {arguments} {
     }
     lassign $arguments mode directory
     set paths [list [file join $directory frames.csv] [file join $directory power.csv]]
-    if {[catch {figures $mode {*}$paths} figures]} {
+    if {[catch {
+        check_settled [file join $directory settle.csv]
+        figures $mode {*}$paths
+    } figures]} {
         puts stderr "frames: $figures"
         exit 1
     }

@@ -1,10 +1,21 @@
 * Frame records for benches/frames.tcl: one row a frame, read at the end of the SAR's 1 us.
 * The including deck sets nframes, the vectors charges, ranges, ovrs and clips, and tclk, tframe and tfirst,
 * and runs tran.
+.save v(xchannel.xbias.rs) v(xchannel.vcmi)
 .control
 let sim_end = time[length(time) - 1]
 let dvdd_v = v(dvdd)[length(v(dvdd)) - 1]
 let cmim_v = v(cmim_param)[0]
+
+* Power-up settled before the first CDS sample: master current (across the bias resistor) and V_CMI
+let tcds = tfirst + 8*tclk
+meas tran rs_first find v(xchannel.xbias.rs) at=$&tcds
+meas tran vcmi_first find v(xchannel.vcmi) at=$&tcds
+let rs_final = v(xchannel.xbias.rs)[length(time) - 1]
+let vcmi_final = v(xchannel.vcmi)[length(time) - 1]
+echo "rs_first_v,rs_final_v,vcmi_first_v,vcmi_final_v" > settle.csv
+echo "$&rs_first,$&rs_final,$&vcmi_first,$&vcmi_final" >> settle.csv
+
 echo "frame,q_pc,range_expected,ovr_expected,clip_expected,out_v,vref_v,range2_v,range1_v,range0_v,ovr_v,valid_v,dvdd_v,cmim,read_s,sim_end_s" > frames.csv
 let i = 0
 while i < nframes

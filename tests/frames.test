@@ -55,6 +55,27 @@ test overrange {a missing OVR is a code error; clip classification against 0.9 F
         [near [dict get $figures max_err_pct] 0.0434783 1e-5]
 } -result {1 1 1}
 
+test gain64-alone {a lone gain-64 frame gives no lowest output below gain 64} -body {
+    set figures [frames::figures autorange [case gain64_only] [case power]]
+    list [dict exists $figures min_out_pct] [near [dict get $figures max_out_pct] 67.5 1e-6]
+} -result {0 1}
+
+test settled {0.04 % and 0.017 % from the final values pass} -body {
+    frames::check_settled [case settled]
+} -result {}
+
+foreach {name message} {
+    bias_late "master current not settled at the first CDS sample: 0.4 %"
+    vcmi_late "V_CMI not settled at the first CDS sample: 0.167 %"
+    no_bias "master current has no final value"
+    no_such_file "missing"
+    not_a_number "no column"
+} {
+    test settle-fails-$name "power-up not settled or unreadable ($name) fails" -body {
+        frames::check_settled [case $name]
+    } -returnCodes error -match glob -result "*$message*"
+}
+
 # Inputs that must fail
 foreach {name message} {
     read_after_end "read after the simulation ended"

@@ -47,8 +47,8 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 | 0 | 1 unit | x8 | 64 | 0 to 0.2025 | 0 to 0.9 |
 | 1 | 1 unit | x4 | 32 | 0.2025 to 0.405 | 0.45 to 0.9 |
 | 2 | 1 unit | x2 | 16 | 0.405 to 0.81 | 0.45 to 0.9 |
-| 3 | 1 unit | x1 | 8 | 0.81 to about 1.1 | 0.45 to 0.65 |
-| 4 | 8 units | x8 | 8 | about 1.1 to 1.62 | 0.6 to 0.9 |
+| 3 | 1 unit | x1 | 8 | 0.81 to 1.08 (1.19 for steady light) | 0.45 to 0.66 |
+| 4 | 8 units | x8 | 8 | 1.08 (1.19) to 1.62 | 0.6 to 0.9 |
 | 5 | 8 units | x4 | 4 | 1.62 to 3.24 | 0.45 to 0.9 |
 | 6 | 8 units | x2 | 2 | 3.24 to 6.48 | 0.45 to 0.9 |
 | 7 | 8 units | x1 | 1 | 6.48 to 12 | 0.45 to 0.83 |
@@ -85,8 +85,10 @@ updates them.
 OVR is raised when the range comparator crossed V_RC after the decision deadline (cycle 99) while the integrator was
 still at gain 8, or at any time in a frame forced to gain 8. Such a frame may have clipped. An OVR frame whose
 output lies within 0.9 FS is sound and reads in its range like any other frame, and an OVR frame with the output
-past 0.9 FS has clipped and must be discarded. Steady light between about 1.1 and 1.2 pC per window crosses V_RC
-after cycle 99, so it raises OVR on sound range-3 frames. Light that arrives after cycle 99 at gain 8 clips when it
+past 0.9 FS has clipped and must be discarded. The range comparator trips at 0.6 FS of the integrator at gain 8,
+which is 1.08 pC, but a decision is acted on only up to cycle 99. Steady light crosses V_RC by cycle 99 only from
+1.08/0.91 = 1.19 pC per window at the typical MIM density (1.07 pC at the slow corner and 1.31 pC at the fast one),
+so steady light between 1.08 and 1.19 pC raises OVR on sound range-3 frames. Light that arrives after cycle 99 at gain 8 clips when it
 exceeds about 0.7 pC.
 
 ## Test mode
