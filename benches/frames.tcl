@@ -230,18 +230,18 @@ proc frames::power_mw {path} {
 }
 
 # Power-up settled before the first CDS sample: the master current, read across the bias resistor, and V_CMI
-# within 0.1 % of their final values
+# within 0.1 % of their values at the end of the window
 proc frames::check_settled {path} {
     variable settle_limit
     set row [lindex [read_csv $path {rs_first_v rs_final_v vcmi_first_v vcmi_final_v}] 0]
     foreach {name first final} {"master current" rs_first_v rs_final_v V_CMI vcmi_first_v vcmi_final_v} {
         set final_value [dict get $row $final]
         if {$final_value <= 0} {
-            fail "$name has no final value ($final_value V)"
+            fail "$name has no value at the end of the window ($final_value V)"
         }
         set deviation [expr {abs([dict get $row $first] / $final_value - 1.0)}]
         if {$deviation > $settle_limit} {
-            fail [format "%s not settled at the first CDS sample: %.3g %% from its final value" \
+            fail [format "%s not settled at the first CDS sample: %.3g %% from its value at the end of the window" \
                 $name [expr {100.0 * $deviation}]]
         }
     }

@@ -7,12 +7,14 @@ let sim_end = time[length(time) - 1]
 let dvdd_v = v(dvdd)[length(v(dvdd)) - 1]
 let cmim_v = v(cmim_param)[0]
 
-* Power-up settled before the first CDS sample: master current (across the bias resistor) and V_CMI
+* Power-up settled before the first CDS sample: master current (across the bias resistor) and V_CMI, against
+* their values just before the second sample. The amplify phase kicks the ladder, so later values are not used.
 let tcds = tfirst + 8*tclk
+let tcds_end = tfirst + 107*tclk
 meas tran rs_first find v(xchannel.xbias.rs) at=$&tcds
 meas tran vcmi_first find v(xchannel.vcmi) at=$&tcds
-let rs_final = v(xchannel.xbias.rs)[length(time) - 1]
-let vcmi_final = v(xchannel.vcmi)[length(time) - 1]
+meas tran rs_final find v(xchannel.xbias.rs) at=$&tcds_end
+meas tran vcmi_final find v(xchannel.vcmi) at=$&tcds_end
 echo "rs_first_v,rs_final_v,vcmi_first_v,vcmi_final_v" > settle.csv
 echo "$&rs_first,$&rs_final,$&vcmi_first,$&vcmi_final" >> settle.csv
 

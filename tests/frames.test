@@ -67,7 +67,7 @@ test settled {0.04 % and 0.017 % from the final values pass} -body {
 foreach {name message} {
     bias_late "master current not settled at the first CDS sample: 0.4 %"
     vcmi_late "V_CMI not settled at the first CDS sample: 0.167 %"
-    no_bias "master current has no final value"
+    no_bias "master current has no value at the end of the window"
     no_such_file "missing"
     not_a_number "no column"
 } {
