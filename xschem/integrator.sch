@@ -123,7 +123,7 @@ C {lab_pin.sym} 860 -140 0 1 {name=l28 sig_type=std_logic lab=AVSS}
 T {cascode replica at the core density} 780 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1260 -140 0 0 {name=RNC
 w=0.5u
-l=135u
+l=115.5u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -131,7 +131,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1260 -170 0 0 {name=l29 sig_type=std_logic lab=ncasr}
 C {lab_pin.sym} 1260 -110 0 0 {name=l30 sig_type=std_logic lab=AVSS}
-T {70 kohm sets the fold nodes near 0.35 V} 1200 -90 0 0 0.25 0.25 {}
+T {60 kohm sets the fold nodes near 0.3 V, for gain at 0.6 V out at the fast corner} 1200 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -140 0 0 {name=MNB2
 l=4u
 w=50u
@@ -368,23 +368,23 @@ C {lab_pin.sym} 1260 1130 0 0 {name=l96 sig_type=std_logic lab=srcml}
 T {9.4 kohm, 0.15 V} 1200 1150 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1100 0 0 {name=CC
 model=cap_cmim
-w=44.7u
-l=44.7u
+w=77.4u
+l=77.4u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1680 1070 0 0 {name=l97 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1680 1130 0 0 {name=l98 sig_type=std_logic lab=AVSS}
-T {3 pF narrows the noise band at gain 8} 1620 1150 0 0 0.25 0.25 {}
+T {9 pF narrows the noise band at gain 8} 1620 1150 0 0 0.25 0.25 {}
 T {V_CMI hold and reset} 0 1470 0 0 0.40 0.40 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=CH
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=81.5u
+l=81.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l99 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 0 1590 0 0 {name=l100 sig_type=std_logic lab=AVSS}
-T {V_CMI hold capacitor, 2 pF} -60 1610 0 0 0.25 0.25 {}
+T {V_CMI hold, 10 pF: keeps the tail noise that MP2 couples onto the floating node small} -60 1610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1560 0 0 {name=MNT
 l=0.45u
 w=1u
