@@ -28,9 +28,13 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Own tests: frame-record figures, the sequencer's frame order, and the reset test against a planted bug
-check: build/tests/sequencer_tb.vvp
+# Own tests: frame-record figures, the deck measurements, the sequencer's frame order, and the
+# reset test against a planted bug
+check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
+	tclsh tests/noise.test
+	tclsh tests/loop.test
+	tclsh tests/wave.test
 	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/sequencer.log
 	rm -rf build/tests/no_reset && mkdir -p build/tests/no_reset/rtl

@@ -63,50 +63,10 @@ coutb out_b avss 20f
 .tran 1n 4350n
 .control
 run
-let ha = mean(v(avdd)) / 2
-compose expected values 1 0 1 0 1 1 0 1 0 1 0 1 1 0 0 1 0
-let wrong = 0
-let dmax = 0
-let tlast = 0
-let k = 0
-* OUT and OUT_B 20 ns after each edge, OUT again just before the next edge
-while k lt length(expected)
-  let r = k + 1
-  set r = "$&r"
-  meas tran te$r when v(clk)=$&ha rise=$r
-  let tsample = te$r + 20n
-  let thold = te$r + 240n
-  meas tran vo$r find v(out) at=$&tsample
-  meas tran vb$r find v(out_b) at=$&tsample
-  meas tran vh$r find v(out) at=$&thold
-  let want = expected[k]
-  let wrong = wrong + ((vo$r gt ha) ne want) + ((vb$r gt ha) eq want) + ((vh$r gt ha) ne want)
-  if k gt 0
-    if want ne expected[k - 1]
-* delay from the edge to OUT at AVDD/2 wherever the decision changes
-      if want
-        meas tran dl$r trig v(clk) val=$&ha td=$&tlast rise=1 targ v(out) val=$&ha td=$&tlast rise=1
-      else
-        meas tran dl$r trig v(clk) val=$&ha td=$&tlast rise=1 targ v(out) val=$&ha td=$&tlast fall=1
-      end
-      let dmax = max(dmax, dl$r)
-    end
-  end
-  let tlast = thold
-  let k = k + 1
-end
-* supply current over one clock period, with the 5 uA bias input
-meas tran icmp avg i(vavddc) from=$&te16 to=$&te17
-meas tran ibias avg i(vib) from=$&te16 to=$&te17
-let idd_ua = (abs(icmp) + abs(ibias)) * 1e6
-* kickback on the ladder-like INN while it sits at 1.3 V
-meas tran innmax max v(inn) from=$&te5 to=$&te7
-meas tran innmin min v(inn) from=$&te5 to=$&te7
-let kick_mv = max(innmax - 1.3, 1.3 - innmin) * 1e3
-let delay_ns = dmax * 1e9
-echo "delay_ns = $&delay_ns"
-echo "wrong_decisions = $&wrong"
-echo "idd_ua = $&idd_ua"
-echo "kick_mv = $&kick_mv"
+* figures from benches/measure/wave.tcl, whose list of expected decisions follows the table above
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(clk) v(out) v(out_b) v(avdd) v(inn) i(vavddc) i(vib)
 .endc
 .end

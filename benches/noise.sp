@@ -1,16 +1,17 @@
 integrator input-referred charge noise at gain 64
 
 * This is an estimate from .noise through the CDS transfer: ngspice has no periodic noise
-* analysis, so the output noise PSD at the integration operating point is weighted by
-* |2 sin(pi f T)|^2 with T = 25 us (the two CDS samples are 100 cycles of 4 MHz apart),
-* integrated, and referred to the input by the unit capacitance, 1.5 pF times cmim.
-* Gain 64 is the integrator at gain 8 (unit 0 only) with the PGA at x8. The noise is read at the
-* PGA output in acquire, whose gain is -1 (Cc over the four units), so the PGA's own noise up to the
-* second CDS sample is included. Its noise in amplify and the S/H's, referred to the input, are
-* 64 times smaller and are not included.
+* analysis, so the noise density at the integration operating point is weighted by
+* |2 sin(pi f T)|^2 with T = 25 us (the two CDS samples are 100 cycles of 4 MHz apart) and
+* integrated by benches/measure/noise.tcl, which also sorts the contributions into groups.
+* Gain 64 is the integrator at gain 8 (unit 0 only) with the PGA at x8. The quantity read is the
+* charge that the PGA units hold when Cc opens at the second CDS sample, since the amplify phase
+* moves exactly that charge to the output. It is referred to the input by the unit capacitance,
+* 1.5 pF times cmim, so the probe reads in fC. The PGA's own noise up to the second sample is
+* included. Its noise in amplify and the S/H's, referred to the input, are 64 times smaller and
+* are not included.
 
 .options sparse
-.csparam unit_cap = {1.5e-12*cmim}
 
 * supplies and references
 Vdd avdd 0 {vdd}
@@ -54,6 +55,10 @@ Cload pga_out 0 80f
 * range comparator input
 Ccomp out 0 20f
 
+* Held charge: the units' plate voltages weighted by their size (1, 1, 2 and 4 of 8) less the
+* summing node, times the unit capacitance in fC per volt. The probe loads no node.
+Bheld held 0 V = {1500*cmim} * (0.125*v(xpga.b0) + 0.125*v(xpga.b1) + 0.25*v(xpga.b2) + 0.5*v(xpga.b3) - v(xpga.s))
+
 .control
 * operating point: the summing node, OUT and the hold node at V_CMI
 op
@@ -63,30 +68,11 @@ if op_err > 0.03
   echo "noise: the operating point is not the integration operating point"
   let op_ok = 0
 end
-set noise_op_ok = $&op_ok
-noise v(pga_out) vcmi dec 400 1 1g 1
-setplot noise1
-let f = real(frequency)
-let n = length(f)
-let df = f * 0
-let k = 1
-while k < n
-  let df[k] = f[k] - f[k - 1]
-  let k = k + 1
+* The spectrum is written only at the integration operating point; the post script fails without it.
+if op_ok = 1
+  noise v(held) vcmi dec 100 1 1g 1
+  setplot noise1
+  write noise.raw all
 end
-* CDS weight with T = 25 us; above 1 MHz it oscillates faster than the grid and is replaced by
-* its mean, 2
-let above = f gt 1e6
-let weight = 4 * sin(pi * f * 25e-6) ^ 2 * (1 - above) + 2 * above
-let qn_fc = sqrt(mean(onoise_spectrum ^ 2 * weight * df) * n) * unit_cap * 1e15
-if $noise_op_ok = 1
-  echo "qn_fc = $&qn_fc"
-end
-* Noise check: the same integral for one rppd (a sink degeneration resistor) and for the closed
-* Cc switch of the PGA; both must come out positive and plausible.
-let q_rppd = sqrt(mean(onoise_n.xint.xrn1.nr1 ^ 2 * weight * df) * n) * unit_cap * 1e15
-let q_switch = sqrt(mean(onoise_n.xpga.xmscp.nsg13_hv_pmos ^ 2 * weight * df) * n) * unit_cap * 1e15
-echo "qn_rppd_rn1_fc = $&q_rppd"
-echo "qn_switch_cc_fc = $&q_switch"
 .endc
 .end

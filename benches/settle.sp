@@ -86,70 +86,15 @@ Csar_c sar_c 0 4p
 .model sar_switch sw vt={vdd/2} vh=0 ron=200 roff=1e12
 .model sar_clear sw vt={vdd/2} vh=0 ron=50 roff=1e12
 
-.save i(vvdd_pga) i(vvdd_sh) v(pga_a) v(pga_b) v(pga_c) v(sh_a) v(sh_c) v(vrefa) v(xsh_c.s)
+.save i(vvdd_pga) i(vvdd_sh) v(pga_a) v(pga_b) v(pga_c) v(sh_a) v(sh_c) v(vrefa)
 
 .control
-let tc = 250e-9
-let t_stop = 164*tc
-let t_acq = 110*tc - 1e-9
-let t_amp2 = 119*tc
-let t_final = 143*tc
-let t_ref = 110*tc
-let t_sar1 = 123*tc
-let t_sar3 = 131*tc
-let t_hold11 = 163*tc
+let t_stop = 164*250e-9
 tran 0.5n $&t_stop 0 10n
-
-* PGA: step from the acquired level to the settled one, error 2 us after the amplify edge
-meas tran pga_acquired find v(pga_a) at=$&t_acq
-meas tran pga_settled find v(pga_b) at=$&t_final
-meas tran pga_vref find v(vrefa) at=$&t_ref
-meas tran pga_dark find v(pga_c) at=$&t_amp2
-let pga_dark_offset_mv = (pga_dark - pga_vref)*1000
-let pga_a_uv = (v(pga_a) - pga_settled)*1e6
-let pga_b_uv = (v(pga_b) - pga_settled)*1e6
-meas tran pga_a_2us_uv find pga_a_uv at=$&t_amp2
-meas tran pga_b_final_uv find pga_b_uv at=$&t_final
-let pga_step_v = pga_settled - pga_acquired
-let err_pct = abs(pga_a_2us_uv - pga_b_final_uv)*1e-6/abs(pga_step_v)*100
-let pga_gain = (pga_settled - pga_vref)/(pga_acquired - pga_vref)
-
-* S/H: error 1 us after the SAR switch closes and droop over 10 us, low output (A) and near VREF (C)
-meas tran sh_low_v find v(sh_a) at=$&t_sar3
-meas tran sh_high_v find v(sh_c) at=$&t_sar3
-let sh_a_uv = (v(sh_a) - sh_low_v)*1e6
-let sh_c_uv = (v(sh_c) - sh_high_v)*1e6
-meas tran sh_a_1us_uv find sh_a_uv at=$&t_sar1
-meas tran sh_a_3us_uv find sh_a_uv at=$&t_sar3
-meas tran sh_a_11us_uv find sh_a_uv at=$&t_hold11
-meas tran sh_c_1us_uv find sh_c_uv at=$&t_sar1
-meas tran sh_c_3us_uv find sh_c_uv at=$&t_sar3
-meas tran sh_c_11us_uv find sh_c_uv at=$&t_hold11
-meas tran sh_sum_min_v min v(xsh_c.s) from=$&t_amp2 to=$&t_sar1
-let sh_err_low_pct = abs(sh_a_1us_uv - sh_a_3us_uv)*1e-6/sh_low_v*100
-let sh_err_high_pct = abs(sh_c_1us_uv - sh_c_3us_uv)*1e-6/sh_high_v*100
-let sh_droop_low_uv = abs(sh_a_11us_uv - sh_a_1us_uv)
-let sh_droop_high_uv = abs(sh_c_11us_uv - sh_c_1us_uv)
-let sh_err_pct = sh_err_low_pct
-if sh_err_high_pct > sh_err_pct
-  let sh_err_pct = sh_err_high_pct
-end
-let sh_droop_uv = sh_droop_low_uv
-if sh_droop_high_uv > sh_droop_uv
-  let sh_droop_uv = sh_droop_high_uv
-end
-let sh_hold_err_mv = (sh_low_v - pga_settled)*1000 - pga_b_final_uv*1e-3
-
-* supply current of copy A in acquire, bias input included
-meas tran pga_idd avg i(vvdd_pga) from=5e-6 to=25e-6
-meas tran sh_idd avg i(vvdd_sh) from=5e-6 to=25e-6
-let pga_supply_ua = -pga_idd*1e6
-let sh_supply_ua = -sh_idd*1e6
-
-print pga_supply_ua sh_supply_ua
-print pga_acquired pga_settled pga_step_v pga_gain pga_dark_offset_mv
-print sh_low_v sh_high_v sh_hold_err_mv sh_sum_min_v
-print sh_err_low_pct sh_err_high_pct sh_droop_low_uv sh_droop_high_uv
-print err_pct sh_err_pct sh_droop_uv
+* figures from benches/measure/wave.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(pga_a) v(pga_b) v(pga_c) v(sh_a) v(sh_c) v(vrefa) i(vvdd_pga) i(vvdd_sh)
 .endc
 .end
