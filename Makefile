@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 
-.PHONY: all netlists rtl check reset-bench demo plot test clean
+.PHONY: all netlists rtl layout layout-plot check reset-bench demo plot test clean
 
 all: netlists rtl
 
@@ -23,6 +23,18 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
 
 rtl: build/rtl/sequencer_cosim.vvp
+
+# Integrator layout from its KLayout script; PCells come from the kit's SG13_dev library
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/integrator.py
+
+# Picture of the drawn integrator for the documents
+layout-plot: build/gds/integrator.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl

@@ -816,39 +816,6 @@ C {lab_pin.sym} 2080 3980 0 0 {name=l230 sig_type=std_logic lab=close}
 C {lab_pin.sym} 2120 4010 0 1 {name=l231 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2120 3980 0 1 {name=l232 sig_type=std_logic lab=AVSS}
 T {drives seven PMOS gates} 2040 4030 0 0 0.25 0.25 {}
-T {Wire loads} 0 4350 0 0 0.40 0.40 {}
-C {capa.sym} 0 4440 0 0 {name=Cw1
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 4410 0 0 {name=l233 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 0 4470 0 0 {name=l234 sig_type=std_logic lab=AVSS}
-T {wire load estimate} -60 4490 0 0 0.25 0.25 {}
-C {capa.sym} 420 4440 0 0 {name=Cw2
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 420 4410 0 0 {name=l235 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 420 4470 0 0 {name=l236 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 360 4490 0 0 0.25 0.25 {}
-C {capa.sym} 840 4440 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 840 4410 0 0 {name=l237 sig_type=std_logic lab=foldr}
-C {lab_pin.sym} 840 4470 0 0 {name=l238 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 780 4490 0 0 0.25 0.25 {}
-C {capa.sym} 1260 4440 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1260 4410 0 0 {name=l239 sig_type=std_logic lab=foldl}
-C {lab_pin.sym} 1260 4470 0 0 {name=l240 sig_type=std_logic lab=AVSS}
-T {wire load estimate} 1200 4490 0 0 0.25 0.25 {}
 T {Dummy switches. Each takes back the charge that its unit switch leaves on the floating plate when it opens, which would otherwise shift OUT at gain 8 by seven times that charge over one unit. At 0.3 um the float step is within 0.2 mV at every corner, against 7.6 mV without them.} 2540 2620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2740 0 0 {name=MNDUMMY1
 l=0.45u

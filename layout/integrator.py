@@ -1,0 +1,502 @@
+# Integrator core layout: klayout -zz -r layout/integrator.py (KLAYOUT_PATH set by make layout)
+import math
+import os
+import sys
+
+import pya
+
+OUT_GDS = os.environ.get("INTEGRATOR_GDS", "build/gds/integrator.gds")
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("integrator")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(grid(min(x1, x2)), grid(min(y1, y2)),
+                                            grid(max(x1, x2)), grid(max(y1, y2))))
+
+
+def via(x, y, lower, upper):
+    """Vias from metal `lower` up to metal `upper` at one point, with landing pads.
+
+    Pads between two cuts are drawn long upwards to meet the minimum metal area.
+    """
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        cut = VIAS[level]
+        if cut == "TopVia1":
+            rect(cut, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            rect("Metal5", x - 0.32, y - 0.32, x + 0.32, y + 0.32)
+            rect("TopMetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+            continue
+        rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal, inner in ((METALS[level], level > first), (METALS[level + 1], level + 1 < last)):
+            rect(metal, x - 0.145, y - 0.145, x + 0.145, y + (0.375 if inner else 0.145))
+
+
+def pcell(name, params, x, y, rotation=0):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"PCell {name} not found: is KLAYOUT_PATH set?")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+    return cell
+
+
+# Ports collected while placing: net, x, y, metal, side ("up" or "down" towards the channel)
+ports = []
+
+
+def port(net, x, y, metal, side):
+    ports.append((net, grid(x), grid(y), metal, side))
+
+
+# MOS with strapped fingers
+
+def mos(kind, w, l, ng, x, y, gate, drain, source, side, spots=(0.2, 0.5, 0.8)):
+    """One PCell instance at Activ origin (x, y); fingers at most 10 um wide."""
+    finger = w / ng
+    assert finger <= 10.0 + 1e-9 and ng <= 100, (kind, w, ng)
+    pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
+    pitch = l + 0.38
+    strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
+    right = x + 0.3 + ng * pitch
+    # gate bar: poly above the fingers, Metal1 over it
+    poly_left, poly_right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+    rect("GatPoly", poly_left, y + finger + 0.1, poly_right, y + finger + 0.58)
+    for k in range(ng):
+        xc = x + 0.34 + k * pitch + l / 2
+        rect("Cont", xc - 0.08, y + finger + 0.28, xc + 0.08, y + finger + 0.44)
+    rect("Metal1", poly_left, y + finger + 0.215, poly_right, y + finger + 0.505)
+    gate_y = y + finger + 0.36
+    if ng == 1:
+        # single finger: S and D jog sideways on Metal2 so that three stubs fit
+        for xs, xp in ((strips[0], x - 0.65), (strips[1], right + 0.5)):
+            via(xs, y + finger / 2, "Metal1", "Metal2")
+            rect("Metal1", xs - 0.145, y + finger / 2 - 0.3, xs + 0.145, y + finger / 2 + 0.145)
+            rect("Metal2", min(xs, xp) - 0.15, y + finger / 2 - 0.15, max(xs, xp) + 0.15,
+                 y + finger / 2 + 0.15)
+        port(source, x - 0.65, y + finger / 2, "Metal2", side)
+        port(drain, right + 0.5, y + finger / 2, "Metal2", side)
+        port(gate, (poly_left + poly_right) / 2, gate_y, "Metal1", side)
+        return (x - 0.95, right + 0.8)
+    assert finger >= 2.0, (kind, w, ng)
+    straps = {"S": y + 0.25 * finger, "D": y + 0.75 * finger}
+    for k, xs in enumerate(strips):
+        via(xs, straps["S" if k % 2 == 0 else "D"], "Metal1", "Metal2")
+    for key in straps:
+        rect("Metal2", strips[0] - 0.15, straps[key] - 0.15, strips[-1] + 0.15, straps[key] + 0.15)
+    span = right - x
+    port(gate, x + spots[0] * span, gate_y, "Metal1", side)
+    port(source, x + spots[1] * span, straps["S"], "Metal2", side)
+    port(drain, x + spots[2] * span, straps["D"], "Metal2", side)
+    return (x, right)
+
+
+# Resistors, horizontal, in series segments
+
+RAIL_NETS = ("AVSS", "AVDD")
+
+
+def resistor(w, length, segments, x, y, first_net, last_net, side, rail_y=None, pitch=None):
+    """rppd of total `length` as horizontal pieces stacked upwards and joined in series.
+
+    The first terminal is the left end of the lowest piece, the last one the far end of the
+    highest piece. A supply terminal runs straight on Metal1 to the rail at rail_y.
+    """
+    piece = grid(length / segments)
+    pitch = pitch or (w + 2.0)
+    ends = []
+    for k in range(segments):
+        yk = y + k * pitch
+        # R90 puts the body along x from x to x + piece, across yk .. yk + w
+        pcell("rppd", {"w": f"{w:g}u", "l": f"{piece:g}u", "b": "0"}, x + piece, yk, 1)
+        rect("EXTBlock", x - 0.61, yk - 0.2, x + piece + 0.61, yk + w + 0.2)
+        ends.append(((x - 0.28, yk + w / 2), (x + piece + 0.28, yk + w / 2)))
+    for k in range(segments - 1):
+        (a, b) = (ends[k][1], ends[k + 1][1]) if k % 2 == 0 else (ends[k][0], ends[k + 1][0])
+        rect("Metal1", a[0] - 0.15, a[1], b[0] + 0.15, b[1])
+    last = ends[-1][1] if segments % 2 == 1 else ends[-1][0]
+    for net, (xe, ye) in ((first_net, ends[0][0]), (last_net, last)):
+        if net in RAIL_NETS and rail_y is not None:
+            rect("Metal1", xe - 0.15, ye, xe + 0.15, rail_y)
+        else:
+            port(net, xe, ye, "Metal1", side)
+    return (x - 0.7, x + piece + 0.7)
+
+
+def tap(kind, x, y, length, net, side, spots=(0.5,)):
+    """Horizontal ptap1 or ntap1 bar, 1 um wide, from x to x + length."""
+    pcell(kind, {"w": "1u", "l": f"{length:g}u"}, x + length, y, 1)
+    for s in spots:
+        port(net, x + s * length, y + 0.5, "Metal1", side)
+
+
+def well(x1, x2, y1, y2, net, side, tap_x=None):
+    """NWell of one bulk net with its ntap1 bar along the bottom."""
+    rect("NWell", x1, y1, x2, y2)
+    length = x2 - x1 - 1.6
+    tap("ntap1", x1 + 0.8, y1 + 0.8, length, net, side, spots=(0.4 / length, 1 - 0.4 / length))
+
+
+# Track order in the channel, bottom to top
+
+NETS = [
+    "srcr", "srcl", "srcb0", "srcb1", "srcb2", "ncasr", "srctail", "srcmr", "srcml", "srcpb0",
+    "srcpb1", "pcasr", "AVDD", "tail", "topr", "topl", "IBIAS", "foldr", "foldl", "ncas", "pbias",
+    "pcas", "mirror", "VCMI", "TRACK", "TRACK_B", "RST", "RST_B", "FLOAT", "float_b",
+    "float_late", "nand_mid", "close", "close_b", "plate1", "plate2", "plate3", "plate4", "plate5",
+    "plate6", "plate7", "vhold", "float_rc", "IN", "OUT", "AVSS",
+]
+TRACK_PITCH = 0.8
+track_y = {net: 1.5 + k * TRACK_PITCH for k, net in enumerate(NETS)}
+CHANNEL = 1.5 + len(NETS) * TRACK_PITCH + 1.0
+
+# Sizes of the OTA and bias devices: (name, w per instance, l, fingers per instance)
+BIAS = {
+    "MNB0": (50, 4, 5), "MNB1": (100, 4, 10), "MNB2": (50, 4, 5), "MNCB": (60, 3, 6),
+    "MPB0": (20, 2, 2), "MPB1": (5, 2, 1), "MPCB": (10, 1, 1),
+}
+OTA = {
+    "MN1": (200, 4, 20), "MN3": (120, 3, 12), "MP0": (120, 2, 12), "MP1": (100, 1, 10),
+    "MP5": (30, 2, 3), "MP3": (40, 1, 4),
+}
+
+
+def place_row(items, x, y, gap, side):
+    """Place MOS in a row from x; items are (kind, size, gate, drain, source[, spots])."""
+    for item in items:
+        kind, (w, l, ng), gate, drain, source = item[:5]
+        spots = item[5] if len(item) > 5 else (0.2, 0.5, 0.8)
+        left, right = mos(kind, w, l, ng, x, y, gate, drain, source, side, spots)
+        x = right + gap + 1.0
+    return x
+
+
+# Row B: NMOS below the channel, stubs up on Metal5
+
+N, P = "nmosHV", "pmosHV"
+Y_N0, Y_N1, Y_N2 = -14.0, -30.0, -46.0
+x = 2.0
+x = place_row([
+    (N, BIAS["MNB0"], "IBIAS", "IBIAS", "srcb0"),
+    (N, BIAS["MNB1"], "IBIAS", "pbias", "srcb1"),
+    (N, BIAS["MNB1"], "IBIAS", "pbias", "srcb1", (0.3, 0.6, 0.9)),
+    (N, BIAS["MNB2"], "IBIAS", "pcas", "srcb2"),
+    (N, BIAS["MNCB"], "ncas", "ncas", "ncasr"),
+    (N, OTA["MN3"], "ncas", "OUT", "foldr"),
+    (N, OTA["MN3"], "ncas", "mirror", "foldl"),
+    (N, OTA["MN3"], "ncas", "mirror", "foldl", (0.3, 0.6, 0.9)),
+    (N, OTA["MN3"], "ncas", "OUT", "foldr", (0.3, 0.6, 0.9)),
+], x, Y_N0, 2.0, "up")
+ota_n_right = x
+
+# folding sinks, common centroid over two rows
+x = place_row([
+    (N, OTA["MN1"], "IBIAS", "foldr", "srcr", (0.1, 0.3, 0.55)),
+    (N, OTA["MN1"], "IBIAS", "foldl", "srcl", (0.1, 0.3, 0.55)),
+    (N, OTA["MN1"], "IBIAS", "foldl", "srcl", (0.1, 0.3, 0.55)),
+    (N, OTA["MN1"], "IBIAS", "foldr", "srcr", (0.1, 0.3, 0.55)),
+], 2.0, Y_N1, 2.0, "up")
+sink_right = x
+place_row([
+    (N, OTA["MN1"], "IBIAS", "foldl", "srcl", (0.16, 0.36, 0.62)),
+    (N, OTA["MN1"], "IBIAS", "foldr", "srcr", (0.16, 0.36, 0.62)),
+    (N, OTA["MN1"], "IBIAS", "foldr", "srcr", (0.16, 0.36, 0.62)),
+    (N, OTA["MN1"], "IBIAS", "foldl", "srcl", (0.16, 0.36, 0.62)),
+], 2.0, Y_N2, 2.0, "up")
+
+
+# NMOS resistors and the substrate rail below them
+
+Y_RN, Y_RAIL_N = -58.0, -61.5
+x = 2.0
+for w, length, segments, net in ((8, 38.5, 1, "srcr"), (8, 38.5, 1, "srcl"), (0.5, 38.5, 1, "srcb0"),
+                                 (2, 38.5, 1, "srcb1"), (0.5, 38.5, 1, "srcb2"), (0.5, 135, 3, "ncasr")):
+    left, right = resistor(w, length, segments, x, Y_RN, "AVSS", net, "up", rail_y=Y_RAIL_N)
+    x = right + 2.0
+ota_right = max(ota_n_right, sink_right, x) + 4.0
+
+for y_bar in (Y_N0 - 2.2, Y_N1 - 2.2, Y_N2 - 2.2):
+    tap("ptap1", 1.0, y_bar, ota_right - 2.0, "AVSS", "up", spots=(0.02, 0.98))
+tap("ptap1", 1.0, Y_RAIL_N - 0.5, ota_right - 2.0, "AVSS", "up", spots=(0.995,))
+
+# Switch NMOS, beside the OTA
+
+SWITCH_X = ota_right + 6.0
+Y_SN = -8.0
+switch_n = [(N, (1, 0.45, 1), "TRACK", "VCMI", "vhold"), (N, (2, 0.45, 1), "RST", "OUT", "IN")]
+for k in range(1, 8):
+    switch_n.append((N, (1, 0.45, 1), "close", "OUT", f"plate{k}"))
+    switch_n.append((N, (0.3, 0.45, 1), "close_b", f"plate{k}", f"plate{k}"))
+switch_n += [
+    (N, (1, 0.45, 1), "FLOAT", "float_b", "AVSS"), (N, (1, 0.45, 1), "float_rc", "float_late", "AVSS"),
+    (N, (2, 0.45, 1), "FLOAT", "close", "nand_mid"), (N, (2, 0.45, 1), "float_late", "nand_mid", "AVSS"),
+    (N, (2, 0.45, 1), "close", "close_b", "AVSS"),
+]
+switch_right = place_row(switch_n, SWITCH_X, Y_SN, 1.2, "up")
+left, switch_right = resistor(0.5, 38.5, 1, switch_right + 2.0, Y_SN - 6.0, "float_b", "float_rc", "up")
+length = switch_right - SWITCH_X + 4.0
+tap("ptap1", SWITCH_X - 2.0, Y_SN - 2.2, length, "AVSS", "up", spots=(0.4 / length, 1 - 0.4 / length))
+rect("ThickGateOx", SWITCH_X - 3.0, Y_SN - 3.0, SWITCH_X + length - 1.0, Y_SN + 3.5)
+rect("ThickGateOx", 0.0, Y_N2 - 3.0, ota_right, Y_N0 + 11.5)
+
+# Row A: PMOS above the channel, stubs down on Metal3
+
+Y_P = CHANNEL + 4.0
+WELL_LOW, WELL_HIGH = Y_P - 3.0, Y_P + 11.5
+
+
+def pmos_group(items, x, net, gap=2.0):
+    right = place_row(items, x + 2.5, Y_P, gap, "down")
+    well(x - 1.0, right, WELL_LOW, WELL_HIGH, net, "down")
+    return right + 4.5
+
+
+x = 2.0
+x = pmos_group([
+    (P, BIAS["MPB0"], "pbias", "pbias", "srcpb0"),
+    (P, BIAS["MPB1"], "pbias", "ncas", "srcpb1"),
+    (P, BIAS["MPCB"], "pcas", "pcas", "pcasr"),
+    (P, OTA["MP0"], "pbias", "tail", "srctail"),
+], x, "AVDD")
+# input pair, common centroid with a dummy at each end
+x = pmos_group([
+    (P, (20, 1, 2), "tail", "tail", "tail"),
+    (P, OTA["MP1"], "IN", "foldr", "tail"),
+    (P, OTA["MP1"], "vhold", "foldl", "tail"),
+    (P, OTA["MP1"], "vhold", "foldl", "tail", (0.3, 0.6, 0.9)),
+    (P, OTA["MP1"], "IN", "foldr", "tail", (0.3, 0.6, 0.9)),
+    (P, (20, 1, 2), "tail", "tail", "tail", (0.3, 0.6, 0.9)),
+], x, "tail")
+x = pmos_group([
+    (P, OTA["MP5"], "mirror", "topr", "srcmr"),
+    (P, OTA["MP5"], "mirror", "topl", "srcml"),
+    (P, OTA["MP5"], "mirror", "topl", "srcml", (0.3, 0.6, 0.9)),
+    (P, OTA["MP5"], "mirror", "topr", "srcmr", (0.3, 0.6, 0.9)),
+    (P, OTA["MP3"], "pcas", "OUT", "topr"),
+    (P, OTA["MP3"], "pcas", "mirror", "topl"),
+], x, "AVDD")
+rect("ThickGateOx", 0.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
+
+x = SWITCH_X
+x = pmos_group([(P, (1, 0.4, 1), "RST_B", "OUT", "IN")]
+               + [(P, (2, 0.4, 1), "close_b", "OUT", f"plate{k}") for k in range(1, 8)], x, "OUT", 1.2)
+x = pmos_group([(P, (0.5, 0.4, 1), "TRACK_B", "VCMI", "vhold")], x, "VCMI", 1.2)
+x = pmos_group([
+    (P, (2, 0.4, 1), "FLOAT", "float_b", "AVDD"), (P, (2, 0.4, 1), "float_rc", "float_late", "AVDD"),
+    (P, (2, 0.4, 1), "FLOAT", "close", "AVDD"), (P, (2, 0.4, 1), "float_late", "close", "AVDD"),
+    (P, (4, 0.4, 1), "close", "close_b", "AVDD"),
+], x, "AVDD", 1.2)
+rect("ThickGateOx", SWITCH_X - 2.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
+right_edge = max(x, switch_right)
+
+# PMOS resistors above row A, supply rail on top
+
+Y_RP = WELL_HIGH + 3.0
+Y_RAIL_P = Y_RP + 11.0
+x = 10.0
+rail_taps = []
+# the gaps keep the resistor stubs clear of the row A stubs
+for w, length, segments, net, gap in ((1, 57.5, 1, "srcpb0", 2.0), (0.5, 115, 2, "srcpb1", 2.0),
+                                      (0.5, 173, 3, "pcasr", 3.0), (6, 57.5, 1, "srctail", 2.0),
+                                      (1, 36, 1, "srcmr", 2.0), (1, 36, 1, "srcml", 2.0)):
+    left, right = resistor(w, length, segments, x, Y_RP, net, "AVDD", "down", rail_y=Y_RAIL_P)
+    x = right + gap
+    rail_taps.append(right + 1.0)
+rect("Metal1", 6.0, Y_RAIL_P, x, Y_RAIL_P + 1.0)
+for xs in (rail_taps[0], rail_taps[-1]):
+    port("AVDD", xs, Y_RAIL_P + 0.5, "Metal1", "down")
+
+# Feedback array: eight units in the middle of a 5 x 5 field, dummies around
+
+UNIT, PLATE, GAP = 31.55, 32.75, 4.5
+PITCH = PLATE + GAP
+AX, AY = 4.0, Y_RAIL_P + 8.0
+ARRAY = {(1, 3): "plate1", (2, 3): "plate2", (3, 3): "plate3", (1, 2): "plate4", (2, 2): "OUT",
+         (3, 2): "plate5", (1, 1): "plate6", (2, 1): "plate7", (3, 1): "dummy"}
+lines = []  # (net, x, y_from, metal, width) lines that come down from the caps
+
+
+def plate_box(c, r):
+    x0, y0 = AX + c * PITCH, AY + r * PITCH
+    return x0, y0, x0 + PLATE, y0 + PLATE
+
+
+def cap(x0, y0, size):
+    pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x0 + 0.6, y0 + 0.6)
+
+
+def lane(gap_column, k):
+    return AX + gap_column * PITCH + PLATE + 0.85 + 1.1 * k
+
+
+def short_dummy(xc, yc, dx, dy, length=2.0):
+    """Ties a dummy's top plate to its bottom plate through TopVia1 beside the MIM."""
+    x1, y1 = xc + dx * length, yc + dy * length
+    rect("Metal5", min(xc, x1) - 1.0, min(yc, y1) - 1.0, max(xc, x1) + 1.0, max(yc, y1) + 1.0)
+    rect("TopMetal1", min(xc, x1) - 1.0, min(yc, y1) - 1.0, max(xc, x1) + 1.0, max(yc, y1) + 1.0)
+    via(x1, y1, "Metal5", "TopMetal1")
+
+
+for c in range(5):
+    for r in range(5):
+        x0, y0, x1, y1 = plate_box(c, r)
+        cap(x0, y0, UNIT)
+        xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
+        net = ARRAY.get((c, r))
+        if net is None or net == "dummy":
+            if r == 0:
+                short_dummy(xm, y0 - 0.2, 0, -1)
+            elif r == 4:
+                short_dummy(xm, y1 + 0.2, 0, 1)
+            elif c == 0:
+                short_dummy(x0 - 0.2, ym, -1, 0)
+            elif c == 4:
+                short_dummy(x1 + 0.2, ym, 1, 0)
+            else:
+                short_dummy(xm, y0 - 0.2, 0, -1)
+            continue
+        # bottom plate out through the gap beside the unit
+        if c in (1, 2):
+            xl = lane(c - 1, 3 - r)
+            rect("Metal5", xl - 0.25, ym - 0.5, x0, ym + 0.5)
+        else:
+            xl = lane(c, r - 2)
+            rect("Metal5", x1, ym - 0.5, xl + 0.25, ym + 0.5)
+        lines.append((net, xl, ym + 0.5, "Metal5", 0.5))
+
+# top plates: bridges between the units, and a ring of bridges between the dummies
+
+
+def bridge(c0, r0, c1, r1):
+    a, b = plate_box(c0, r0), plate_box(c1, r1)
+    if r0 == r1:
+        ym = (a[1] + a[3]) / 2
+        rect("TopMetal1", a[2] - 1.0, ym - 1.5, b[0] + 1.0, ym + 1.5)
+    else:
+        xm = (a[0] + a[2]) / 2
+        rect("TopMetal1", xm - 1.5, a[3] - 1.0, xm + 1.5, b[1] + 1.0)
+
+
+for pair in (((1, 3), (2, 3)), ((2, 3), (3, 3)), ((1, 2), (2, 2)), ((2, 2), (3, 2)), ((1, 1), (2, 1)),
+             ((1, 1), (1, 2)), ((1, 2), (1, 3))):
+    bridge(*pair[0], *pair[1])
+for pair in (((0, 0), (1, 0)), ((1, 0), (2, 0)), ((3, 0), (4, 0)), ((0, 4), (1, 4)), ((1, 4), (2, 4)),
+             ((2, 4), (3, 4)), ((3, 4), (4, 4))) + tuple(((0, r), (0, r + 1)) for r in range(4)) \
+        + tuple(((4, r), (4, r + 1)) for r in range(4)):
+    bridge(*pair[0], *pair[1])
+# the inner dummy joins the ring below it
+x0, y0, x1, y1 = plate_box(3, 1)
+rect("TopMetal1", (x0 + x1) / 2 - 1.5, y0 - 3.0, (x0 + x1) / 2 + 1.5, y0 + 1.0)
+rect("TopMetal1", (x0 + x1) / 2 - 1.5, y0 - GAP - 1.0, (x0 + x1) / 2 + 1.5, y0 - 2.0)
+
+# summing node out of the array between the bottom dummies
+x0, y0, x1, y1 = plate_box(2, 1)
+x_in = AX + 2 * PITCH + PLATE + GAP / 2
+y_gap = y0 - GAP / 2
+rect("TopMetal1", (x0 + x1) / 2 - 1.0, y_gap - 1.0, (x0 + x1) / 2 + 1.0, y0 + 1.0)
+rect("TopMetal1", (x0 + x1) / 2 - 1.0, y_gap - 1.0, x_in + 1.0, y_gap + 1.0)
+lines.append(("IN", x_in, y_gap + 1.0, "TopMetal1", 2.0))
+# dummy ring to ground from the lower left dummy
+x0, y0, x1, y1 = plate_box(0, 0)
+lines.append(("AVSS", (x0 + x1) / 2, y0 - 1.0, "Metal5", 2.0))
+
+# compensation, hold and delay capacitors to the right of the array
+x = AX + 5 * PITCH + 4.0
+for size, net in ((44.7, "OUT"), (36.5, "vhold"), (14.0, "float_rc")):
+    cap(x, AY, size)
+    lines.append(("AVSS", x + 3.0, AY + 0.5, "Metal5", 2.0))
+    lines.append((net, x + size / 2 + 0.6, AY + 2.0, "TopMetal1", 2.0))
+    x += size + 1.2 + 6.0
+top_edge = AY + 5 * PITCH + 4.0
+right_edge = max(right_edge, x)
+
+# Stubs from every port to its track, and the tracks
+
+segments = []  # (metal, net, x, y_low, y_high, width) for the spacing check below
+reach = {}
+
+
+def land(net, xs):
+    reach.setdefault(net, []).append(xs)
+
+
+for net, xp, yp, metal, side in ports:
+    yt = track_y[net]
+    if side == "down":
+        via(xp, yp, metal, "Metal3")
+        rect("Metal3", xp - 0.15, yt, xp + 0.15, yp)
+        via(xp, yt, "Metal3", "Metal4")
+        segments.append(("Metal3", net, xp, yt - 0.15, yp + 0.15, 0.3))
+    else:
+        via(xp, yp, metal, "Metal5")
+        rect("Metal5", xp - 0.15, yp, xp + 0.15, yt)
+        via(xp, yt, "Metal4", "Metal5")
+        segments.append(("Metal5", net, xp, yp - 0.15, yt + 0.15, 0.3))
+    land(net, xp)
+
+for net, xl, yl, metal, width in lines:
+    yt = track_y[net]
+    rect(metal, xl - width / 2, yt - 0.3, xl + width / 2, yl)
+    via(xl, yt, "Metal4", metal)
+    segments.append((metal, net, xl, yt - 0.3, yl, width))
+    if metal == "TopMetal1":
+        segments.append(("Metal5", net, xl, yt - 0.32, yt + 0.32, 0.64))
+    land(net, xl)
+
+for net, xs in reach.items():
+    yt = track_y[net]
+    rect("Metal4", min(xs) - 0.3, yt - 0.15, max(xs) + 0.3, yt + 0.15)
+
+# Ports on Metal4 at the left end of their tracks
+PORTS = ["AVDD", "AVSS", "IBIAS", "VCMI", "IN", "OUT", "RST", "RST_B", "TRACK", "TRACK_B", "FLOAT"]
+pin = layout.layer(50, 2)
+text = layout.layer(50, 25)
+for net in PORTS:
+    xs, yt = min(reach[net]), track_y[net]
+    top.shapes(pin).insert(pya.DBox(xs - 0.3, yt - 0.15, xs + 0.3, yt + 0.15))
+    top.shapes(text).insert(pya.DText(net, pya.DTrans(xs, yt)))
+
+# Spacing check of the vertical stubs: a clash here would short two nets
+
+
+def clashes():
+    found = []
+    ordered = sorted(segments, key=lambda s: (s[0], s[2]))
+    for i, a in enumerate(ordered):
+        for b in ordered[i + 1:]:
+            if b[0] != a[0] or b[2] - a[2] > 4.0:
+                break
+            space = 1.64 if a[0] == "TopMetal1" else 0.3
+            if a[1] != b[1] and abs(a[2] - b[2]) < (a[5] + b[5]) / 2 + space \
+                    and a[3] < b[4] + space and b[3] < a[4] + space:
+                found.append((a, b))
+    return found
+
+
+problems = clashes()
+for a, b in problems:
+    print(f"clash: {a} / {b}", file=sys.stderr)
+if problems:
+    sys.exit(f"{len(problems)} stub clashes")
+
+os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
+layout.write(OUT_GDS)
+box = top.dbbox()
+print(f"wrote {OUT_GDS}: {box.width():.1f} x {box.height():.1f} um, {len(ports)} ports")
