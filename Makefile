@@ -71,7 +71,7 @@ plot: demo
 		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
 
 # What CI runs
-test: netlists rtl check
+test: netlists rtl layout check
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
