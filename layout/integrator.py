@@ -234,7 +234,6 @@ ota_right = max(ota_n_right, sink_right, x) + 4.0
 
 for y_bar in (Y_N0 - 2.2, Y_N1 - 2.2, Y_N2 - 2.2):
     tap("ptap1", 1.0, y_bar, ota_right - 2.0, "AVSS", "up", spots=(0.02, 0.98))
-tap("ptap1", 1.0, Y_RAIL_N - 0.5, ota_right - 2.0, "AVSS", "up", spots=(0.995,))
 
 # Switch NMOS, beside the OTA
 
@@ -253,7 +252,7 @@ switch_right = place_row(switch_n, SWITCH_X, Y_SN, 1.2, "up")
 left, switch_right = resistor(0.5, 38.5, 1, switch_right + 2.0, Y_SN - 6.0, "float_b", "float_rc", "up")
 length = switch_right - SWITCH_X + 4.0
 tap("ptap1", SWITCH_X - 2.0, Y_SN - 2.2, length, "AVSS", "up", spots=(0.4 / length, 1 - 0.4 / length))
-rect("ThickGateOx", SWITCH_X - 3.0, Y_SN - 3.0, SWITCH_X + length - 1.0, Y_SN + 3.5)
+rect("ThickGateOx", SWITCH_X - 2.5, Y_SN - 3.0, SWITCH_X + length - 1.0, Y_SN + 3.5)
 rect("ThickGateOx", 0.0, Y_N2 - 3.0, ota_right, Y_N0 + 11.5)
 
 # Row A: PMOS above the channel, stubs down on Metal3
@@ -304,7 +303,23 @@ x = pmos_group([
     (P, (4, 0.4, 1), "close", "close_b", "AVDD"),
 ], x, "AVDD", 1.2)
 rect("ThickGateOx", SWITCH_X - 2.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
-right_edge = max(x, switch_right)
+right_edge = max(x, SWITCH_X + length - 2.0) + 2.0
+
+# Substrate rings around the OTA and around the switches, tied to AVSS where they cross the channel
+
+
+def ring(x1, x2, y1, y2):
+    tap("ptap1", x1, y1, x2 - x1, "AVSS", "up", spots=())
+    tap("ptap1", x1, y2 - 1.0, x2 - x1, "AVSS", "up", spots=())
+    for xb in (x1, x2 - 1.0):
+        pcell("ptap1", {"w": "1u", "l": f"{y2 - y1 - 2.0:g}u"}, xb, y1 + 1.0)
+        ring_ties.append(xb + 0.5)
+
+
+ring_ties = []
+ring(-2.0, ota_right + 1.5, Y_RAIL_N - 0.5, WELL_HIGH + 2.0)
+ring(ota_right + 2.0, right_edge + 1.0, Y_SN - 9.5, WELL_HIGH + 2.0)
+right_edge += 1.0
 
 # PMOS resistors above row A, supply rail on top
 
@@ -459,6 +474,10 @@ for net, xl, yl, metal, width in lines:
     if metal == "TopMetal1":
         segments.append(("Metal5", net, xl, yt - 0.32, yt + 0.32, 0.64))
     land(net, xl)
+
+for xb in ring_ties:
+    via(xb, track_y["AVSS"], "Metal1", "Metal4")
+    land("AVSS", xb)
 
 for net, xs in reach.items():
     yt = track_y[net]
