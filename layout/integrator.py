@@ -1,5 +1,4 @@
 # Integrator core layout: klayout -zz -r layout/integrator.py (KLAYOUT_PATH set by make layout)
-import math
 import os
 import sys
 
@@ -126,6 +125,7 @@ def resistor(w, length, segments, x, y, first_net, last_net, side, rail_y=None, 
         yk = y + k * pitch
         # R90 puts the body along x from x to x + piece, across yk .. yk + w
         pcell("rppd", {"w": f"{w:g}u", "l": f"{piece:g}u", "b": "0"}, x + piece, yk, 1)
+        # Magic writes rppd without its EXTBlock, so the marker is drawn in the top cell as well
         rect("EXTBlock", x - 0.61, yk - 0.2, x + piece + 0.61, yk + w + 0.2)
         ends.append(((x - 0.28, yk + w / 2), (x + piece + 0.28, yk + w / 2)))
     for k in range(segments - 1):
@@ -167,7 +167,8 @@ TRACK_PITCH = 0.8
 track_y = {net: 1.5 + k * TRACK_PITCH for k, net in enumerate(NETS)}
 CHANNEL = 1.5 + len(NETS) * TRACK_PITCH + 1.0
 
-# Sizes of the OTA and bias devices: (name, w per instance, l, fingers per instance)
+# Sizes per drawn instance (w, l, fingers); MN1 and MN2 are four instances each, MP1, MP2, MN3,
+# MN4, MP5, MP6 and MNB1 two each, the others one
 BIAS = {
     "MNB0": (50, 4, 5), "MNB1": (100, 4, 10), "MNB2": (50, 4, 5), "MNCB": (60, 3, 6),
     "MPB0": (20, 2, 2), "MPB1": (5, 2, 1), "MPCB": (10, 1, 1),

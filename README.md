@@ -103,6 +103,7 @@ start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 | swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
 | overrange | 2 frames | 5.6 min |
 | frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
+| gain (signoff/integrator.toml) | four integrators with their bias cells on the extracted layout, one operating point and one AC point | 2.4 s of ngspice at tt; `signoff sim` takes about 2 CPU minutes with the extraction |
 
 One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
 were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.
@@ -114,6 +115,7 @@ were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone acco
 | `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_down |
 | `spice/kobalt_span_analog.spice` | the level above the leaves, with the level shifters and estimated wiring |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | own tests and their cases |

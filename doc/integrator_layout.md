@@ -1,0 +1,43 @@
+# Integrator layout
+
+The integrator core is drawn by `layout/integrator.py`, a KLayout script that places the kit's PCells
+(SG13_dev: nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) and draws every wire as a rectangle or a via.
+`make layout` writes `build/gds/integrator.gds`, and `make layout-plot` redraws the picture below.
+The GDS is not committed.
+
+![Integrator layout](integrator_layout.png)
+
+## Floorplan
+
+The PMOS devices sit in one row above a routing channel and the NMOS devices in three rows below it.
+Every device terminal is strapped on Metal1 and Metal2 and sends one straight stub to its own Metal4
+track in the channel: Metal3 from the PMOS row, Metal5 from the NMOS rows, and Metal5 or TopMetal1
+from the capacitors above. The script checks that no two stubs of different nets come closer than the
+metal spacing and stops if they do. The resistors lie horizontally in a row of their own, below the
+NMOS rows and above the PMOS row, with their supply ends on Metal1 rails. Long rppd are drawn as two
+or three straight pieces in series, which LVS merges.
+
+| Block | Arrangement |
+|---|---|
+| feedback units | 3 x 3 field with unit 0 in the middle, units 1 to 7 and one dummy around it, and a ring of 16 dummy units; each dummy has its plates tied together and to AVSS |
+| input pair MP1, MP2 | two instances each, in the order dummy, A, B, B, A, dummy, in their own NWell on `tail` |
+| folding sinks MN1, MN2 | four instances each over two rows, A B B A above B A A B |
+| cascodes MN3, MN4 and mirror MP5, MP6 | two instances each, A B B A |
+| bias devices | one row beside the cascodes; sizes per instance in the `BIAS` table of the script |
+| switches and float driver | a section of their own to the right, with separate NWells on OUT, VCMI and AVDD |
+
+A ptap1 ring surrounds the OTA and a second one the switches. Both meet AVSS where they cross the
+channel, and ptap1 bars between the NMOS rows tie the substrate there too.
+
+A finger is at most 10 um wide, so the wide devices of the schematic are drawn as several instances
+with 10 um fingers: MN1 and MN2 as four of 20 fingers, MP1 and MP2 as two of 10, MN3 and MN4 as two of
+12, and so on. LVS merges the parallel instances. The extraction keeps every finger as a device of its
+own, which makes the extracted integrator 359 transistors against 53 in the schematic.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, kit's KLayout deck | no errors | `signoff run signoff/integrator.toml --only drc,lvs` |
+| LVS | match | same run |
+| area (bounding box) | 165,300 um2 (510.6 x 323.8 um) | same run |
