@@ -1,4 +1,5 @@
 # Integrator core layout: klayout -zz -r layout/integrator.py (KLAYOUT_PATH set by make layout)
+import math
 import os
 import sys
 
@@ -227,10 +228,11 @@ place_row([
 
 Y_RN, Y_RAIL_N = -58.0, -61.5
 x = 2.0
-for w, length, segments, net in ((8, 38.5, 1, "srcr"), (8, 38.5, 1, "srcl"), (0.5, 38.5, 1, "srcb0"),
-                                 (2, 38.5, 1, "srcb1"), (0.5, 38.5, 1, "srcb2"), (0.5, 135, 3, "ncasr")):
+for w, length, segments, net, gap in ((8, 38.5, 1, "srcr", 2.0), (8, 38.5, 1, "srcl", 2.0),
+                                      (0.5, 38.5, 1, "srcb0", 2.0), (2, 38.5, 1, "srcb1", 2.0),
+                                      (0.5, 38.5, 1, "srcb2", 3.0), (0.5, 115.5, 3, "ncasr", 2.0)):
     left, right = resistor(w, length, segments, x, Y_RN, "AVSS", net, "up", rail_y=Y_RAIL_N)
-    x = right + 2.0
+    x = right + gap
 ota_right = max(ota_n_right, sink_right, x) + 4.0
 
 for y_bar in (Y_N0 - 2.2, Y_N1 - 2.2, Y_N2 - 2.2):
@@ -433,13 +435,20 @@ lines.append(("IN", x_in, y_gap + 1.0, "TopMetal1", 2.0))
 x0, y0, x1, y1 = plate_box(0, 0)
 lines.append(("AVSS", (x0 + x1) / 2, y0 - 1.0, "Metal5", 2.0))
 
-# compensation, hold and delay capacitors to the right of the array
+# Output, hold and delay capacitors to the right of the array. A MIM may cover at most 5625 um2,
+# so the 9 pF output and 10 pF hold capacitors are two squares of half the area each, in parallel.
 x = AX + 5 * PITCH + 4.0
-for size, net in ((44.7, "OUT"), (36.5, "vhold"), (14.0, "float_rc")):
-    cap(x, AY, size)
-    lines.append(("AVSS", x + 3.0, AY + 0.5, "Metal5", 2.0))
-    lines.append((net, x + size / 2 + 0.6, AY + 2.0, "TopMetal1", 2.0))
-    x += size + 1.2 + 6.0
+for size, pieces, net in ((77.4, 2, "OUT"), (81.5, 2, "vhold"), (14.0, 1, "float_rc")):
+    side = grid(size / math.sqrt(pieces))
+    plate = side + 1.2
+    for k in range(pieces):
+        cap(x, AY + k * (plate + GAP), side)
+    if pieces == 2:
+        rect("Metal5", x + 1.0, AY + plate - 1.0, x + 4.0, AY + plate + GAP + 1.0)
+        rect("TopMetal1", x + plate / 2 - 1.5, AY + plate - 2.0, x + plate / 2 + 1.5, AY + plate + GAP + 2.0)
+    lines.append(("AVSS", x + 2.5, AY + 0.5, "Metal5", 2.0))
+    lines.append((net, x + plate / 2, AY + 2.0, "TopMetal1", 2.0))
+    x += plate + 6.0
 top_edge = AY + 5 * PITCH + 4.0
 right_edge = max(right_edge, x)
 
