@@ -103,7 +103,7 @@ start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 | swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
 | overrange | 2 frames | 5.6 min |
 | frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
-| gain (signoff/integrator.toml) | four integrators with their bias cells on the extracted layout, one operating point and one AC point | 2.4 s of ngspice at tt; `signoff sim` takes about 2 CPU minutes with the extraction |
+| gain (signoff/integrator.toml) | four extracted integrators with their bias cells, two operating points and one AC point | 2.5 min at the slow corner (ngspice alone); `signoff sim` with its extraction 2.5 to 2.9 min at each corner |
 
 One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
 were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.

@@ -25,6 +25,7 @@ or three straight pieces in series, which LVS merges.
 | cascodes MN3, MN4 and mirror MP5, MP6 | two instances each, A B B A |
 | bias devices | one row beside the cascodes; sizes per instance in the `BIAS` table of the script |
 | switches and float driver | a section of their own to the right, with separate NWells on OUT, VCMI and AVDD |
+| output, hold and delay capacitors | to the right of the array; the 9 pF output and 10 pF hold capacitors are two MIM squares each in parallel, since one MIM may cover at most 5625 um2 |
 
 A ptap1 ring surrounds the OTA and a second one the switches. Both meet AVSS where they cross the
 channel, and ptap1 bars between the NMOS rows tie the substrate there too.
@@ -36,8 +37,18 @@ own, which makes the extracted integrator 359 transistors against 53 in the sche
 
 ## Results
 
-| Figure | Value | Run |
-|---|---|---|
-| DRC, kit's KLayout deck | no errors | `signoff run signoff/integrator.toml --only drc,lvs` |
-| LVS | match | same run |
-| area (bounding box) | 165,300 um2 (510.6 x 323.8 um) | same run |
+The figures come from `signoff run signoff/integrator.toml --only drc,lvs,pex,faults` and from
+`signoff sim signoff/integrator.toml gain` at each corner, on the layout of commit 2bf4ffa.
+
+| Figure | Value |
+|---|---|
+| DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
+| LVS | 77 devices and 11 ports match |
+| area of the bounding box | 165,300 um2 (510.6 x 323.8 um) |
+| wiring capacitance, all nets | 3,322 fF |
+| of which IN, OUT, foldr, foldl, vhold | 158, 219, 184, 186, 130 fF |
+| planted open unit (tests/faults/integrator_unit_open.patch) | caught by LVS |
+
+The OTA's open-loop DC gain on the extracted layout, lowest of the four output levels 0.6, 1.0, 1.4
+and 1.75 V, is 90.9 dB at tt, 91.4 dB at the slow corner and 86.4 dB at the fast corner, each at
+0.6 V out, against a floor of 80 dB.
