@@ -24,6 +24,10 @@ build/netlist/%.spice: xschem/%.sch
 
 rtl: build/rtl/sequencer_cosim.vvp
 
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
 # Integrator layout from its KLayout script; PCells come from the kit's SG13_dev library
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/gds/integrator.gds
@@ -35,10 +39,6 @@ build/gds/integrator.gds: layout/integrator.py
 # Picture of the drawn integrator for the documents
 layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
-
-build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
 
 # Own tests: frame-record figures, the sequencer's frame order, and the reset test against a planted bug
 check: build/tests/sequencer_tb.vvp
