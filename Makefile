@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 
-.PHONY: all netlists rtl check reset-bench demo plot test clean
+.PHONY: all netlists rtl layout layout-plot check reset-bench demo plot test clean
 
 all: netlists rtl
 
@@ -27,6 +27,18 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Integrator layout from its KLayout script; PCells come from the kit's SG13_dev library
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/integrator.py
+
+# Picture of the drawn integrator for the documents
+layout-plot: build/gds/integrator.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
 # Own tests: frame-record figures, the deck measurements, the sequencer's frame order, and the
 # reset test against a planted bug
@@ -64,7 +76,7 @@ plot: demo
 		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
 
 # What CI runs
-test: netlists rtl check
+test: netlists rtl layout check
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
