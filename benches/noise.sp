@@ -13,6 +13,11 @@ integrator input-referred charge noise at gain 64
 
 .options sparse
 
+* The bias cell and the PGA are not drawn, so a configuration that lists only the integrator takes their
+* schematics from here; signoff drops these copies where it supplies the cells itself.
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/pga.spice
+
 * supplies and references
 Vdd avdd 0 {vdd}
 Vcmi vcmi_src 0 dc 0.6 ac 1

@@ -100,3 +100,53 @@ Second review
      - The datasheet states that an OVR frame is valid when OUT lies within 0.9 FS and clipped otherwise.
      - overrange bench: frame 0 (steady 1.15 pC, OVR and sound) and frame 1 (2.0 pC late pulse, OVR past 0.9 FS),
        rows overrange_codes and overrange_clip
+
+Review of the model, trim and CI plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A model that floats the integrator units at another instant than the circuit disagrees at gain 64. With
+       steady light of 0.162 pC at tt, one cycle of difference puts 1 % of the charge on 12 pF instead of
+       1.5 pF, which is 7.6 mV at OUT or 0.63 % FS against the 0.3 % agreement row.
+     - blocks agree
+     - The model is driven by the sequencer's own outputs and floats the units on its float edge (cycle 9).
+     - check "units float at 9 only at gain 8"; agree at 0.162 pC and the logic bench once the model is built
+       (both listed in ``signoff/pending``)
+   * - 13
+     - The CI table did not close: 60 whole-circuit frame runs at 3.1 to 3.5 CPU minutes each.
+     - costs CI time
+     - One frame a run, so that the runs spread over the cores, and the CPU time of each bench measured.
+     - README, section Simulation time, from ``signoff sim`` runs and the clean-clone CI run
+   * - 14
+     - The trim row could not see compression that drifts, since the model was linear at both sides of each
+       boundary. A 1 %/FS compression that appears only at the fast corner gives 0.45 % of real mismatch that
+       the model would report as 0.
+     - row can pass while the circuit misses
+     - Every block gain is characterised at 0.45 and 0.9 FS, and the model carries a quadratic term per block.
+     - the trim test with a quadratic term that moves between the trim point and a corner; not built yet (listed
+       in ``signoff/pending`` with the model)
+   * - 15
+     - Every single-frame run is the first frame after power-up, so an unsettled bias or V_CMI moves the frame.
+       At gain 64 an input offset change of 26 uV between the CDS samples uses the whole agreement budget.
+     - costs margin, may hide or make a miss
+     - Every whole-circuit deck records the master current (across the bias resistor) and V_CMI at the first
+       CDS sample and just before the second, and ``benches/frames.tcl`` fails the run when either differs by
+       more than 0.1 %. The first frame is compared with a later frame of the same charge in a run outside CI.
+     - ``tests/frames.test`` cases ``settled``, ``bias_late``, ``vcmi_late``, ``no_bias``; every autorange,
+       frames8, swing and overrange run; ``benches/first_frame.sp`` (doc/first_frame.md)
+   * - 16
+     - Steady light between 1.08 and 1.19 pC raises OVR on a sound range-3 frame, and the range table gave the
+       boundary of ranges 3 and 4 as "about 1.1" pC.
+     - special case
+     - The datasheet's range table gives 1.08 pC, and 1.19 pC for steady light, with the slow and fast values in
+       the section on reading the output.
+     - overrange bench, frame 0 (steady 1.15 pC)

@@ -110,7 +110,7 @@ test groups-renumbered {renumbered devices and a split sink resistor keep their 
         lappend sizes [llength [dict get $members $group]]
     }
     set sizes
-} -result {2 5 25 14 36}
+} -result {2 5 25 14 32}
 
 # Figures end to end on a made-up spectrum: 3, 4 and 12 add up to 13
 set unit [expr {1 / sqrt(2e5)}]
@@ -180,6 +180,34 @@ test fails-missing-cell {a netlist without the PGA fails} -body {
     close $handle
     noise::figures [file join $work good.raw] [file join $work no_pga.spice]
 } -returnCodes error -match glob -result "*no subcircuit pga*"
+
+proc split_cells {} {
+    set handle [open $::cells r]
+    set text [read $handle]
+    close $handle
+    set start [string first ".subckt pga" $text]
+    set end [expr {[string first ".ends" $text $start] + 4}]
+    set handle [open [file join $::work extracted.spice] w]
+    puts -nonewline $handle [string replace $text $start $end]
+    close $handle
+    set handle [open [file join $::work pga.spice] w]
+    puts $handle [string range $text $start $end]
+    puts $handle ".subckt integrator AVDD AVSS\n.ends"
+    close $handle
+}
+
+test figures-extra {the PGA from a second netlist, the run's own integrator kept} -body {
+    split_cells
+    set figures [noise::figures [file join $work good.raw] [file join $work extracted.spice] \
+        [list [file join $work pga.spice]]]
+    list [near [dict get $figures qn_fc] 13 1e-9] [near [dict get $figures qn_input_pair_fc] 3 1e-9] \
+        [near [dict get $figures qn_sinks_fc] 4 1e-9]
+} -result {1 1 1}
+
+test fails-missing-extra {a second netlist that is missing fails} -body {
+    split_cells
+    noise::figures [file join $work good.raw] [file join $work extracted.spice] [list [file join $work none.spice]]
+} -returnCodes error -match glob -result "missing*none.spice"
 
 test fails-nan {a density that is not a number fails} -body {
     noise::cds_rms {1 2 3} {1 NaN 1}

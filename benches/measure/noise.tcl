@@ -1,5 +1,5 @@
 # Input-referred charge noise through the CDS transfer, and its contributions by circuit group
-# Usage: tclsh benches/measure/noise.tcl DIR (reads DIR/noise.raw and DIR/cells.spice)
+# Usage: tclsh benches/measure/noise.tcl DIR [NETLIST ...] (reads DIR/noise.raw, DIR/cells.spice and the NETLISTs)
 
 source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
@@ -263,18 +263,23 @@ proc noise::device_totals {names} {
     return $totals
 }
 
-proc noise::figures {raw_path netlist_path} {
+# Subcircuits come from the run's netlist first, then from schematics of cells that the run did not supply
+proc noise::figures {raw_path netlist_path {extra_paths {}}} {
     variable blocks
     variable groups
-    if {![file readable $netlist_path]} {
-        fail "missing $netlist_path"
+    set subcircuits [dict create]
+    foreach path [list $netlist_path {*}$extra_paths] {
+        if {![file readable $path]} {
+            fail "missing $path"
+        }
+        set handle [open $path r]
+        set found [subcircuits [read $handle]]
+        close $handle
+        set subcircuits [dict merge $found $subcircuits]
     }
-    set handle [open $netlist_path r]
-    set subcircuits [subcircuits [read $handle]]
-    close $handle
     foreach {instance cell} $blocks {
         if {![dict exists $subcircuits $cell]} {
-            fail "$netlist_path has no subcircuit $cell"
+            fail "[join [list $netlist_path {*}$extra_paths] {, }] hold no subcircuit $cell"
         }
     }
     set integrator [dict get $subcircuits integrator]
@@ -342,12 +347,13 @@ proc noise::figures {raw_path netlist_path} {
 }
 
 proc noise::main {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh noise.tcl DIR"
+    if {[llength $arguments] < 1} {
+        puts stderr "usage: tclsh noise.tcl DIR \[NETLIST ...\]"
         exit 2
     }
     set directory [lindex $arguments 0]
-    measure::report noise {figures [file join $directory noise.raw] [file join $directory cells.spice]}
+    set extra [lrange $arguments 1 end]
+    measure::report noise {figures [file join $directory noise.raw] [file join $directory cells.spice] $extra}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

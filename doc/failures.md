@@ -29,6 +29,32 @@ showed them.
   -5.2 mV).
 - **Noise of 0.77 fC with the bias cell in place of an ideal 5 uA** (noise, tt). The bias cell's own noise reaches
   the OTA through its current mirrors. The row (1.0 fC) is met; the stretch (0.6 fC) is not.
+- **Late light read 10.8 % low and raised no OVR** (frames8 frame 9, tt). A 9 pF capacitor on the integrator output
+  had narrowed the noise band, and with it the loop at gain 8, so a 1.2 pC pulse that ends 1.5 cycles before Cc
+  opens had not settled (tau near 170 ns) and never crossed V_RC. Steady light hides this, since its lag is the
+  same at both CDS samples. On the integrator alone the settling error after the pulse was 9.3 % with 9 pF,
+  3.0 % with 3 pF and 1.35 % with 1 pF at tt (scratch late-pulse deck). The output capacitor is now 1 pF, which
+  gives 1.87 % and OVR on frame 9, for 0.44 fC of noise at tt and 0.49 fC at the fast corner instead of 0.33 and
+  0.36 fC.
+
+## Integrator layout
+
+- **First DRC, 260 errors** (`signoff run signoff/integrator.toml --only drc`). The M2 to M4 via landing pads were
+  0.29 um squares (0.084 um2 against 0.144), the 0.3 um dummy switches had too little Metal1, ThickGateOx ended
+  0.2 um from the ptap bars, and the ntap bars of wells on different nets were 3.1 um apart against 3.2 (NBL.c).
+  Fixed with landing pads 0.52 um long, larger Metal1 pads on single-finger devices, ThickGateOx over the ptap bars
+  and 4.5 um between wells.
+- **Resistor stubs met PMOS-row stubs** (the layout script's own spacing check). The gap is now set before each
+  resistor.
+- **Hold capacitor top plate open after the 10 pF change** (LVS, and DRC TM1.b). The cmim PCell insets its
+  TopMetal1 by up to 0.47 um on large squares, so the bridge stopped short of one plate. The bridge now reaches
+  2 um into both plates.
+- **10 pF is above the largest MIM** (MIM.g, 5625 um2). The hold capacitor is two half-area squares in parallel,
+  which LVS merges.
+- **The extraction slows the benches.** Every finger of the layout is a transistor in the extraction (359 against 53
+  in the schematic). One demo frame at tt took 877 CPU s on the extraction against 580 s on the schematic, and the
+  stability bench ran past its 30-minute limit. The models configuration keeps the integrator's schematic for
+  now, which is listed in `signoff/pending`.
 
 ## PGA and S/H
 
@@ -91,3 +117,24 @@ showed them.
   went back to 5 uA bench currents for each instance, which is listed as an open item, and the fallback is cut to
   1 us.
 
+- **A frame still costs about 10 CPU minutes** (demo at 2.592 pC, tt, 580 CPU s on the 8-core machine of the CI
+  run). The run has 18,200 time points. About 35 fall on each rising and 45 on each falling clock edge, where the
+  comparators and the clock shifter switch, and the 5 ns limit on the step makes up about a third between the
+  edges. Each point costs about 32 ms, almost all of it in evaluating the 546 MOS devices. We tried these settings
+  on copies of the same run, with OUT compared against the run with the decks' settings (1.13165 V):
+
+  | Setting | CPU s | OUT |
+  |---|---|---|
+  | xtrtol 3 | 502 | +244 uV |
+  | xtrtol 5 | 352 | +1.07 mV |
+  | xtrtol 7, trap | 346 | +3.6 mV |
+  | xtrtol 7, gear | | stopped at 1.9 us, timestep too small on vref |
+  | largest step 10 ns, xtrtol 7, trap | | stopped at 8.25 us |
+  | largest step 20 ns | 535 | +10 uV, with 30 % more rejected points |
+  | largest step 20 ns, xtrtol 3 or 5 | | stopped in the supply ramp |
+  | trap | 572 | +130 uV |
+  | KLU | 571 | 0 |
+  | power-up of 2 us instead of 4 us | 531 | -1.2 mV |
+
+  None of them makes the frame 3 times cheaper within 50 uV, so the decks keep their settings. CPU times of runs
+  made side by side with other simulations vary by about 15 %.
