@@ -7,8 +7,9 @@ CELLS := bias ladder integrator comparator pga sh_buffer level_up level_down
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
+Q_FIRST ?= 0.162
 
-.PHONY: all netlists rtl check reset-bench demo plot test clean
+.PHONY: all netlists rtl check reset-bench demo first-frame plot test clean
 
 all: netlists rtl
 
@@ -52,6 +53,11 @@ reset-bench: build/tests/reset_tb.vvp
 # One auto-ranged frame at the typical corner: make demo Q=2.592 (pC)
 demo: netlists rtl
 	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
+
+# The same charge in the first frame after power-up and in the next, at tt and the fast corner; outside CI
+first-frame: netlists rtl
+	signoff sim signoff/kobalt_span.toml first_frame --corner tt --at charge_pc=$(Q_FIRST)
+	signoff sim signoff/kobalt_span.toml first_frame --corner fast --at charge_pc=$(Q_FIRST)
 
 # Waveforms of the demo frame at the typical corner into doc/frame.png (needs matplotlib)
 plot: demo

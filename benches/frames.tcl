@@ -1,11 +1,12 @@
-# Figures of whole-channel frames from the records a deck writes (frames.csv, power.csv).
-# Usage: tclsh benches/frames.tcl autorange|frames|swing|demo DIR
+# Figures of whole-channel frames from the records a deck writes (frames.csv, power.csv, stages.csv).
+# Usage: tclsh benches/frames.tcl autorange|frames|swing|demo|first DIR
 
 namespace eval frames {
     variable full_scale 1.2
     variable unit_pf 1.5
     variable columns {frame q_pc range_expected ovr_expected clip_expected out_v vref_v
         range2_v range1_v range0_v ovr_v valid_v dvdd_v cmim read_s sim_end_s}
+    variable stage_columns {frame q_pc int_start_v int_end_v pga_acquired_v pga_amplified_v}
 }
 
 proc frames::fail {message} {
@@ -120,13 +121,17 @@ proc frames::charge_error_pct {row} {
 }
 
 # Figures
-proc frames::figures {mode frames_path {power_path {}}} {
+proc frames::figures {mode frames_path {extra_path {}}} {
     variable columns
+    variable stage_columns
     set rows [read_csv $frames_path $columns]
     set figures [dict create]
 
     if {$mode eq "demo"} {
         return [demo [lindex $rows 0]]
+    }
+    if {$mode eq "first"} {
+        return [first_against_later $rows]
     }
 
     set code_errors 0
@@ -157,7 +162,7 @@ proc frames::figures {mode frames_path {power_path {}}} {
             }
             dict set figures min_out_pct [tcl::mathfunc::min {*}$below_64]
             dict set figures max_out_pct [tcl::mathfunc::max {*}[lmap row $rows {out_pct $row}]]
-            dict set figures power_mw [power_mw $power_path]
+            dict set figures power_mw [power_mw $extra_path]
         }
         frames {
             set clip_errors 0
@@ -171,7 +176,22 @@ proc frames::figures {mode frames_path {power_path {}}} {
             dict set figures ovr_clip_errors $clip_errors
         }
         swing {
-            dict set figures gain_dev_pct [gain_deviation_pct $rows]
+            dict set figures gain_dev_pct [gain_deviation_pct $rows out_v]
+            set stages [read_csv $extra_path $stage_columns]
+            if {[llength $stages] != [llength $rows]} {
+                fail "$extra_path holds [llength $stages] frames, $frames_path [llength $rows]"
+            }
+            foreach row $rows stage $stages {
+                if {[dict get $row frame] != [dict get $stage frame]
+                        || [dict get $row q_pc] != [dict get $stage q_pc]} {
+                    fail "$extra_path frame [dict get $stage frame] does not match $frames_path"
+                }
+            }
+            set stages [lmap row $stages {
+                dict set row int_step_v [expr {[dict get $row int_end_v] - [dict get $row int_start_v]}]
+            }]
+            dict set figures int_gain_dev_pct [gain_deviation_pct $stages int_step_v]
+            dict set figures pga_gain_dev_pct [gain_deviation_pct $stages pga_amplified_v]
         }
         default {
             fail "unknown mode $mode"
@@ -180,12 +200,16 @@ proc frames::figures {mode frames_path {power_path {}}} {
     return $figures
 }
 
-# Gain at the largest charge against gain at the smallest non-zero one, both from the zero-charge frame
-proc frames::gain_deviation_pct {rows} {
+# Gain at the largest charge against gain at the smallest non-zero one, both from the zero-charge frame.
+# The gain is the change of one column per pC, so a falling node and a rising one read alike.
+proc frames::gain_deviation_pct {rows column} {
     set zero {}
     set charged {}
     foreach row $rows {
         if {[dict get $row q_pc] == 0} {
+            if {$zero ne {}} {
+                fail "swing needs exactly one zero-charge frame"
+            }
             set zero $row
         } else {
             lappend charged $row
@@ -198,7 +222,7 @@ proc frames::gain_deviation_pct {rows} {
         expr {[dict get $a q_pc] < [dict get $b q_pc] ? -1 : [dict get $a q_pc] > [dict get $b q_pc]}
     }}} $charged]
     set gains [lmap row [list [lindex $charged 0] [lindex $charged end]] {
-        expr {([dict get $zero out_v] - [dict get $row out_v]) / [dict get $row q_pc]}
+        expr {([dict get $row $column] - [dict get $zero $column]) / [dict get $row q_pc]}
     }]
     lassign $gains small large
     if {$small == 0} {
@@ -217,6 +241,41 @@ proc frames::demo {row} {
         charge_pc [charge_pc $row $code] ovr [bit [dict get $row ovr_v] [dict get $row dvdd_v]]]
 }
 
+# The same charge in the first frame after power-up and in a later one, OUT difference later minus first
+proc frames::first_against_later {rows} {
+    variable full_scale
+    if {[llength $rows] != 2} {
+        fail "the first-frame comparison needs two frames, not [llength $rows]"
+    }
+    set rows [lsort -command {apply {{a b} {
+        expr {[dict get $a frame] < [dict get $b frame] ? -1 : [dict get $a frame] > [dict get $b frame]}
+    }}} $rows]
+    lassign $rows first later
+    if {[dict get $first q_pc] != [dict get $later q_pc]} {
+        fail "the two frames hold different charges"
+    }
+    foreach row $rows {
+        if {[dict get $row read_s] > [dict get $row sim_end_s]} {
+            fail "frame [dict get $row frame] is read after the simulation ended"
+        }
+        if {[bit [dict get $row valid_v] [dict get $row dvdd_v]] ne 1} {
+            fail "frame [dict get $row frame] is not valid"
+        }
+        if {[decode $row] eq {}} {
+            fail "frame [dict get $row frame] has an undecided RANGE"
+        }
+    }
+    set range_first [decode $first]
+    set range_later [decode $later]
+    if {$range_first != $range_later} {
+        fail "the first frame reads range $range_first, the later one $range_later"
+    }
+    set difference [expr {[dict get $later out_v] - [dict get $first out_v]}]
+    return [dict create range $range_first out_first_v [dict get $first out_v] \
+        out_later_v [dict get $later out_v] out_diff_mv [expr {1e3 * $difference}] \
+        out_diff_fs_pct [expr {100.0 * $difference / $full_scale}]]
+}
+
 proc frames::power_mw {path} {
     set rows [read_csv $path {avdd_v iavdd_a dvdd_v idvdd_a vref_v ivref_a}]
     set row [lindex $rows 0]
@@ -230,11 +289,12 @@ proc frames::power_mw {path} {
 
 proc frames::main {arguments} {
     if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh frames.tcl autorange|frames|swing|demo DIR"
+        puts stderr "usage: tclsh frames.tcl autorange|frames|swing|demo|first DIR"
         exit 2
     }
     lassign $arguments mode directory
-    set paths [list [file join $directory frames.csv] [file join $directory power.csv]]
+    set extra [expr {$mode eq "swing" ? "stages.csv" : "power.csv"}]
+    set paths [list [file join $directory frames.csv] [file join $directory $extra]]
     if {[catch {figures $mode {*}$paths} figures]} {
         puts stderr "frames: $figures"
         exit 1

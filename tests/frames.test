@@ -45,15 +45,37 @@ test codes {a wrong code and an undecided bit are both code errors} -body {
     dict get [frames::figures autorange [case wrong_codes] [case power]] code_errors
 } -result 2
 
-test swing-gain {gain at 12 pC against 3 pC, rows in any order} -body {
-    near [dict get [frames::figures swing [case swing]] gain_dev_pct] 1.0 1e-6
-} -result 1
+test swing-gain {gain at 12 pC against 3 pC at OUT, the integrator and the PGA} -body {
+    set figures [frames::figures swing [case swing] [case swing_stages]]
+    list [near [dict get $figures gain_dev_pct] 1.0 1e-6] \
+        [near [dict get $figures int_gain_dev_pct] 1.2 1e-6] \
+        [near [dict get $figures pga_gain_dev_pct] 2.0 1e-6]
+} -result {1 1 1}
+
+test swing-order {the swing figures do not depend on the frame order} -body {
+    set figures [frames::figures swing [case swing_low_first] [case swing_low_first_stages]]
+    list [near [dict get $figures gain_dev_pct] 1.0 1e-6] \
+        [near [dict get $figures int_gain_dev_pct] 1.2 1e-6] \
+        [near [dict get $figures pga_gain_dev_pct] 2.0 1e-6]
+} -result {1 1 1}
 
 test overrange {a missing OVR is a code error; clip classification against 0.9 FS} -body {
     set figures [frames::figures frames [case overrange]]
     list [dict get $figures code_errors] [dict get $figures ovr_clip_errors] \
         [near [dict get $figures max_err_pct] 0.0434783 1e-5]
 } -result {1 1 1}
+
+test first-frame {OUT of the later frame minus the first, in mV and of FS, in either row order} -body {
+    set result {}
+    foreach name {first first_later_listed_first} {
+        set figures [frames::figures first [case $name]]
+        lappend result [dict get $figures range] \
+            [near [dict get $figures out_diff_mv] 6.0 1e-6] \
+            [near [dict get $figures out_diff_fs_pct] 0.5 1e-6] \
+            [near [dict get $figures out_first_v] 1.0 1e-9]
+    }
+    set result
+} -result {0 1 1 1 0 1 1 1}
 
 # Inputs that must fail
 foreach {name message} {
@@ -66,6 +88,28 @@ foreach {name message} {
 } {
     test fails-$name "a bad record set ($name) fails" -body {
         frames::figures autorange [case $name] [case power]
+    } -returnCodes error -match glob -result "*$message*"
+}
+
+foreach {name message} {
+    swing_stages_short "2 frames"
+    swing_stages_swapped "does not match"
+    swing_stages_no_pga "no column pga_amplified_v"
+    no_such_file "missing"
+} {
+    test fails-swing-$name "a bad stage record set ($name) fails" -body {
+        frames::figures swing [case swing] [case $name]
+    } -returnCodes error -match glob -result "*$message*"
+}
+
+foreach {name message} {
+    first_other_charge "different charges"
+    first_other_range "range 0, the later one 1"
+    first_not_valid "not valid"
+    swing_two_zero "two frames, not 4"
+} {
+    test fails-first-$name "a bad first-frame record set ($name) fails" -body {
+        frames::figures first [case $name]
     } -returnCodes error -match glob -result "*$message*"
 }
 
