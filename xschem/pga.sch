@@ -1129,3 +1129,29 @@ C {lab_pin.sym} 5440 1220 0 0 {name=ldn16g sig_type=std_logic lab=U3_REF}
 C {lab_pin.sym} 5480 1250 0 1 {name=ldn16s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 5480 1220 0 1 {name=ldn16b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U3_REF} 5400 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2280 0 0 {name=MSCDN
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 2250 0 0 {name=l321 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1060 2310 0 0 {name=l322 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1020 2280 0 0 {name=l323 sig_type=std_logic lab=CC_B}
+C {lab_pin.sym} 1060 2280 0 0 {name=l324 sig_type=std_logic lab=AVSS}
+T {half-size dummy of MSCN takes back its channel charge when Cc opens} 1080 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 2280 0 0 {name=MSCDP
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 2250 0 0 {name=l325 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1480 2310 0 0 {name=l326 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1440 2280 0 0 {name=l327 sig_type=std_logic lab=CC}
+C {lab_pin.sym} 1480 2280 0 0 {name=l328 sig_type=std_logic lab=VREF}
+T {half-size dummy of MSCP, whose charge grows with the level above its threshold} 1500 2320 0 0 0.2 0.2 {}

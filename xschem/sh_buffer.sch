@@ -293,7 +293,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 950 0 0 {name=l124 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 220 950 0 0 {name=l124 sig_type=std_logic lab=INR}
 C {lab_pin.sym} 220 1010 0 0 {name=l125 sig_type=std_logic lab=P}
 C {lab_pin.sym} 180 980 0 0 {name=l126 sig_type=std_logic lab=TD}
 C {lab_pin.sym} 220 980 0 0 {name=l127 sig_type=std_logic lab=AVSS}
@@ -306,7 +306,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 640 1010 0 0 {name=l130 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 640 1010 0 0 {name=l130 sig_type=std_logic lab=INR}
 C {lab_pin.sym} 640 950 0 0 {name=l131 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 980 0 0 {name=l132 sig_type=std_logic lab=TD_B}
 C {lab_pin.sym} 640 980 0 0 {name=l133 sig_type=std_logic lab=AVDD}
@@ -453,3 +453,16 @@ value=10f}
 C {lab_pin.sym} 200 1470 0 0 {name=l202 sig_type=std_logic lab=P}
 C {lab_pin.sym} 200 1530 0 0 {name=l203 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 230 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 1500 0 0 {name=RIN
+w=1u
+l=192u
+model=rppd
+body=AVSS
+spiceprefix=X
+b=0
+m=1
+value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"
+}
+C {lab_pin.sym} 620 1470 0 0 {name=l204 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 620 1530 0 0 {name=l205 sig_type=std_logic lab=INR}
+T {50 kohm, so the 2 pF charges from the PGA over 100 ns and its old level cannot lift the PGA summing node} 650 1540 0 0 0.2 0.2 {}
