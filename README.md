@@ -21,7 +21,8 @@ x4, x2 or x1. A SystemVerilog sequencer runs the frame. `doc/frame.png`, made by
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan and the cases it found are in
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
-[doc/failures.md](doc/failures.md).
+[doc/failures.md](doc/failures.md). [doc/first_frame.md](doc/first_frame.md) compares the first frame after
+power-up with a later one (`make first-frame`, outside CI).
 
 ## Results
 
@@ -103,6 +104,13 @@ start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 | swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
 | overrange | 2 frames | 5.6 min |
 | frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
+| crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 7.9 min in all, settle the longest at 0.6 to 1.8 min |
+| first_frame (outside CI) | 2 frames of 0.162 pC | 18.2 min at tt |
+
+The swing runs of commit 0dca7c5, which added the S/H input resistor and the Cc switch dummies, took 23.2 CPU
+minutes at the slow corner and 24.6 at the fast corner, with one other run beside them. That is about 8 minutes a
+frame against the 7.5 minutes for three frames that the CI plan allows, and the fast run took 25 of the bench's
+30 minutes of wall time.
 
 One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
 were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.
@@ -115,6 +123,6 @@ were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone acco
 | `spice/kobalt_span_analog.spice` | the level above the leaves, with the level shifters and estimated wiring |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the crossed corners (crossings.toml) and the pending list |
 | `tests/` | own tests and their cases |
 | `doc/` | datasheet, design review, design failures |
