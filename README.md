@@ -31,7 +31,9 @@ The table is signoff's specification table from `make test` on a clean clone of 
 figure comes from the schematic with estimated wire loads, since no layout is drawn yet. The rows of the model, the
 trim, the agreement and the sequencer's bench and flow are not measured because those parts are not built, and the
 swing row misses its limit at the fast corner; all of them stand in [signoff/pending](signoff/pending). The planted
-fault (swapped integrator OTA inputs) was caught by the stability row in the same run.
+fault (swapped integrator OTA inputs) was caught by the stability row in the same run. Since that run, an input
+resistor in the S/H and dummies on the PGA's Cc switch have moved the swing row to 0.165, 0.173 and 0.109 % at tt, slow and fast (`signoff sim` of
+the swing bench on commit 0dca7c5), so it has left the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
