@@ -21,7 +21,8 @@ x4, x2 or x1. A SystemVerilog sequencer runs the frame. `doc/frame.png`, made by
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan and the cases it found are in
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
-[doc/failures.md](doc/failures.md).
+[doc/failures.md](doc/failures.md). [doc/first_frame.md](doc/first_frame.md) compares the first frame after
+power-up with a later one (`make first-frame`, outside CI).
 
 ## Results
 
@@ -30,7 +31,9 @@ The table is signoff's specification table from `make test` on a clean clone of 
 figure comes from the schematic with estimated wire loads, since no layout is drawn yet. The rows of the model, the
 trim, the agreement and the sequencer's bench and flow are not measured because those parts are not built, and the
 swing row misses its limit at the fast corner; all of them stand in [signoff/pending](signoff/pending). The planted
-fault (swapped integrator OTA inputs) was caught by the stability row in the same run.
+fault (swapped integrator OTA inputs) was caught by the stability row in the same run. Since that run, an input
+resistor in the S/H and dummies on the PGA's Cc switch have moved the swing row to 0.165, 0.173 and 0.109 % at tt, slow and fast (`signoff sim` of
+the swing bench on commit 0dca7c5), so it has left the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,6 +107,13 @@ start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 | overrange | 2 frames | 5.6 min |
 | frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
 | gain (signoff/integrator.toml) | four extracted integrators with their bias cells, two operating points and one AC point | 2.5 min at the slow corner (ngspice alone); `signoff sim` with its extraction 2.5 to 2.9 min at each corner |
+| crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 7.9 min in all, settle the longest at 0.6 to 1.8 min |
+| first_frame (outside CI) | 2 frames of 0.162 pC | 18.2 min at tt |
+
+The swing runs of commit 0dca7c5, which added the S/H input resistor and the Cc switch dummies, took 23.2 CPU
+minutes at the slow corner and 24.6 at the fast corner, with one other run beside them. That is about 8 minutes a
+frame against the 7.5 minutes for three frames that the CI plan allows, and the fast run took 25 of the bench's
+30 minutes of wall time.
 
 One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
 were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.
@@ -117,6 +127,6 @@ were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone acco
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the crossed corners (crossings.toml) and the pending list |
 | `tests/` | own tests and their cases |
 | `doc/` | datasheet, design review, design failures |
