@@ -61,7 +61,9 @@ First review
      - 78 dB in the integrator and 70 dB in the PGA gave 0.53 % of trim drift against the 0.5 % row.
      - costs margin, may block trim
      - DC-gain floors of 80 dB (integrator) and 76 dB (PGA) at every corner and output level.
-     - stability bench prints both lowest DC gains at every corner; trim row when the model lands
+     - stability bench prints the lowest DC gains of the integrator (0.6 to 1.75 V), PGA and S/H at every corner,
+       each loop biased from a bias cell at the corner; ``integrator_gain`` in ``signoff/integrator.toml`` holds the
+       integrator's floor on its extracted layout; trim row when the model lands
    * - 8
      - CI time did not close at 30 minutes with 61 whole-circuit frames.
      - costs CI margin

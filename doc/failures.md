@@ -29,6 +29,18 @@ showed them.
   -5.2 mV).
 - **Noise of 0.77 fC with the bias cell in place of an ideal 5 uA** (noise, tt). The bias cell's own noise reaches
   the OTA through its current mirrors. The row (1.0 fC) is met; the stretch (0.6 fC) is not.
+- **Noise of 0.68 to 0.74 fC, of it 0.50 to 0.59 fC from the bias** (noise, held-charge reading, every corner; 0.69
+  to 0.86 fC at the PGA output pin). The bias cell's noise, mirrored 24 times into the tail, moved the tail node.
+  The non-inverting input's gate capacitance to the tail (its bulk is on the tail) carried it onto the floating
+  2 pF hold node, which IN on 26.5 pF does not follow. We fixed it with a 10 pF hold capacitor (bias part
+  0.08 fC), which with 9 pF on OUT gave 0.29 to 0.37 fC. A tail-gate filter would settle for tens of microseconds
+  after power-up, and a 0.15 V sink degeneration cost 13 dB of gain at 0.6 V at the fast corner, so neither was
+  used. The 9 pF on OUT was later cut to 1 pF (next entry).
+- **DC gain of 80.4 dB at 0.6 V out at the fast corner** (integrator loops on the bias cell's 6.8 uA). The fold
+  nodes rose to 0.43 V and left the NMOS cascode 15 mV above saturation. The 5 uA bench currents had hidden it. We
+  fixed it with 60 kohm in the cascode bias, giving 86.6 dB.
+- **Noise read at the PGA output pin** counted noise up to 1 GHz that the units do not hold when Cc opens (PGA
+  0.38 fC against 0.10 fC held, tt). The bench now reads the held charge.
 - **Late light read 10.8 % low and raised no OVR** (frames8 frame 9, tt). A 9 pF capacitor on the integrator output
   had narrowed the noise band, and with it the loop at gain 8, so a 1.2 pC pulse that ends 1.5 cycles before Cc
   opens had not settled (tau near 170 ns) and never crossed V_RC. Steady light hides this, since its lag is the
@@ -55,6 +67,14 @@ showed them.
   in the schematic). One demo frame at tt took 877 CPU s on the extraction against 580 s on the schematic, and the
   stability bench ran past its 30-minute limit. The models configuration keeps the integrator's schematic for
   now, which is listed in `signoff/pending`.
+
+## Benches
+
+- **Stability operating point solved three times**, about 60 s each with dynamic gmin stepping. The first AC
+  analysis's operating point is now kept and checked, which leaves two solves. Level-shift inductors on the PGA
+  and S/H summing nodes did not converge in 10 minutes, so the servo resistors stay.
+- **Shifter down delay had no edge to find**, because DOUT switches before OUT reaches AVDD/2. Both edges are now
+  searched from the same instant, so the delay may be negative.
 
 ## PGA and S/H
 
