@@ -21,14 +21,17 @@ times at OUT.
 
 ## Results
 
-Runs of `make first-frame` on commit SHA_PLACEHOLDER (schematic, `signoff sim`, one run beside one other run).
+The two `signoff sim` runs that `make first-frame` makes, on the circuits of commit 0dca7c5 (schematic, each run
+beside one other run).
 
 | Corner | Range | OUT, first frame | OUT, later frame | Difference | CPU time |
 |---|---|---|---|---|---|
 | tt | 0 | 1.14949 V | 1.14955 V | +0.06 mV, +0.005 % FS | 18.2 min |
-FAST_ROW
+| fast | 0 | 1.22893 V | 1.22894 V | +0.01 mV, +0.001 % FS | 22.4 min |
 
-The frame records carry six significant digits, so the differences are good to about 10 uV (0.001 % FS).
+The frame records carry six significant digits, so the differences are good to about 10 uV (0.001 % FS). At
+both corners the first frame reads within 0.005 % FS of the later one, well inside the 0.3 % FS of the agree row,
+so the single-frame benches stand for a frame in steady operation at this charge.
 
 ## The swing reference frame
 
