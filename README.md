@@ -107,7 +107,7 @@ start with 4 us of power-up and then run back-to-back frames of 30.5 us.
 | overrange | 2 frames | 5.6 min |
 | frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
 | crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 7.9 min in all, settle the longest at 0.6 to 1.8 min |
-| first_frame (outside CI) | 2 frames of 0.162 pC | 18.2 min at tt |
+| first_frame (outside CI) | 2 frames of 0.162 pC | 18.2 min at tt, 22.4 min at the fast corner |
 
 The swing runs of commit 0dca7c5, which added the S/H input resistor and the Cc switch dummies, took 23.2 CPU
 minutes at the slow corner and 24.6 at the fast corner, with one other run beside them. That is about 8 minutes a
