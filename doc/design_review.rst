@@ -144,7 +144,9 @@ Review of the model, trim and CI plan
        CDS sample and just before the second, and ``benches/frames.tcl`` fails the run when either differs by
        more than 0.1 %. The first frame is compared with a later frame of the same charge in a run outside CI.
      - ``tests/frames.test`` cases ``settled``, ``bias_late``, ``vcmi_late``, ``no_bias``; every autorange,
-       frames8, swing and overrange run; ``benches/first_frame.sp`` (doc/first_frame.md)
+       frames8, swing and overrange run; ``make first-frame`` (doc/first_frame.md: 0.005 % FS at tt and
+       0.001 % FS at the fast corner); the swing bench's stage figures ``int_gain_dev_pct`` and
+       ``pga_gain_dev_pct``, which located the fast corner's 0.56 % at the S/H input, not at the first frame
    * - 16
      - Steady light between 1.08 and 1.19 pC raises OVR on a sound range-3 frame, and the range table gave the
        boundary of ranges 3 and 4 as "about 1.1" pC.

@@ -75,48 +75,53 @@ the swing bench on commit 0dca7c5), so it has left the pending list.
 ## Getting started
 
 The project needs the tools of this machine image: `signoff` (the project's sign-off), ngspice 45 with the IHP
-models and d_cosim, xschem, Icarus Verilog, Tcl and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
+models and d_cosim, xschem, KLayout, Icarus Verilog, Tcl and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
 (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items are
 listed in [signoff/pending](signoff/pending), which CI prints.
 
 Two commands do all the set-up and the work on a fresh machine:
 
     make demo          # one auto-ranged frame at the typical corner, Q=2.592 pC unless given (make demo Q=0.3)
-    make test          # what CI runs: netlists, RTL, the own tests, and signoff run on every configuration
+    make test          # what CI runs: netlists, RTL, layout, the own tests, and signoff run on every configuration
 
-`make demo` prints the range code, the held output and the charge it stands for. `make check` runs only the own
-tests: the frame-record figures of `benches/frames.tcl`, the sequencer's frame order in Icarus, and the reset test
-against a planted missing reset.
+`make demo` prints the range code, the held output and the charge it stands for. It takes about 10 minutes, one
+ngspice thread for 580 CPU seconds, on the 8-core machine on which the times below were measured. `make test`
+takes about TEST_MINUTES minutes of wall time on the same machine. `make check` runs only the own tests in a few
+seconds: the frame-record figures of `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits
+of known answer, the sequencer's frame order in Icarus, and the reset test against a planted missing reset.
+`make plot` draws the demo frame into `doc/frame.png` and installs matplotlib from PyPI when it is missing.
+
+There are three sign-off configurations. `signoff/kobalt_span.toml` holds every row of the specification, with
+every cell as a schematic. `signoff/integrator.toml` holds the drawn integrator: DRC, LVS, its extraction, its DC
+gain and the noise estimate on the extraction. `signoff/crossings.toml` runs the block benches at the corners that
+the three locked corners leave out.
 
 ## Simulation time
 
-CPU time of each bench, user time of one ngspice thread, from `signoff sim` runs made while the first cut was
-designed, with three to five runs side by side. The autorange, swing and overrange times come from runs with the
-final harness but before the last circuit changes (the later float, the plate dummies and the PGA switch delays);
-the startup, shifters and comparator times come from the runs that designed those cells. The whole-circuit benches
-start with 4 us of power-up and then run back-to-back frames of 30.5 us.
+CPU time of each bench, user time of one ngspice thread, on the 8-core machine of the CI run. The figures come
+from `signoff sim` runs made while the design was finished, with three to seven other runs beside them, which
+makes them vary by about 15 %. Every whole-circuit run starts with 4 us of power-up from 0 V and then runs its
+frames of 30.5 us.
 
 | Bench | Contents | CPU time |
 |---|---|---|
-| noise | .noise of integrator, PGA and bias | 14 s |
-| settle | three PGA and S/H copies, one frame | 17 s (slow corner) |
-| stability | 40 cell instances, one AC analysis | 3.6 min (fast corner) |
-| startup, shifters, comparator | bias ramp; shifter edges; comparator decisions | 3 s, 2 s, 16 s |
-| autorange | 4 frames | 11.5 min, so 2.9 min a frame |
-| swing | 3 frames | 9.4 min at the slow corner, so 3.1 min a frame |
-| overrange | 2 frames | 5.6 min |
-| frames8 | 10 frames | about 40 min in the CI run, mostly alone on its core |
-| gain (signoff/integrator.toml) | four extracted integrators with their bias cells, two operating points and one AC point | 2.5 min at the slow corner (ngspice alone); `signoff sim` with its extraction 2.5 to 2.9 min at each corner |
-| crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 7.9 min in all, settle the longest at 0.6 to 1.8 min |
+| noise | .noise of integrator, PGA and bias | 7 to 9 s a corner; 40 s with the extracted integrator |
+| settle | three PGA and S/H copies, one frame | 55 to 100 s |
+| stability | one instance a loop with its bias cell, two AC analyses | 126 to 184 s |
+| startup, shifters, comparator | bias ramp; shifter edges; comparator decisions | 5 s, 4 s, 33 to 43 s |
+| autorange | one frame of charge_pc | 558 s a run at tt (0.162 pC, six runs side by side) |
+| frames8 | one frame of the table of ten | 536 s (frame 9, tt) |
+| swing | 3 frames | 23 to 25 min |
+| overrange | 2 frames | about 20 min, from the frame time |
+| demo | one frame of 2.592 pC | 580 s at tt |
+| gain (signoff/integrator.toml) | four extracted integrators with their bias cells | 2.5 to 2.9 min a corner |
+| crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 8.7 min in all |
 | first_frame (outside CI) | 2 frames of 0.162 pC | 18.2 min at tt, 22.4 min at the fast corner |
 
-The swing runs of commit 0dca7c5, which added the S/H input resistor and the Cc switch dummies, took 23.2 CPU
-minutes at the slow corner and 24.6 at the fast corner, with one other run beside them. That is about 8 minutes a
-frame against the 7.5 minutes for three frames that the CI plan allows, and the fast run took 25 of the bench's
-30 minutes of wall time.
-
-One whole-circuit frame takes about 3 CPU minutes at the typical and the slow corner, against the 2 minutes that
-were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone accounts for the last 30.
+A whole-circuit frame costs about 10 CPU minutes here, four times the 2.5 minutes of the CI plan. The settings
+that we tried to cut it are in [doc/failures.md](doc/failures.md); none made it three times cheaper within 50 uV
+at OUT. The whole `make test` used TEST_CPU CPU minutes (user plus system) in TEST_MINUTES minutes on 8 cores,
+against the plan of about 250 CPU minutes and 35 minutes.
 
 ## Layout of the repository
 
@@ -127,6 +132,6 @@ were planned. The CI run took 67 minutes on 8 cores, of which frames8 alone acco
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
-| `signoff/` | the sign-off configuration, the locked limits, the crossed corners (crossings.toml) and the pending list |
+| `signoff/` | the sign-off configurations (kobalt_span, integrator, crossings), the locked limits and the pending list |
 | `tests/` | own tests and their cases |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet, design review, design failures, integrator layout, first-frame comparison |

@@ -102,6 +102,15 @@ showed them.
 - **S/H switch delay of only about 1 ns.** L = 3 um inverters give 2.4 and 3.9 ns, so the summing node is isolated
   before any plate moves.
 
+- **Swing of 0.56 % at the fast corner** (swing, fast). At cycle 111 the S/H input switch joins its 2 pF, still at
+  the last held level, to the PGA output. At gain 1 the summing node follows OUT through all four units while Cc
+  floats. In a PGA and S/H deck it rose 0.77 V above VREF and forward-biased the reset switch's p+ junctions, whose
+  well sits on VREF, so the summing node lost charge, and a 12 pC frame after a 3 pC one read 6 mV high at OUT. A
+  50 kohm rppd in the S/H input spreads the charge over 100 ns, which keeps the summing node within 0.15 V of VREF.
+  With half-size dummies on the Cc switch as well, swing read 0.11 % at fast and 0.17 % at tt and slow (swing runs
+  of a scratch configuration with a 60-minute limit, before the integrator's 1 pF output capacitor). A leading
+  0 pC frame read the same OUT as the first one, so the first frame after power-up was not the cause.
+
 ## Bias, ladder, comparator, level shifters
 
 - **Comparator hysteresis.** A NAND SR latch sat directly on the StrongARM outputs and loaded them unequally, so
