@@ -75,6 +75,28 @@ In five fixed-seed mismatch samples at tt the untrimmed error stays between 2.2 
 error. The S/H droops by 1.6 uV over the 10 us read window at the fast corner (settle bench figure
 `sh_droop_uv`).
 
+## Noise
+
+The input-referred noise at gain 64 is an estimate from .noise through the CDS transfer, since ngspice has no
+periodic noise analysis. The noise bench reads the charge that the PGA units hold when Cc opens at the second CDS
+sample, which is the charge that the amplify phase moves to the output, and sorts the contributions by the nets
+of each device. The figures below come from the noise bench of `signoff/integrator.toml` in the clean-clone CI
+run, with the integrator extracted and the PGA and bias cell as schematics.
+
+| Contribution, fC rms | tt | slow | fast |
+|---|---|---|---|
+| input pair | 0.31 | 0.27 | 0.34 |
+| folding sinks and their resistors | 0.25 | 0.21 | 0.27 |
+| bias cell and the integrator's bias branches | 0.08 | 0.07 | 0.09 |
+| PGA amplifier | 0.09 | 0.08 | 0.10 |
+| switches of the integrator and PGA | 0.02 | 0.02 | 0.02 |
+| tail, cascodes and mirror | 0.10 | 0.09 | 0.11 |
+| total | 0.42 | 0.37 | 0.47 |
+
+The same bench with the integrator's schematic reads 0.44, 0.39 and 0.49 fC. The contributions add in power, and
+a 1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
+settling after late light).
+
 ## Reading the output
 
 VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALID is high, which is for 40 cycles

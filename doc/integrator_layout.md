@@ -37,18 +37,22 @@ own, which makes the extracted integrator 359 transistors against 53 in the sche
 
 ## Results
 
-The figures come from `signoff run signoff/integrator.toml --only drc,lvs,pex,faults` and from
-`signoff sim signoff/integrator.toml gain` at each corner, on the layout of commit 2bf4ffa.
+The figures come from `signoff run signoff/integrator.toml` in the clean-clone CI run, on the layout with the 1 pF
+output capacitor.
 
 | Figure | Value |
 |---|---|
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
-| LVS | 77 devices and 11 ports match |
+| LVS | circuits match uniquely |
 | area of the bounding box | 165,300 um2 (510.6 x 323.8 um) |
-| wiring capacitance, all nets | 3,322 fF |
-| of which IN, OUT, foldr, foldl, vhold | 158, 219, 184, 186, 130 fF |
+| wiring capacitance, all nets | 3,312 fF |
 | planted open unit (tests/faults/integrator_unit_open.patch) | caught by LVS |
 
 The OTA's open-loop DC gain on the extracted layout, lowest of the four output levels 0.6, 1.0, 1.4
-and 1.75 V, is 90.9 dB at tt, 91.4 dB at the slow corner and 86.4 dB at the fast corner, each at
-0.6 V out, against a floor of 80 dB.
+and 1.75 V, is 90.9 dB at tt, 91.4 dB at the slow corner and 86.4 dB at the fast corner, against a
+floor of 80 dB. The noise estimate at gain 64 with the extracted integrator is 0.42, 0.37 and 0.47 fC
+at tt, slow and fast (datasheet, section Noise).
+
+The per-net wiring capacitance of the layout of commit 2bf4ffa, with the 9 pF output capacitor drawn as two
+squares, was 158, 219, 184, 186 and 130 fF on IN, OUT, foldr, foldl and vhold, against the 30, 30, 10 and 10 fF
+that the schematic had estimated for IN, OUT, foldr and foldl.
