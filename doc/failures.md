@@ -111,6 +111,11 @@ showed them.
   of a scratch configuration with a 60-minute limit, before the integrator's 1 pF output capacitor). A leading
   0 pC frame read the same OUT as the first one, so the first frame after power-up was not the cause.
 
+- **PGA phase margin of 35.6 deg at x1 after the S/H input resistor** (stability, every corner, clean-clone CI
+  run). The 50 kohm resistor hides the S/H's 2 pF, which had been the PGA's output load, so the amplify loop at x1
+  crossed at 92 MHz instead of 25 MHz, where the folding poles take the margin. The PGA needs its own output
+  capacitor in place of the load it lost. Not fixed yet, and the row is listed in `signoff/pending`.
+
 ## Bias, ladder, comparator, level shifters
 
 - **Comparator hysteresis.** A NAND SR latch sat directly on the StrongARM outputs and loaded them unequally, so
