@@ -114,7 +114,7 @@ showed them.
 - **PGA phase margin of 35.6 deg at x1 after the S/H input resistor** (stability, every corner, clean-clone CI
   run). The 50 kohm resistor hides the S/H's 2 pF, which had been the PGA's output load, so the amplify loop at x1
   crossed at 92 MHz instead of 25 MHz, where the folding poles take the margin. The PGA needs its own output
-  capacitor in place of the load it lost. Not fixed yet, and the row is listed in `signoff/pending`.
+  capacitor in place of the load it lost: 2 pF there gave 80 deg at every corner in the stability bench alone. It is not in the design yet, since settle, swing and the frame benches have not run with it, and the row is listed in `signoff/pending`.
 
 ## Bias, ladder, comparator, level shifters
 
