@@ -26,51 +26,74 @@ power-up with a later one (`make first-frame`, outside CI).
 
 ## Results
 
-The table is signoff's specification table from `make test` on a clean clone of commit 3c10319 (the CI run of
-2026-12-20, 67 minutes on 8 cores), whose verdict was SIGNOFF OPEN: every failing item is on the pending list. Every
-figure comes from the schematic with estimated wire loads, since no layout is drawn yet. The rows of the model, the
-trim, the agreement and the sequencer's bench and flow are not measured because those parts are not built, and the
-swing row misses its limit at the fast corner; all of them stand in [signoff/pending](signoff/pending). The planted
-fault (swapped integrator OTA inputs) was caught by the stability row in the same run. Since that run, an input
-resistor in the S/H and dummies on the PGA's Cc switch have moved the swing row to 0.165, 0.173 and 0.109 % at tt, slow and fast (`signoff sim` of
-the swing bench on commit 0dca7c5), so it has left the pending list.
+The tables are signoff's specification tables from `make test` on a clean clone of commit 6fb3ac4 (the CI run of
+2026-12-20, 103 minutes on 8 cores), with the margin of the worst figure against its limit added in the
+unit of the row. The verdicts were SIGNOFF PASS for `signoff/integrator.toml` and `signoff/crossings.toml`, and
+SIGNOFF FAIL for `signoff/kobalt_span.toml`, since two items of that run were not on its pending list: the PGA's phase margin, which the S/H input resistor had taken, and the planted swapped-input fault, which the stability bench reports as no value rather than as a failing margin. Both are now listed in `signoff/pending` with their figures.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Input-referred noise at gain 64, 25 pF source, .noise through the CDS transfer (estimate) | at most 1 | 0.864 | fC | fast | 0.68836 | 0.864 | met on the schematic |
-| Input-referred noise at gain 64, stretch | at most 0.6 | 0.864 | fC | fast | 0.68836 | 0.864 | missed on the schematic (stretch) |
-| Gain at 12 pC against gain at 3 pC, forced gain 1, whole circuit | at most 0.5 | 0.56112 | % | fast | 0.04514 | 0.56112 | missed on the schematic |
-| PGA settling error 2 us after the amplify edge at gain 8, of the output step | at most 0.02 | 0.009879 | % | fast | 4.128e-05 | 0.009879 | met on the schematic |
-| Lowest auto-ranged output of the three charges below gain 64, of FS | at least 40 | 60.813 | % | fast | 60.813 | 74.229 | met on the schematic |
-| Highest auto-ranged output of the four charges, of FS | at most 100 | 80.071 | % | slow | 65.647 | 80.071 | met on the schematic |
-| Lowest auto-ranged output below gain 64, fixed-seed mismatch | at least 40 | 66.877 | % | tt sample 4 | 66.877 | 66.912 | met on the schematic |
-| Highest auto-ranged output, fixed-seed mismatch | at most 100 | 72.308 | % | tt sample 2 | 72.238 | 72.308 | met on the schematic |
-| Lowest output below gain 64 over the 16-charge sweep, model | at least 40 |  | % |  |  |  | not measured |
-| Highest output over the 16-charge sweep, model | at most 100 |  | % |  |  |  | not measured |
-| Adjacent-range gain mismatch at the boundary charges after trim at 3.3 V and 25 C, model | at most 0.5 |  | % |  |  |  | not measured |
-| Adjacent-range gain mismatch after trim, stretch | at most 0.2 |  | % |  |  |  | not measured (stretch) |
-| Supply power over a frame, whole circuit | at most 2.1 | 1.5632 | mW | tt | 1.5632 | 1.5632 | met on the schematic |
-| Model against the whole transistor circuit on the auto-ranged output, of FS | at most 0.3 |  | % |  |  |  | not measured |
-| Range codes that differ from the designed range, four charges, whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Untrimmed charge error of the auto-ranged output against Q/C at the corner's MIM density, of reading, whole circuit | at most 5 | 3.1156 | % | slow | 2.2349 | 3.1156 | met on the schematic |
-| Range codes that differ from the designed range, one charge in each of the eight ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Untrimmed charge error over the eight ranges against Q/C at the typical MIM density, of reading | at most 5 | 4.6775 | % | tt | 4.6775 | 4.6775 | met on the schematic |
-| Integrator loop phase margin, worst of reset and integration at either gain | at least 60 | 68.023 | deg | slow | 68.023 | 70.615 | met on the schematic |
-| PGA loop phase margin, worst of reset, acquire and amplify at each gain | at least 60 | 91.38 | deg | tt | 91.38 | 93.264 | met on the schematic |
-| Sample-and-hold loop phase margin in hold, driving the 4 pF SAR input | at least 60 | 83.841 | deg | slow | 83.841 | 84.754 | met on the schematic |
-| Bias start-up: time from AVDD at 90% until the master current stays within 5% of its final value | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Frames that the self-checking bench checked | at least 16 |  |  |  |  |  | not measured |
-| Sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| Range codes or OVR flags that differ from the designed ones, steady light past the deadline and a clipping pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| OVR frames whose output does not tell a sound frame (within 0.9 FS) from a clipped one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wrong comparator decisions 1 mV either side of the threshold at 1.3 and 2.0 V of common mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Comparator output valid after its clock edge | at most 20 | 0.90775 | ns | slow | 0.7265 | 0.90775 | met on the schematic |
-| Level shifter from DVDD to AVDD logic, 50 % to 50 % | at most 20 | 3.4169 | ns | slow | 2.1587 | 3.4169 | met on the schematic |
-| Level shifter from AVDD to DVDD logic, 50 % to 50 % | at most 20 | 1.7781 | ns | slow | 1.0015 | 1.7781 | met on the schematic |
+In `signoff/kobalt_span.toml` every figure comes from the schematic, the integrator's included, without wire-load
+estimates inside the integrator, since the models configuration does not simulate the integrator's extraction yet
+(pending item `integrator_extracted_in_benches`). The rows of the model, the trim, the agreement and the
+sequencer's bench and flow are not measured because those parts are not built.
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| Input-referred noise at gain 64, 25 pF source, .noise through the CDS transfer (estimate) | at most 1 | 0.48885 | 0.511 | fC | fast | 0.38628 | 0.48885 | met on the schematic |
+| Input-referred noise at gain 64, stretch | at most 0.6 | 0.48885 | 0.111 | fC | fast | 0.38628 | 0.48885 | met on the schematic (stretch) |
+| Gain at 12 pC against gain at 3 pC, forced gain 1, whole circuit | at most 0.5 | 0.13561 | 0.364 | % | tt | 0.1066 | 0.13561 | met on the schematic |
+| PGA settling error 2 us after the amplify edge at gain 8, of the output step | at most 0.02 | 0.010918 | 0.00908 | % | fast | 0.00019141 | 0.010918 | met on the schematic |
+| Lowest auto-ranged output of the three charges below gain 64, of FS | at least 40 | 60.865 | 20.9 | % | fast charge_pc=9.6 | 60.865 | 80.211 | met on the schematic |
+| Highest auto-ranged output of the four charges, of FS | at most 100 | 80.211 | 19.8 | % | slow charge_pc=2.592 | 60.865 | 80.211 | met on the schematic |
+| Lowest auto-ranged output below gain 64, fixed-seed mismatch | at least 40 | 66.92 | 26.9 | % | tt charge_pc=9.6 sample 3 | 66.92 | 72.52 | met on the schematic |
+| Highest auto-ranged output, fixed-seed mismatch | at most 100 | 72.52 | 27.5 | % | tt charge_pc=2.592 sample 2 | 66.92 | 72.52 | met on the schematic |
+| Lowest output below gain 64 over the 16-charge sweep, model | at least 40 |  |  | % |  |  |  | not measured |
+| Highest output over the 16-charge sweep, model | at most 100 |  |  | % |  |  |  | not measured |
+| Adjacent-range gain mismatch at the boundary charges after trim at 3.3 V and 25 C, model | at most 0.5 |  |  | % |  |  |  | not measured |
+| Adjacent-range gain mismatch after trim, stretch | at most 0.2 |  |  | % |  |  |  | not measured (stretch) |
+| Supply power over a frame, whole circuit | at most 2.1 | 1.5627 | 0.537 | mW | tt charge_pc=9.6 | 1.5613 | 1.5627 | met on the schematic |
+| Model against the whole transistor circuit on the auto-ranged output, of FS | at most 0.3 |  |  | % |  |  |  | not measured |
+| Range codes that differ from the designed range, four charges, whole circuit | at most 0 | 0 | 0 |  | tt charge_pc=9.6 | 0 | 0 | met on the schematic |
+| Untrimmed charge error of the auto-ranged output against Q/C at the corner's MIM density, of reading, whole circuit | at most 5 | 2.2917 | 2.71 | % | slow charge_pc=0.162 | 0.18542 | 2.2917 | met on the schematic |
+| Range codes that differ from the designed range, one charge in each of the eight ranges | at most 0 | 0 | 0 |  | tt frame=0 | 0 | 0 | met on the schematic |
+| Untrimmed charge error over the eight ranges against Q/C at the typical MIM density, of reading | at most 5 | 1.7962 | 3.2 | % | tt frame=9 | 0.408 | 1.7962 | met on the schematic |
+| Integrator loop phase margin, worst of reset and integration at either gain | at least 60 | 72.012 | 12 | deg | fast | 72.012 | 72.709 | met on the schematic |
+| PGA loop phase margin, worst of reset, acquire and amplify at each gain | at least 60 | 35.552 | -24.4 | deg | fast | 35.552 | 37.062 | missed on the schematic |
+| Sample-and-hold loop phase margin in hold, driving the 4 pF SAR input | at least 60 | 84.033 | 24 | deg | slow | 84.033 | 84.453 | met on the schematic |
+| Bias start-up: time from AVDD at 90% until the master current stays within 5% of its final value | at most 20 | 0 | 20 | us | tt | 0 | 0 | met on the schematic |
+| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  |  | not measured |
+| Frames that the self-checking bench checked | at least 16 |  |  |  |  |  |  | not measured |
+| Sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  |  | ns |  |  |  | not measured |
+| Detailed-routing violations of the sequencer | at most 0 |  |  |  |  |  |  | not measured |
+| Range codes or OVR flags that differ from the designed ones, steady light past the deadline and a clipping pulse | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| OVR frames whose output does not tell a sound frame (within 0.9 FS) from a clipped one | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong comparator decisions 1 mV either side of the threshold at 1.3 and 2.0 V of common mode | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Comparator output valid after its clock edge | at most 20 | 0.90775 | 19.1 | ns | slow | 0.7265 | 0.90775 | met on the schematic |
+| Level shifter from DVDD to AVDD logic, 50 % to 50 % | at most 20 | 3.4169 | 16.6 | ns | slow | 2.1587 | 3.4169 | met on the schematic |
+| Level shifter from AVDD to DVDD logic, 50 % to 50 % | at most 20 | 1.7781 | 18.2 | ns | slow | 1.0015 | 1.7781 | met on the schematic |
+
+The drawn integrator, `signoff/integrator.toml`, with DRC, LVS and the planted open unit passed:
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| Integrator OTA DC gain, lowest over 0.6 to 1.75 V at the output, extracted layout | at least 80 | 86.354 | 6.35 | dB | fast | 86.354 | 91.351 | met |
+| Input-referred noise at gain 64, 25 pF source, integrator extracted and PGA as schematic, .noise through the CDS transfer (estimate) | at most 1 | 0.46941 | 0.531 | fC | fast | 0.36888 | 0.46941 | met |
+| Input-referred noise at gain 64 with the integrator extracted, stretch | at most 0.6 | 0.46941 | 0.131 | fC | fast | 0.36888 | 0.46941 | met (stretch) |
+
+The block benches at the crossed corners, `signoff/crossings.toml` (ff at 2.7 V and 85 C, ss at 3.6 V and -40 C,
+and each process with the other extreme of the passives):
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| Input-referred noise at gain 64, 25 pF source, .noise through the CDS transfer (estimate) | at most 1 | 0.4878 | 0.512 | fC | fast_low_supply | 0.38577 | 0.4878 | met on the schematic |
+| Input-referred noise at gain 64, stretch | at most 0.6 | 0.4878 | 0.112 | fC | fast_low_supply | 0.38577 | 0.4878 | met on the schematic (stretch) |
+| PGA settling error 2 us after the amplify edge at gain 8, of the output step | at most 0.02 | 0.013106 | 0.00689 | % | fast_mos_slow_passives | 9.3013e-05 | 0.013106 | met on the schematic |
+| Bias start-up: time from AVDD at 90% until the master current stays within 5% of its final value | at most 20 | 0 | 20 | us | fast_low_supply | 0 | 0 | met on the schematic |
+| Wrong comparator decisions 1 mV either side of the threshold at 1.3 and 2.0 V of common mode | at most 0 | 0 | 0 |  | fast_low_supply | 0 | 0 | met on the schematic |
+| Comparator output valid after its clock edge | at most 20 | 0.97965 | 19 | ns | fast_low_supply | 0.66772 | 0.97965 | met on the schematic |
+| Level shifter from DVDD to AVDD logic, 50 % to 50 % | at most 20 | 3.4169 | 16.6 | ns | slow_mos_fast_passives | 2.1587 | 3.4169 | met on the schematic |
+| Level shifter from AVDD to DVDD logic, 50 % to 50 % | at most 20 | 1.7781 | 18.2 | ns | slow_mos_fast_passives | 1.0015 | 1.7781 | met on the schematic |
 
 ## Getting started
 
@@ -86,7 +109,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make demo` prints the range code, the held output and the charge it stands for. It takes about 10 minutes, one
 ngspice thread for 580 CPU seconds, on the 8-core machine on which the times below were measured. `make test`
-takes about TEST_MINUTES minutes of wall time on the same machine. `make check` runs only the own tests in a few
+takes about 103 minutes of wall time on the same machine. `make check` runs only the own tests in a few
 seconds: the frame-record figures of `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits
 of known answer, the sequencer's frame order in Icarus, and the reset test against a planted missing reset.
 `make plot` draws the demo frame into `doc/frame.png` and installs matplotlib from PyPI when it is missing.
@@ -120,7 +143,7 @@ frames of 30.5 us.
 
 A whole-circuit frame costs about 10 CPU minutes here, four times the 2.5 minutes of the CI plan. The settings
 that we tried to cut it are in [doc/failures.md](doc/failures.md); none made it three times cheaper within 50 uV
-at OUT. The whole `make test` used TEST_CPU CPU minutes (user plus system) in TEST_MINUTES minutes on 8 cores,
+at OUT. The whole `make test` used 678 CPU minutes (user plus system) in 103 minutes on 8 cores,
 against the plan of about 250 CPU minutes and 35 minutes.
 
 ## Layout of the repository

@@ -55,25 +55,30 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 
 ## Performance
 
-Figures from `make test` on a clean clone (signoff run of `signoff/kobalt_span.toml`), every one on the schematic
-with estimated wire loads; no layout is drawn yet. The corners are tt (3.3 V, 25 C), slow (ss, 2.7 V, -40 C,
-smallest MIM) and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the worst of the four charges.
+Figures from the clean-clone CI run of commit 6fb3ac4 (`signoff run signoff/kobalt_span.toml`). Every figure of
+the whole channel comes from the schematic, the integrator's included, since the models configuration does not
+simulate the integrator's extraction yet. The corners are tt (3.3 V, 25 C), slow (ss, 2.7 V, -40 C, smallest MIM)
+and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the worst of the four charges. Supply power is
+judged at tt only (0.94 mW at slow and 2.32 mW at fast).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Input-referred noise at gain 64, estimate from .noise through the CDS transfer | 0.78 fC | 0.69 fC | 0.86 fC | 1.0 fC |
-| Gain at 12 pC against 3 pC, forced range 7 | 0.05 % | 0.12 % | 0.56 % | 0.5 % (not met at fast) |
-| PGA settling 2 us after the amplify edge, gain 8 | 0.00007 % | 0.00004 % | 0.0099 % | 0.02 % |
-| Untrimmed charge error, auto-ranged | 2.2 % | 3.1 % | 2.7 % | 5 % |
-| Lowest output below gain 64 | 66.9 % FS | 74.2 % FS | 60.8 % FS | at least 40 % FS |
-| Highest output | 72.3 % FS | 80.1 % FS | 65.6 % FS | at most 100 % FS |
-| Supply power (AVDD, DVDD and VREF) | 1.56 mW | 0.94 mW | 2.32 mW | 2.1 mW at tt |
-| Phase margin, integrator, PGA, S/H | 69.7, 91.4, 84.4 deg | 68.0, 93.3, 83.8 deg | 70.6, 92.2, 84.8 deg | 60 deg |
+| Input-referred noise at gain 64, schematic integrator (estimate) | 0.44 fC | 0.39 fC | 0.49 fC | 1.0 fC (0.6 fC stretch) |
+| Gain at 12 pC against 3 pC, forced range 7 | 0.136 % | 0.113 % | 0.107 % | 0.5 % |
+| PGA settling 2 us after the amplify edge, gain 8 | 0.0002 % | 0.0002 % | 0.0109 % | 0.02 % |
+| Untrimmed charge error, auto-ranged, four charges | 1.06 % | 2.29 % | 1.19 % | 5 % |
+| Lowest output below gain 64 | 66.9 % FS | 74.2 % FS | 60.9 % FS | at least 40 % FS |
+| Highest output | 72.5 % FS | 80.2 % FS | 65.9 % FS | at most 100 % FS |
+| Supply power (AVDD, DVDD and VREF) | 1.56 mW |  |  | 2.1 mW at tt |
+| Phase margin, integrator | 72.7 deg | 72.7 deg | 72.0 deg | 60 deg |
+| Phase margin, PGA | 35.6 deg | 37.1 deg | 35.6 deg | 60 deg |
+| Phase margin, S/H | 84.3 deg | 84.0 deg | 84.5 deg | 60 deg |
 | Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
 
-In five fixed-seed mismatch samples at tt the untrimmed error stays between 2.2 % and 2.3 % with no range-code
-error. The S/H droops by 1.6 uV over the 10 us read window at the fast corner (settle bench figure
-`sh_droop_uv`).
+The PGA's phase margin is missed in its amplify loop at x1, since the S/H input resistor that fixed the swing row
+took the PGA's output load. A 2 pF capacitor on the PGA output restores 80 deg in the stability bench, and is not
+yet in the design (doc/failures.md). In five fixed-seed mismatch samples at tt the outputs stay between 66.9 and
+72.5 % FS with no range-code error. Over the ten frames of frames8 at tt the untrimmed error is 0.41 to 1.80 %.
 
 ## Noise
 
