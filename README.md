@@ -135,7 +135,7 @@ frames of 30.5 us.
 | autorange | one frame of charge_pc | 558 s a run at tt (0.162 pC, six runs side by side) |
 | frames8 | one frame of the table of ten | 536 s (frame 9, tt) |
 | swing | 3 frames | 23 to 25 min |
-| overrange | 2 frames | about 20 min, from the frame time |
+| overrange | 2 frames | 17.6 min of wall time for its one ngspice thread at tt in the clean-clone CI run (CPU time not logged) |
 | demo | one frame of 2.592 pC | 580 s at tt |
 | gain (signoff/integrator.toml) | four extracted integrators with their bias cells | 2.5 to 2.9 min a corner |
 | crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 8.7 min in all |
