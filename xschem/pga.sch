@@ -303,6 +303,16 @@ spiceprefix=X}
 C {lab_pin.sym} 3140 690 0 0 {name=l120 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3140 750 0 0 {name=l121 sig_type=std_logic lab=AVSS}
 T {10 pF takes the unit charge in amplify} 3170 760 0 0 0.2 0.2 {}
+T {output load} 3500 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3540 720 0 0 {name=COUT
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3540 690 0 0 {name=l900 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3540 750 0 0 {name=l901 sig_type=std_logic lab=AVSS}
+T {2 pF keeps the x1 amplify loop near 80 deg, since the S/H input resistor hides the S/H's own 2 pF} 3570 760 0 0 0.2 0.2 {}
 T {Cc, 8 x 0.5 pF} 180 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 980 0 0 {name=CC0
 model=cap_cmim

@@ -112,9 +112,11 @@ showed them.
   0 pC frame read the same OUT as the first one, so the first frame after power-up was not the cause.
 
 - **PGA phase margin of 35.6 deg at x1 after the S/H input resistor** (stability, every corner, clean-clone CI
-  run). The 50 kohm resistor hides the S/H's 2 pF, which had been the PGA's output load, so the amplify loop at x1
-  crossed at 92 MHz instead of 25 MHz, where the folding poles take the margin. The PGA needs its own output
-  capacitor in place of the load it lost: 2 pF there gave 80 deg at every corner in the stability bench alone. It is not in the design yet, since settle, swing and the frame benches have not run with it, and the row is listed in `signoff/pending`.
+  run of commit 6fb3ac4). The 50 kohm resistor hides the S/H's 2 pF, which had been the PGA's output load, so the
+  amplify loop at x1 crossed at 92 MHz instead of 25 MHz, where the folding poles take the margin. The PGA now has
+  its own 2 pF output capacitor (COUT) in place of the load it lost. With it, `signoff sim` at one corner each gave
+  80.1 deg at x1 at tt (stability), 0.0119 % settling at fast (settle), 0.035 % swing at fast (swing), 2.48 %
+  untrimmed error at slow and 0.162 pC (autorange), and 2.18 % for frames8's late pulse at tt.
 
 ## Bias, ladder, comparator, level shifters
 
