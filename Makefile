@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 Q_FIRST ?= 0.162
 
-.PHONY: all netlists rtl layout layout-plot check reset-bench demo first-frame plot test clean
+.PHONY: all netlists rtl layout layout-plot extraction check reset-bench demo first-frame plot test clean
 
 all: netlists rtl
 
@@ -37,17 +37,28 @@ build/gds/integrator.gds: layout/integrator.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/integrator.py
 
+# Integrator as simulated in signoff/kobalt_span.toml: signoff's extraction with each device's parallel
+# fingers merged into one instance
+extraction: build/extracted/integrator_merged.spice
+
+build/extracted/integrator.spice: build/gds/integrator.gds build/netlist/integrator.spice
+	signoff extract signoff/integrator.toml integrator
+
+build/extracted/integrator_merged.spice: build/extracted/integrator.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
 # Picture of the drawn integrator for the documents
 layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-# Own tests: frame-record figures, the deck measurements, the sequencer's frame order, and the
-# reset test against a planted bug
+# Own tests: frame-record figures, the deck measurements, the finger merge, the sequencer's frame
+# order, and the reset test against a planted bug
 check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
 	tclsh tests/loop.test
 	tclsh tests/wave.test
+	python3 tests/merge_fingers_test.py
 	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/sequencer.log
 	rm -rf build/tests/no_reset && mkdir -p build/tests/no_reset/rtl
@@ -67,11 +78,11 @@ reset-bench: build/tests/reset_tb.vvp
 	@vvp -n build/tests/reset_tb.vvp | grep '^unknown_outputs = '
 
 # One auto-ranged frame at the typical corner: make demo Q=2.592 (pC)
-demo: netlists rtl
+demo: netlists rtl extraction
 	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
 
 # The same charge in the first frame after power-up and in the next, at tt and the fast corner; outside CI
-first-frame: netlists rtl
+first-frame: netlists rtl extraction
 	signoff sim signoff/kobalt_span.toml first_frame --corner tt --at charge_pc=$(Q_FIRST)
 	signoff sim signoff/kobalt_span.toml first_frame --corner fast --at charge_pc=$(Q_FIRST)
 
@@ -79,10 +90,10 @@ first-frame: netlists rtl
 plot: demo
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_frame.py build/signoff/kobalt_span.sim.demo/spec/demo/tt_q_$(Q)/frame_waves.txt \
-		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
+		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, integrator extracted, make plot"
 
 # What CI runs
-test: netlists rtl layout check
+test: netlists rtl layout extraction check
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \

@@ -65,8 +65,22 @@ showed them.
   which LVS merges.
 - **The extraction slows the benches.** Every finger of the layout is a transistor in the extraction (359 against 53
   in the schematic). One demo frame at tt took 877 CPU s on the extraction against 580 s on the schematic, and the
-  stability bench ran past its 30-minute limit. The models configuration keeps the integrator's schematic for
-  now, which is listed in `signoff/pending`.
+  stability bench ran past its 30-minute limit. We now merge the parallel fingers of each device into one
+  instance with ng set to the finger count (`scripts/merge_fingers.py`, `make extraction`), and signoff takes that
+  netlist as the project's own extraction in every bench of `signoff/kobalt_span.toml`. It keeps every capacitor
+  and resistor of signoff's extraction and holds 54 MOS. At tt the demo frame took 666 CPU s against 575 s on the
+  schematic, and the stability bench 183 s against 154 s (`signoff sim` of each bench on each view, with other
+  simulations running on the machine).
+- **The merged extraction reads 2 % more noise than Magic's fingers** (noise, tt: 0.431 fC against 0.423 fC, and
+  0.441 fC on the schematic). We take it to come from the kit's PSP model, which treats a device of ng fingers
+  differently from as many separate devices. On a lone 200/1 um PMOS, 20 separate fingers and one device with
+  ng = 20 gave the same current and flicker noise, while the white drain noise was 0.3 % higher for the merged
+  device in weak inversion and 10 % higher at 1.1 V of gate drive (a scratch ngspice deck, not kept). The
+  schematic models its devices through ng as well, so the merged netlist is kept.
+- **The swapped-input fault stopped the build once the extraction was simulated.** With only the layout swapped,
+  `signoff extract` refused the layout against the schematic and the fault's build failed, which counts as no
+  catch. The fault now swaps the inputs in the schematic and in the layout alike, so the two still match and the
+  swapped extraction reaches the stability bench.
 
 ## Benches
 
