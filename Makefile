@@ -93,10 +93,18 @@ plot: demo
 		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, integrator extracted, make plot"
 
 # What CI runs
+# The short configurations run on two cores each beside the whole-channel one, whose last frames
+# leave cores idle; their reports are printed once all have ended.
+MAIN_CONFIG := signoff/kobalt_span.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 test: netlists rtl layout extraction check
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run -j 2 $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
