@@ -25,6 +25,10 @@ Xint_bias int_avdd 0 int_ib_reset int_ib_reset8 int_ib_gain1 int_ib_gain8 int_ib
 * In integration the summing node has no DC path, so a large L from OUT to IN holds the
 * operating point; a level shift in series sets OUT at V_CMI plus the shift for the DC gain at
 * other output levels. The L is open at every frequency of the analysis.
+* A loop with positive feedback latches away from its level, where it still has an unstable
+* equilibrium that ngspice's operating point did not find, with .nodeset or without. For such a
+* case the control section lowers Rhold from 1e15 to 1 ohm, so that Vhold holds OUT at the level
+* through another large L, and the loop is measured there.
 * Ports of the integrator: AVDD AVSS IBIAS VCMI IN OUT RST RST_B TRACK TRACK_B FLOAT
 .subckt int_case ib out vdd vcmi_src vref_src rst rst_b float params: shift=0
 Rcm vcmi_src cm 25k
@@ -34,6 +38,9 @@ Rvr vref_src vr 50
 Xload out vr vdd int_load
 Vshift out shifted {shift}
 Lop shifted in 1e12
+Vhold level vcmi_src {shift}
+Rhold level held 1e15
+Lhold held out 1e12
 Iac_out 0 out dc 0 ac 0
 Iac_sum 0 in dc 0 ac 0
 .ends
@@ -224,43 +231,63 @@ Xsh_track sh_track sh_vdd sh_ib_track sh_cfg trk=1 lvl=1.1 sar=0
 * settles, and the default 10 us of it took over half an hour.
 optran 1 1 1 100n 1u 0
 
-* First AC analysis, 1 A into OUT. Its operating point (kept as plot op1) is checked first, since
-* every AC analysis solves the operating point again and each solve is most of the run time.
 set cases = ( int_reset int_reset8 int_gain1 int_gain8 int_dc2 int_dc3 int_dc4 )
 set cases = ( $cases pga_reset pga_acq pga_x8 pga_x4 pga_x2 pga_x1 pga_g089 pga_g145 pga_g200 )
 set cases = ( $cases sh_h089 sh_h150 sh_h200 sh_open sh_track )
 foreach case $cases
   alter @i.x{$case}.iac_out[acmag] = 1
 end
-ac dec 5 10 1g
 
-* operating point: summing nodes at V_CMI, every output at its level
-setplot op1
-let op_ok = 1
-compose levels values 0.6 0.6 0.6 0.6 1.0 1.4 1.75
-let k = 0
-foreach case int_reset int_reset8 int_gain1 int_gain8 int_dc2 int_dc3 int_dc4
-  let error = abs(v(x{$case}.in) - 0.6) + abs(v({$case}) - levels[k])
-  if error > 0.02
-    echo "stability: summing node or output of $case is not at its level"
-    let op_ok = 0
+* First AC analysis, 1 A into OUT. Its operating point (plot opN) is checked first, since every
+* AC analysis solves the operating point again and each solve is most of the run time. Summing
+* nodes must sit at V_CMI and every output at its level. An integrator case that is off its level
+* gets OUT held there, and the analysis runs once more; a case off its level after that fails.
+* Flags are variables rather than vectors, since a vector lives in the plot that was current.
+set run = 0
+set again = 1
+while $again = 1
+  ac dec 5 10 1g
+  set out_plot = "$curplot"
+  let run = $run + 1
+  set run = "$&run"
+  setplot op$run
+  set op_plot = "$curplot"
+  set op_ok = 1
+  set again = 0
+  compose levels values 0.6 0.6 0.6 0.6 1.0 1.4 1.75
+  let k = 0
+  foreach case int_reset int_reset8 int_gain1 int_gain8 int_dc2 int_dc3 int_dc4
+    let error = abs(v(x{$case}.in) - 0.6) + abs(v({$case}) - levels[k])
+    if error > 0.02
+      if $run = 1
+        echo "stability: summing node or output of $case is not at its level, OUT is held there"
+        alter @r.x{$case}.rhold[resistance] = 1
+        set again = 1
+      else
+        echo "stability: summing node or output of $case is not at its level"
+        set op_ok = 0
+      end
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-compose levels values 2.0 1.46 0.92 0.92 0.92 0.92 0.89 1.45 2.0 0.89 1.5 2.0 1.5 1.1
-let k = 0
-foreach case pga_reset pga_acq pga_x8 pga_x4 pga_x2 pga_x1 pga_g089 pga_g145 pga_g200 sh_h089 sh_h150 sh_h200 sh_open sh_track
-  let error = abs(v({$case}) - levels[k])
-  if error > 0.01
-    echo "stability: output of $case is not at its level"
-    let op_ok = 0
+  compose levels values 2.0 1.46 0.92 0.92 0.92 0.92 0.89 1.45 2.0 0.89 1.5 2.0 1.5 1.1
+  let k = 0
+  foreach case pga_reset pga_acq pga_x8 pga_x4 pga_x2 pga_x1 pga_g089 pga_g145 pga_g200 sh_h089 sh_h150 sh_h200 sh_open sh_track
+    let error = abs(v({$case}) - levels[k])
+    if error > 0.01
+      echo "stability: output of $case is not at its level"
+      set op_ok = 0
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if $op_ok = 0
+    set again = 0
+  end
 end
 
 * Second AC analysis, 1 A into the summing node. The loops are written only at the operating
-* point; the post script fails without them.
-if op_ok = 1
+* point; the post script fails without them. CASE_hold is the current that Vhold supplies.
+if $op_ok = 1
   foreach case $cases
     alter @i.x{$case}.iac_out[acmag] = 0
     alter @i.x{$case}.iac_sum[acmag] = 1
@@ -268,17 +295,18 @@ if op_ok = 1
   ac dec 5 10 1g
   set vectors = ( )
   foreach case int_reset int_reset8 int_gain1 int_gain8 int_dc2 int_dc3 int_dc4
-    let {$case}_oo = ac1.v({$case})
-    let {$case}_so = ac1.v(x{$case}.in)
-    let {$case}_os = ac2.v({$case})
-    let {$case}_ss = ac2.v(x{$case}.in)
-    set vectors = ( $vectors {$case}_oo {$case}_so {$case}_os {$case}_ss )
+    let {$case}_oo = {$out_plot}.v({$case})
+    let {$case}_so = {$out_plot}.v(x{$case}.in)
+    let {$case}_os = v({$case})
+    let {$case}_ss = v(x{$case}.in)
+    let {$case}_hold = 0 * {$case}_ss + {$op_plot}.i(v.x{$case}.vhold)
+    set vectors = ( $vectors {$case}_oo {$case}_so {$case}_os {$case}_ss {$case}_hold )
   end
   foreach case pga_reset pga_acq pga_x8 pga_x4 pga_x2 pga_x1 pga_g089 pga_g145 pga_g200 sh_h089 sh_h150 sh_h200 sh_open sh_track
-    let {$case}_oo = ac1.v({$case})
-    let {$case}_so = ac1.v(x{$case}.xcell.s)
-    let {$case}_os = ac2.v({$case})
-    let {$case}_ss = ac2.v(x{$case}.xcell.s)
+    let {$case}_oo = {$out_plot}.v({$case})
+    let {$case}_so = {$out_plot}.v(x{$case}.xcell.s)
+    let {$case}_os = v({$case})
+    let {$case}_ss = v(x{$case}.xcell.s)
     set vectors = ( $vectors {$case}_oo {$case}_so {$case}_os {$case}_ss )
   end
   write loop.raw $vectors

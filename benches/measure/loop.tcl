@@ -20,6 +20,9 @@ namespace eval loop {
         sh {sh_h089 sh_h150 sh_h200}
     }
     variable margins_shown {sh_open sh_track}
+    variable held {int_reset int_reset8 int_gain1 int_gain8 int_dc2 int_dc3 int_dc4}
+    # 1 mV is far inside the linear input range of the integrator's weak-inversion pair
+    variable hold_limit 1e-3
     variable gains {
         int {int_gain1 int_dc2 int_dc3 int_dc4}
         pga {pga_g089 pga_g145 pga_g200}
@@ -70,6 +73,37 @@ proc loop::loop_gain {oo so os ss} {
     return $result
 }
 
+# gm = (so - os) / (oo ss - os so) at each frequency
+proc loop::transconductance {oo so os ss} {
+    set result {}
+    foreach a $oo b $so c $os d $ss {
+        foreach value [list $a $b $c $d] {
+            check $value "impedance"
+        }
+        lappend result [div [sub $b $c] [sub [mul $a $d] [mul $c $b]]]
+    }
+    return $result
+}
+
+# CASE_hold of an integrator case is the DC current that the deck's Vhold supplies to OUT, nearly
+# zero unless the deck had to hold OUT at its level. That current over gm at the lowest frequency
+# is the input, in volts, by which the operating point misses an equilibrium. It must be small for
+# the loop gain there to be the loop's, and fails above the limit.
+proc loop::hold_error {plot case} {
+    variable hold_limit
+    set gm [lindex [transconductance {*}[responses $plot $case]] 0]
+    set hold [check [lindex [dict get [raw::columns $plot [list ${case}_hold]] ${case}_hold] 0] "hold current"]
+    set conductance [expr {hypot([lindex $gm 0], [lindex $gm 1])}]
+    if {!($conductance > 0)} {
+        fail "$case: no transconductance"
+    }
+    set error [expr {hypot([lindex $hold 0], [lindex $hold 1]) / $conductance}]
+    if {$error > $hold_limit} {
+        fail [format "%s: the operating point is %.3g mV of input from an equilibrium" $case [expr {$error * 1e3}]]
+    }
+    return $error
+}
+
 proc loop::open_loop_gain {oo so os ss} {
     set result {}
     foreach b $so c $os d $ss {
@@ -79,14 +113,20 @@ proc loop::open_loop_gain {oo so os ss} {
 }
 
 # Phase margin at the first fall of |T| through 1, interpolated on log magnitude over log
-# frequency. A negative-feedback loop has a large loop gain with a positive real part where |T|
-# peaks below the crossing; anything else fails. The peak is used rather than the lowest
-# frequency because the servo resistors of the PGA and S/H cases shunt their summing nodes at
-# the lowest frequencies.
+# frequency. |T| must be large where it peaks below the crossing. The peak is used rather than the
+# lowest frequency because the servo resistors of the PGA and S/H cases shunt their summing nodes
+# at the lowest frequencies.
 proc loop::margin {frequencies gains} {
     variable pi
     if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 2} {
         fail "a loop gain needs at least two points and one value per frequency"
+    }
+    set previous ""
+    foreach frequency $frequencies {
+        if {!($frequency > 0) || ($previous ne "" && !($frequency > $previous))} {
+            fail "frequencies do not rise ($previous then $frequency)"
+        }
+        set previous $frequency
     }
     set phases {}
     set magnitudes {}
@@ -110,28 +150,49 @@ proc loop::margin {frequencies gains} {
         set m0 [lindex $magnitudes $k]
         set m1 [lindex $magnitudes [expr {$k + 1}]]
         if {$m0 >= 1 && $m1 < 1} {
+            if {!($m1 > 0)} {
+                fail "the loop gain falls to zero"
+            }
             set peak 0
             for {set j 1} {$j <= $k} {incr j} {
                 if {[lindex $magnitudes $j] > [lindex $magnitudes $peak]} {
                     set peak $j
                 }
             }
-            set re_peak [lindex $gains $peak 0]
-            if {!($re_peak > 10)} {
-                fail "the loop gain is not large and positive where it peaks ($re_peak)"
+            set m_peak [lindex $magnitudes $peak]
+            if {!($m_peak > 10)} {
+                fail "the loop gain is not large where it peaks ($m_peak)"
             }
+            set turn [expr {[peak_phase $frequencies $magnitudes $phases $peak] - [lindex $phases $peak]}]
             set f0 [lindex $frequencies $k]
             set f1 [lindex $frequencies [expr {$k + 1}]]
-            if {!($f1 > $f0 && $f0 > 0)} {
-                fail "frequencies do not rise ($f0 then $f1)"
-            }
             set fraction [expr {log($m0) / (log($m0) - log($m1))}]
-            set phase [expr {[lindex $phases $k] + $fraction * ([lindex $phases [expr {$k + 1}]] - [lindex $phases $k])}]
+            set phase [expr {[lindex $phases $k] + $fraction * ([lindex $phases [expr {$k + 1}]] - [lindex $phases $k]) + $turn}]
             return [dict create pm_deg [expr {180 + $phase}] \
                 ugb_hz [expr {$f0 * pow($f1 / $f0, $fraction)}]]
         }
     }
     fail "the loop gain never falls through 1"
+}
+
+# Phase of T at its peak. A minimum-phase loop has a phase there of 90 deg for each decade per decade
+# of slope of |T|, and its phase is taken on the branch nearest that. A phase more than 90 deg ahead
+# of it is taken as lagging instead, so a loop whose feedback is positive reads its sign inversion
+# as 180 deg of lag, and its margin as negative, never as a lead.
+proc loop::peak_phase {frequencies magnitudes phases peak} {
+    set low [expr {max($peak - 1, 0)}]
+    set high [expr {$peak + 1}]
+    set slope [expr {log([lindex $magnitudes $high] / [lindex $magnitudes $low])
+        / log([lindex $frequencies $high] / [lindex $frequencies $low])}]
+    set expected [expr {90 * $slope}]
+    set offset [expr {[lindex $phases $peak] - $expected}]
+    while {$offset > 90} {
+        set offset [expr {$offset - 360}]
+    }
+    while {$offset <= -270} {
+        set offset [expr {$offset + 360}]
+    }
+    return [expr {$expected + $offset}]
 }
 
 proc loop::gain_db {gain} {
@@ -190,12 +251,16 @@ proc loop::figures {path} {
     variable margins
     variable margins_shown
     variable gains
+    variable held
     set sweep [raw::open_file $path]
     set frequencies [frequencies $sweep]
     set figures [dict create]
     set cases $margins_shown
     dict for {block names} $margins {
         lappend cases {*}$names
+    }
+    foreach case $held {
+        dict set figures hold_${case}_uv [expr {[hold_error $sweep $case] * 1e6}]
     }
     foreach case $cases {
         set margin [margin $frequencies [loop_gain {*}[responses $sweep $case]]]

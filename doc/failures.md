@@ -73,6 +73,16 @@ showed them.
 - **Stability operating point solved three times**, about 60 s each with dynamic gmin stepping. The first AC
   analysis's operating point is now kept and checked, which leaves two solves. Level-shift inductors on the PGA
   and S/H summing nodes did not converge in 10 minutes, so the servo resistors stay.
+- **The swapped-input fault gave no phase margin** (stability, every corner, clean-clone CI run of commit 6fb3ac4).
+  With the OTA's inputs swapped the integrator loop latched, the operating-point check stopped the deck before it
+  wrote loop.raw, and signoff read no value, which is no catch. The intended level is still an equilibrium of that
+  loop, an unstable one, but ngspice did not find it: its first Newton iteration met a singular matrix, with or
+  without .nodeset at the levels, and gmin stepping ended in the latched state. An integrator case that is off its
+  level now gets OUT held there through 1 ohm and a 1e12 H inductor, and its loop gain is measured at that point
+  if the hold current stands for less than 1 mV at the OTA input (23 uV with the fault). loop.tcl used to fail a
+  loop gain that points backwards at its peak, and now reads it as 180 deg of lag. With the fault the row reads
+  -108.0 to -107.3 deg over the three corners (the fault's own run of `signoff run --only faults`), and the
+  product's margins did not move (72.69 deg at tt, `signoff sim` of the stability bench).
 - **Shifter down delay had no edge to find**, because DOUT switches before OUT reaches AVDD/2. Both edges are now
   searched from the same instant, so the delay may be negative.
 
