@@ -154,3 +154,25 @@ Review of the model, trim and CI plan
      - The datasheet's range table gives 1.08 pC, and 1.19 pC for steady light, with the slow and fast values in
        the section on reading the output.
      - overrange bench, frame 0 (steady 1.15 pC)
+
+Findings of the runs
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The drawn integrator couples the unit switches' control lines into the floating plates (close_b 5.6 to
+       6.2 fF each) and float_rc into IN (8.0 fF). With the extraction in the benches every frame that ends at
+       gain 8 read about 100 mV low at the integrator output, 0.162 pC 94 % low at tt.
+     - breaks the gain-64 to gain-8 ranges
+     - Not fixed yet: the layout has to shield or balance those lines. The whole-channel benches simulate the
+       integrator's schematic until then, which is listed in ``signoff/pending``.
+     - autorange and frames8 with the merged extraction (clean-clone CI run of commit e41b586); no row of
+       ``signoff/integrator.toml`` holds the float step yet

@@ -66,11 +66,21 @@ showed them.
 - **The extraction slows the benches.** Every finger of the layout is a transistor in the extraction (359 against 53
   in the schematic). One demo frame at tt took 877 CPU s on the extraction against 580 s on the schematic, and the
   stability bench ran past its 30-minute limit. We now merge the parallel fingers of each device into one
-  instance with ng set to the finger count (`scripts/merge_fingers.py`, `make extraction`), and signoff takes that
-  netlist as the project's own extraction in every bench of `signoff/kobalt_span.toml`. It keeps every capacitor
-  and resistor of signoff's extraction and holds 54 MOS. At tt the demo frame took 666 CPU s against 575 s on the
-  schematic, and the stability bench 183 s against 154 s (`signoff sim` of each bench on each view, with other
-  simulations running on the machine).
+  instance with ng set to the finger count (`scripts/merge_fingers.py`, `make extraction`), which signoff accepts
+  as the project's own extraction. It keeps every capacitor and resistor of signoff's extraction and holds 54 MOS.
+  At tt the demo frame took 666 CPU s against 575 s on the schematic, and the stability bench 183 s against 154 s
+  (`signoff sim` of each bench on each view, with other simulations running on the machine).
+- **Every gain-8 frame read about 100 mV low with the integrator extracted** (clean-clone CI run of commit
+  e41b586, the merged extraction in every bench of `signoff/kobalt_span.toml`). 0.162 pC read 94 % low at tt, and
+  frames8's frames 0 to 4, 8 and 9 missed by 17 to 148 % with four wrong range codes, while every frame that ends
+  at gain 1 stayed within 0.85 %. frames8 frame 0 at tt read OUT 2.256 V on the merged extraction, 2.257 V on
+  signoff's own extraction with every finger (parasitics = "c"), 1.462 V on the merged netlist with its 622
+  capacitors removed and 1.481 V on the schematic, so the finger merge is not the cause. The
+  layout couples the unit switches' control lines into the floating plates and the summing node: close_b by 5.6 to
+  6.2 fF to each of the seven plates, close by 2.1 fF, and float_rc by 8.0 fF to IN, some 60 fF in all that
+  swing by the full supply when the units float. Their charge passes through the units into the summing node,
+  where the frames show a shortfall of about 150 fC, and the schematic's dummy switches do not cancel it. The benches simulate the schematic again, and the layout has to shield or balance those lines,
+  with a row on the float step in `signoff/integrator.toml`, before the extraction goes back (`signoff/pending`).
 - **The merged extraction reads 2 % more noise than Magic's fingers** (noise, tt: 0.431 fC against 0.423 fC, and
   0.441 fC on the schematic). We take it to come from the kit's PSP model, which treats a device of ng fingers
   differently from as many separate devices. On a lone 200/1 um PMOS, 20 separate fingers and one device with
@@ -80,7 +90,7 @@ showed them.
 - **The swapped-input fault stopped the build once the extraction was simulated.** With only the layout swapped,
   `signoff extract` refused the layout against the schematic and the fault's build failed, which counts as no
   catch. The fault now swaps the inputs in the schematic and in the layout alike, so the two still match and the
-  swapped extraction reaches the stability bench.
+  fault reaches the stability bench on either view.
 
 ## Benches
 
@@ -198,3 +208,9 @@ showed them.
 
   None of them makes the frame 3 times cheaper within 50 uV, so the decks keep their settings. CPU times of runs
   made side by side with other simulations vary by about 15 %.
+
+  The device count points further. The same demo frame, with the integrator's merged extraction, took 672 CPU s,
+  and 329 s once the fifteen level_up cells (210 of the MOS) were replaced by ideal sources with resistive outputs
+  in a copy of the run. That copy is no design, since its edges and delays are not the shifters', but it shows
+  that half of a frame's time goes into the shifters. A level shifter with fewer devices and softer internal edges
+  is the next lever for the frame's cost (`signoff/pending`, ci_time).
