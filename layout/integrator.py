@@ -68,8 +68,17 @@ def port(net, x, y, metal, side):
 
 # MOS with strapped fingers
 
-def mos(kind, w, l, ng, x, y, gate, drain, source, side, spots=(0.2, 0.5, 0.8)):
-    """One PCell instance at Activ origin (x, y); fingers at most 10 um wide."""
+# Grounded stubs beside the gate stubs of the unit switches, drawn with the other stubs
+shields = []  # (x, side, gate net, y of the gate port)
+SHIELD_JOG = 0.7
+
+
+def mos(kind, w, l, ng, x, y, gate, drain, source, side, spots=(0.2, 0.5, 0.8), shielded=()):
+    """One PCell instance at Activ origin (x, y); fingers at most 10 um wide.
+
+    A single-finger device may have its source ("S") or drain ("D") stub moved out and a grounded
+    stub drawn between it and the gate stub.
+    """
     finger = w / ng
     assert finger <= 10.0 + 1e-9 and ng <= 100, (kind, w, ng)
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
@@ -86,15 +95,21 @@ def mos(kind, w, l, ng, x, y, gate, drain, source, side, spots=(0.2, 0.5, 0.8)):
     gate_y = y + finger + 0.36
     if ng == 1:
         # single finger: S and D jog sideways on Metal2 so that three stubs fit
-        for xs, xp in ((strips[0], x - 0.65), (strips[1], right + 0.5)):
+        x_source = x - 0.65 - (SHIELD_JOG if "S" in shielded else 0.0)
+        x_drain = right + 0.5 + (SHIELD_JOG if "D" in shielded else 0.0)
+        x_gate = (poly_left + poly_right) / 2
+        for xs, xp in ((strips[0], x_source), (strips[1], x_drain)):
             via(xs, y + finger / 2, "Metal1", "Metal2")
             rect("Metal1", xs - 0.145, y + finger / 2 - 0.3, xs + 0.145, y + finger / 2 + 0.145)
             rect("Metal2", min(xs, xp) - 0.15, y + finger / 2 - 0.15, max(xs, xp) + 0.15,
                  y + finger / 2 + 0.15)
-        port(source, x - 0.65, y + finger / 2, "Metal2", side)
-        port(drain, right + 0.5, y + finger / 2, "Metal2", side)
-        port(gate, (poly_left + poly_right) / 2, gate_y, "Metal1", side)
-        return (x - 0.95, right + 0.8)
+        port(source, x_source, y + finger / 2, "Metal2", side)
+        port(drain, x_drain, y + finger / 2, "Metal2", side)
+        port(gate, x_gate, gate_y, "Metal1", side)
+        for key, xp in (("S", x_source), ("D", x_drain)):
+            if key in shielded:
+                shields.append(((xp + x_gate) / 2, side, gate, gate_y))
+        return (x_source - 0.3, x_drain + 0.3)
     assert finger >= 2.0, (kind, w, ng)
     straps = {"S": y + 0.25 * finger, "D": y + 0.75 * finger}
     for k, xs in enumerate(strips):
@@ -157,12 +172,16 @@ def well(x1, x2, y1, y2, net, side, tap_x=None):
 
 # Track order in the channel, bottom to top
 
+# The float controls swing by the supply while the units float, so their tracks lie at the bottom, far from
+# the plates, V_CMI hold and IN, and the unit switches' gates reach the nearest track. close_b has a second
+# track at the top for the PMOS gates, and AVSS a second one between IN and OUT. A track named NET/SUFFIX
+# belongs to NET and is joined to every stub of NET that crosses it.
 NETS = [
+    "close", "close_b/low", "nand_mid", "float_b", "float_late", "FLOAT", "float_rc", "TRACK", "RST",
     "srcr", "srcl", "srcb0", "srcb1", "srcb2", "ncasr", "srctail", "srcmr", "srcml", "srcpb0",
     "srcpb1", "pcasr", "AVDD", "tail", "topr", "topl", "IBIAS", "foldr", "foldl", "ncas", "pbias",
-    "pcas", "mirror", "VCMI", "TRACK", "TRACK_B", "RST", "RST_B", "FLOAT", "float_b",
-    "float_late", "nand_mid", "close", "close_b", "plate1", "plate2", "plate3", "plate4", "plate5",
-    "plate6", "plate7", "vhold", "float_rc", "IN", "OUT", "AVSS",
+    "pcas", "mirror", "plate1", "plate2", "plate3", "plate4", "plate5", "plate6", "plate7",
+    "VCMI", "vhold", "IN", "AVSS/between", "OUT", "TRACK_B", "RST_B", "close_b", "AVSS",
 ]
 TRACK_PITCH = 0.8
 track_y = {net: 1.5 + k * TRACK_PITCH for k, net in enumerate(NETS)}
@@ -181,11 +200,12 @@ OTA = {
 
 
 def place_row(items, x, y, gap, side):
-    """Place MOS in a row from x; items are (kind, size, gate, drain, source[, spots])."""
+    """Place MOS in a row from x; items are (kind, size, gate, drain, source[, spots[, shielded]])."""
     for item in items:
         kind, (w, l, ng), gate, drain, source = item[:5]
-        spots = item[5] if len(item) > 5 else (0.2, 0.5, 0.8)
-        left, right = mos(kind, w, l, ng, x, y, gate, drain, source, side, spots)
+        spots = item[5] if len(item) > 5 and item[5] else (0.2, 0.5, 0.8)
+        shielded = item[6] if len(item) > 6 else ()
+        left, right = mos(kind, w, l, ng, x, y, gate, drain, source, side, spots, shielded)
         x = right + gap + 1.0
     return x
 
@@ -244,14 +264,15 @@ SWITCH_X = ota_right + 6.0
 Y_SN = -8.0
 switch_n = [(N, (1, 0.45, 1), "TRACK", "VCMI", "vhold"), (N, (2, 0.45, 1), "RST", "OUT", "IN")]
 for k in range(1, 8):
-    switch_n.append((N, (1, 0.45, 1), "close", "OUT", f"plate{k}"))
-    switch_n.append((N, (0.3, 0.45, 1), "close_b", f"plate{k}", f"plate{k}"))
-switch_n += [
+    switch_n.append((N, (1, 0.45, 1), "close", "OUT", f"plate{k}", None, ("S",)))
+    switch_n.append((N, (0.3, 0.45, 1), "close_b/low", f"plate{k}", f"plate{k}", None, ("S", "D")))
+units_right = place_row(switch_n, SWITCH_X, Y_SN, 1.2, "up")
+driver_n = [
     (N, (1, 0.45, 1), "FLOAT", "float_b", "AVSS"), (N, (1, 0.45, 1), "float_rc", "float_late", "AVSS"),
     (N, (2, 0.45, 1), "FLOAT", "close", "nand_mid"), (N, (2, 0.45, 1), "float_late", "nand_mid", "AVSS"),
     (N, (2, 0.45, 1), "close", "close_b", "AVSS"),
 ]
-switch_right = place_row(switch_n, SWITCH_X, Y_SN, 1.2, "up")
+switch_right = place_row(driver_n, units_right, Y_SN, 1.2, "up")
 left, switch_right = resistor(0.5, 38.5, 1, switch_right + 2.0, Y_SN - 6.0, "float_b", "float_rc", "up")
 length = switch_right - SWITCH_X + 4.0
 tap("ptap1", SWITCH_X - 2.0, Y_SN - 2.2, length, "AVSS", "up", spots=(0.4 / length, 1 - 0.4 / length))
@@ -298,13 +319,15 @@ rect("ThickGateOx", 0.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
 
 x = SWITCH_X
 x = pmos_group([(P, (1, 0.4, 1), "RST_B", "OUT", "IN")]
-               + [(P, (2, 0.4, 1), "close_b", "OUT", f"plate{k}") for k in range(1, 8)], x, "OUT", 1.2)
+               + [(P, (2, 0.4, 1), "close_b", "OUT", f"plate{k}", None, ("S",)) for k in range(1, 8)],
+               x, "OUT", 1.2)
 x = pmos_group([(P, (0.5, 0.4, 1), "TRACK_B", "VCMI", "vhold")], x, "VCMI", 1.2)
+# the float driver stays clear of the unit switches below, whose plate stubs would cross its tracks
 x = pmos_group([
     (P, (2, 0.4, 1), "FLOAT", "float_b", "AVDD"), (P, (2, 0.4, 1), "float_rc", "float_late", "AVDD"),
     (P, (2, 0.4, 1), "FLOAT", "close", "AVDD"), (P, (2, 0.4, 1), "float_late", "close", "AVDD"),
     (P, (4, 0.4, 1), "close", "close_b", "AVDD"),
-], x, "AVDD", 1.2)
+], max(x, units_right - 2.5), "AVDD", 1.2)
 rect("ThickGateOx", SWITCH_X - 2.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
 right_edge = max(x, SWITCH_X + length - 2.0) + 2.0
 
@@ -317,6 +340,9 @@ def ring(x1, x2, y1, y2):
     for xb in (x1, x2 - 1.0):
         pcell("ptap1", {"w": "1u", "l": f"{y2 - y1 - 2.0:g}u"}, xb, y1 + 1.0)
         ring_ties.append(xb + 0.5)
+        # the PCell's Metal1 inset depends on the bar's length, so the corners are bridged on Metal1
+        rect("Metal1", xb + 0.08, y1 + 0.08, xb + 0.92, y1 + 1.5)
+        rect("Metal1", xb + 0.08, y2 - 1.5, xb + 0.92, y2 - 0.08)
 
 
 ring_ties = []
@@ -435,10 +461,10 @@ lines.append(("IN", x_in, y_gap + 1.0, "TopMetal1", 2.0))
 x0, y0, x1, y1 = plate_box(0, 0)
 lines.append(("AVSS", (x0 + x1) / 2, y0 - 1.0, "Metal5", 2.0))
 
-# Output, hold and delay capacitors to the right of the array. A MIM may cover at most 5625 um2,
+# Output and hold capacitors to the right of the array. A MIM may cover at most 5625 um2,
 # so the 10 pF hold capacitor is two squares of half the area each, in parallel.
 x = AX + 5 * PITCH + 4.0
-for size, pieces, net in ((25.8, 1, "OUT"), (81.5, 2, "vhold"), (14.0, 1, "float_rc")):
+for size, pieces, net in ((25.8, 1, "OUT"), (81.5, 2, "vhold")):
     side = grid(size / math.sqrt(pieces))
     plate = side + 1.2
     for k in range(pieces):
@@ -449,8 +475,13 @@ for size, pieces, net in ((25.8, 1, "OUT"), (81.5, 2, "vhold"), (14.0, 1, "float
     lines.append(("AVSS", x + 2.5, AY + 0.5, "Metal5", 2.0))
     lines.append((net, x + plate / 2, AY + 2.0, "TopMetal1", 2.0))
     x += plate + 6.0
+# The delay capacitor sits above the float driver's resistor, so that the float_rc track stays short of
+# the unit switches' plate stubs.
+x = right_edge - 16.2
+cap(x, AY, 14.0)
+lines.append(("AVSS", x + 2.5, AY + 0.5, "Metal5", 2.0))
+lines.append(("float_rc", x + 7.6, AY + 2.0, "TopMetal1", 2.0))
 top_edge = AY + 5 * PITCH + 4.0
-right_edge = max(right_edge, x)
 
 # Stubs from every port to its track, and the tracks
 
@@ -488,6 +519,34 @@ for net, xl, yl, metal, width in lines:
 for xb in ring_ties:
     via(xb, track_y["AVSS"], "Metal1", "Metal4")
     land("AVSS", xb)
+
+# Second tracks joined where their net's stubs cross them
+for track, yt in track_y.items():
+    if "/" not in track:
+        continue
+    net = track.split("/")[0]
+    for name, xp, yp, metal, side in ports:
+        if name != net:
+            continue
+        if side == "up" and yp < yt < track_y[net]:
+            via(xp, yt, "Metal4", "Metal5")
+            land(track, xp)
+        elif side == "down" and track_y[net] < yt < yp:
+            via(xp, yt, "Metal3", "Metal4")
+            land(track, xp)
+
+# Shields from the switch row's substrate bar or down from the AVSS track, past the end of the gate stub
+for xs, side, gate, y_gate in shields:
+    yt = track_y[gate]
+    if side == "up":
+        via(xs, Y_SN - 1.7, "Metal1", "Metal5")
+        rect("Metal5", xs - 0.15, Y_SN - 1.7, xs + 0.15, yt + 0.5)
+        segments.append(("Metal5", "AVSS", xs, Y_SN - 1.85, yt + 0.5, 0.3))
+    else:
+        rect("Metal3", xs - 0.15, yt - 0.5, xs + 0.15, y_gate + 0.3)
+        via(xs, track_y["AVSS"], "Metal3", "Metal4")
+        land("AVSS", xs)
+        segments.append(("Metal3", "AVSS", xs, yt - 0.5, y_gate + 0.3, 0.3))
 
 for net, xs in reach.items():
     yt = track_y[net]

@@ -81,6 +81,25 @@ showed them.
   swing by the full supply when the units float. Their charge passes through the units into the summing node,
   where the frames show a shortfall of about 150 fC, and the schematic's dummy switches do not cancel it. The benches simulate the schematic again, and the layout has to shield or balance those lines,
   with a row on the float step in `signoff/integrator.toml`, before the extraction goes back (`signoff/pending`).
+- **The control stubs ran beside the plate stubs.** The coupling of the previous entry came from the vertical stubs
+  of the single-finger switches, not from the tracks. Each dummy's close_b stub ran some 36 um between its two
+  plate stubs, 0.8 to 0.9 um from them, and each NMOS switch's close stub beside its plate stub, while float_rc had the
+  tracks of IN and vhold beside it. The float controls now have the lowest tracks, so the NMOS gate stubs are
+  about 9 um long, and close_b has a second track at the top for the PMOS gates. A grounded stub runs between each
+  unit switch's gate stub and its plate stub, the delay capacitor sits above the float driver, the driver's PMOS
+  devices sit clear of the unit switches, and an AVSS track lies between IN and OUT. In `signoff extract`, close_b
+  went from 5.5 to 6.2 fF to 0.12 to 0.26 fF on each plate, close from 2.1 to 0.14 fF, float_rc from 8.0 to 0 fF
+  on IN and from 12.0 to 0 fF on vhold, and IN to OUT from 35.1 to 5.4 fF. The new float_step bench
+  (`signoff/integrator.toml`) reads -152.2 fC at tt on the old layout, and 3.02, 1.62 and 3.45 fC at tt, slow
+  and fast on the new one, against 0.38, -0.21 and 0.01 fC on the schematic. frames8 frame 0 at tt, with the
+  new merged extraction in a copy of `signoff/kobalt_span.toml`, read OUT 1.4809 V against 1.481 V on the
+  schematic and 2.256 V on the old layout, with no code error and 2.86 % of charge error (688 CPU s).
+- **What is left of the float step is the models' overlap, not the wiring.** Without any of the extraction's
+  capacitors the float step still read 4.47 fC at tt, and 0.38 fC, the schematic's figure, once pre_layout was set
+  back to 1 in a copy of that netlist (scratch runs of the float_step deck, not kept). Magic writes pre_layout=0,
+  which drops part of the kit's gate overlap, most of it on the PMOS (lov 35 nm against 11 nm), so the
+  dummies and PMOS switches cancel less of the NMOS switches' charge. The wiring that is left pulls the other
+  way by about 1.5 fC.
 - **The merged extraction reads 2 % more noise than Magic's fingers** (noise, tt: 0.431 fC against 0.423 fC, and
   0.441 fC on the schematic). We take it to come from the kit's PSP model, which treats a device of ng fingers
   differently from as many separate devices. On a lone 200/1 um PMOS, 20 separate fingers and one device with

@@ -17,6 +17,15 @@ metal spacing and stops if they do. The resistors lie horizontally in a row of t
 NMOS rows and above the PMOS row, with their supply ends on Metal1 rails. Long rppd are drawn as two
 or three straight pieces in series, which LVS merges.
 
+The track order keeps the float controls away from the nodes that hold charge while the units float: the
+seven plates, IN and the V_CMI hold node. close, close_b and the float driver's nets take the lowest tracks,
+so the gate stubs of the NMOS unit switches and dummies are about 9 um long, and close_b has a second track at
+the top of the channel for the PMOS gates. The two close_b tracks meet on the driver's own stub, and a second
+AVSS track between IN and OUT is joined to the AVSS stubs that cross it. Between each unit switch's gate stub
+and its plate stub runs a grounded stub, from the switch row's substrate bar on Metal5 or down from the AVSS
+track on Metal3, to one track past the end of the gate stub. The float driver's PMOS devices sit to the right of
+the unit switches, so that no driver track crosses a plate stub.
+
 | Block | Arrangement |
 |---|---|
 | feedback units | 3 x 3 field with unit 0 in the middle, units 1 to 7 and one dummy around it, and a ring of 16 dummy units; each dummy has its plates tied together and to AVSS |
@@ -25,7 +34,8 @@ or three straight pieces in series, which LVS merges.
 | cascodes MN3, MN4 and mirror MP5, MP6 | two instances each, A B B A |
 | bias devices | one row beside the cascodes; sizes per instance in the `BIAS` table of the script |
 | switches and float driver | a section of their own to the right, with separate NWells on OUT, VCMI and AVDD |
-| output, hold and delay capacitors | to the right of the array; the 10 pF hold capacitor is two MIM squares in parallel, since one MIM may cover at most 5625 um2 |
+| output and hold capacitors | to the right of the array; the 10 pF hold capacitor is two MIM squares in parallel, since one MIM may cover at most 5625 um2 |
+| delay capacitor of the float driver | above the driver's resistor, at the right edge |
 
 A ptap1 ring surrounds the OTA and a second one the switches. Both meet AVSS where they cross the
 channel, and ptap1 bars between the NMOS rows tie the substrate there too.
@@ -37,21 +47,48 @@ own, which makes the extracted integrator 359 transistors against 53 in the sche
 
 ## Results
 
-The figures come from `signoff run signoff/integrator.toml` in the clean-clone CI run, on the layout with the 1 pF
-output capacitor.
+The figures come from `signoff run signoff/integrator.toml` on one core, on the layout with the shielded
+switch stubs, and from `signoff extract` for the capacitances.
 
 | Figure | Value |
 |---|---|
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS | circuits match uniquely |
-| area of the bounding box | 165,300 um2 (510.6 x 323.8 um) |
-| wiring capacitance, all nets | 3,312 fF |
+| area of the bounding box | 167,700 um2 (515.5 x 325.4 um) |
+| wiring capacitance, all nets | 3,316 fF |
 | planted open unit (tests/faults/integrator_unit_open.patch) | caught by LVS |
 
 The OTA's open-loop DC gain on the extracted layout, lowest of the four output levels 0.6, 1.0, 1.4
 and 1.75 V, is 90.9 dB at tt, 91.4 dB at the slow corner and 86.4 dB at the fast corner, against a
-floor of 80 dB. The noise estimate at gain 64 with the extracted integrator is 0.42, 0.37 and 0.47 fC
+floor of 80 dB. The noise estimate at gain 64 with the extracted integrator is 0.41, 0.36 and 0.46 fC
 at tt, slow and fast (datasheet, section Noise).
+
+The float step is the charge that the float edge of the seven units leaves on the summing node, read by the
+float_step bench as an output step at gain 8 and referred to the input through the step of a 0.162 pC test
+charge. It is held to 4 fC, half of the 5 % of reading that the untrimmed error row allows at the gain-64 test
+charge.
+
+| Float step, fC | tt | slow | fast |
+|---|---|---|---|
+| layout before the shields | -152.2 | not run | not run |
+| shielded layout | 3.02 | 1.62 | 3.45 |
+| schematic | 0.38 | -0.21 | 0.01 |
+
+The wiring capacitance between the float controls and the nodes that hold charge while the units float, before
+and after the shields:
+
+| Pair | Before, fF | After, fF |
+|---|---|---|
+| close_b to each plate | 5.5 to 6.2 | 0.12 to 0.26 |
+| close to each plate | 2.1 to 2.2 | 0.11 to 0.14 |
+| float_rc to IN | 8.0 | 0 |
+| float_rc to vhold | 12.0 | 0 |
+| IN to OUT | 35.1 | 5.4 |
+| vhold to the plates | 33.2 | 11.7 |
+
+What is left of the float step on the layout comes from the extracted devices rather than the wiring
+(doc/failures.md). The extraction writes pre_layout=0, with which the kit's models drop part of the gate
+overlap, so the dummies and PMOS unit switches cancel less of the NMOS switches' charge than on the schematic.
 
 The per-net wiring capacitance of the layout of commit 2bf4ffa, with the 9 pF output capacitor drawn as two
 squares, was 158, 219, 184, 186 and 130 fF on IN, OUT, foldr, foldl and vhold, against the 30, 30, 10 and 10 fF
