@@ -55,30 +55,31 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 
 ## Performance
 
-Figures from the clean-clone CI run of commit 6fb3ac4 (`signoff run signoff/kobalt_span.toml`). Every figure of
-the whole channel comes from the schematic, the integrator's included, since the models configuration does not
+Figures from the clean-clone CI run of commit c3ad009 (`signoff run signoff/kobalt_span.toml`). Every figure of
+the whole channel comes from the schematics, the integrator's included, since the whole-channel benches do not
 simulate the integrator's extraction yet. The corners are tt (3.3 V, 25 C), slow (ss, 2.7 V, -40 C, smallest MIM)
 and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the worst of the four charges. Supply power is
-judged at tt only (0.94 mW at slow and 2.32 mW at fast).
+judged at tt only (0.94 to 2.32 mW over the slow and fast corners).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Input-referred noise at gain 64, schematic integrator (estimate) | 0.44 fC | 0.39 fC | 0.49 fC | 1.0 fC (0.6 fC stretch) |
-| Gain at 12 pC against 3 pC, forced range 7 | 0.136 % | 0.113 % | 0.107 % | 0.5 % |
-| PGA settling 2 us after the amplify edge, gain 8 | 0.0002 % | 0.0002 % | 0.0109 % | 0.02 % |
-| Untrimmed charge error, auto-ranged, four charges | 1.06 % | 2.29 % | 1.19 % | 5 % |
-| Lowest output below gain 64 | 66.9 % FS | 74.2 % FS | 60.9 % FS | at least 40 % FS |
-| Highest output | 72.5 % FS | 80.2 % FS | 65.9 % FS | at most 100 % FS |
+| Input-referred noise at gain 64, schematic integrator (estimate) | 0.43 fC | 0.37 fC | 0.47 fC | 1.0 fC (0.6 fC stretch) |
+| Gain at 12 pC against 3 pC, forced range 7 | 0.101 % | 0.062 % | 0.035 % | 0.5 % |
+| PGA settling 2 us after the amplify edge, gain 8 | 0.0014 % | 0.0016 % | 0.0119 % | 0.02 % |
+| Untrimmed charge error, auto-ranged, four charges | 2.43 % | 2.48 % | 2.66 % | 5 % |
+| Lowest output below gain 64 | 66.8 % FS | 74.2 % FS | 60.7 % FS | at least 40 % FS |
+| Highest output | 72.0 % FS | 80.1 % FS | 65.5 % FS | at most 100 % FS |
 | Supply power (AVDD, DVDD and VREF) | 1.56 mW |  |  | 2.1 mW at tt |
 | Phase margin, integrator | 72.7 deg | 72.7 deg | 72.0 deg | 60 deg |
-| Phase margin, PGA | 35.6 deg | 37.1 deg | 35.6 deg | 60 deg |
+| Phase margin, PGA | 80.1 deg | 79.4 deg | 80.1 deg | 60 deg |
 | Phase margin, S/H | 84.3 deg | 84.0 deg | 84.5 deg | 60 deg |
 | Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
 
-The PGA's phase margin is missed in its amplify loop at x1, since the S/H input resistor that fixed the swing row
-took the PGA's output load. A 2 pF capacitor on the PGA output restores 80 deg in the stability bench, and is not
-yet in the design (doc/failures.md). In five fixed-seed mismatch samples at tt the outputs stay between 66.9 and
-72.5 % FS with no range-code error. Over the ten frames of frames8 at tt the untrimmed error is 0.41 to 1.80 %.
+The PGA carries a 2 pF output capacitor, since the S/H input resistor hides the S/H's own load from it. Over the
+ten frames of frames8 at tt the untrimmed error is 0.02 to 2.79 %, the largest at the smallest charge of range 0.
+In four of the five fixed-seed mismatch samples at tt the outputs stay between 66.7 and 72.0 % FS with no range-code
+error. Sample 4 stopped in the supply ramp of the bench at all four charges and gave no figure, which is listed in
+`signoff/pending`.
 
 ## Noise
 
@@ -86,7 +87,7 @@ The input-referred noise at gain 64 is an estimate from .noise through the CDS t
 periodic noise analysis. The noise bench reads the charge that the PGA units hold when Cc opens at the second CDS
 sample, which is the charge that the amplify phase moves to the output, and sorts the contributions by the nets
 of each device. The figures below come from the noise bench of `signoff/integrator.toml` in the clean-clone CI
-run, with the integrator extracted and the PGA and bias cell as schematics.
+run of commit 6fb3ac4, with the integrator extracted and the PGA and bias cell as schematics.
 
 | Contribution, fC rms | tt | slow | fast |
 |---|---|---|---|
@@ -98,7 +99,7 @@ run, with the integrator extracted and the PGA and bias cell as schematics.
 | tail, cascodes and mirror | 0.10 | 0.09 | 0.11 |
 | total | 0.42 | 0.37 | 0.47 |
 
-The same bench with the integrator's schematic reads 0.44, 0.39 and 0.49 fC. The contributions add in power, and
+The same bench with the integrator's schematic read 0.43, 0.37 and 0.47 fC in the CI run of commit c3ad009. The contributions add in power, and
 a 1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
 settling after late light).
 
