@@ -173,5 +173,6 @@ system) in 93 minutes on 8 cores, against the plan of about 250 CPU minutes and 
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
 | `signoff/` | the sign-off configurations (kobalt_span, integrator, crossings), the locked limits and the pending list |
+| `scripts/` | the finger merge of the integrator's extraction (`make extraction`) and the frame plot (`make plot`) |
 | `tests/` | own tests and their cases |
 | `doc/` | datasheet, design review, design failures, integrator layout, first-frame comparison |
