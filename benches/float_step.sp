@@ -53,35 +53,9 @@ vqtest qtest_param 0 {qtest*1e15}
 .tran 5n {ttest + 1.35u}
 .control
 run
-* read times for tfloat = 1 us and ttest = 2.25 us
-meas tran drift_start find v(out) at=0.85u
-meas tran before find v(out) at=0.98u
-meas tran settled find v(out) at=2.2u
-meas tran charged find v(out) at=3.6u
-let float_step = settled - before
-let drift = before - drift_start
-let test_step = charged - settled
-* Gain 8 on one 1.5 pF unit gives about 108 mV for the test charge; far from it, the sequence did not run.
-let ok = 1
-if test_step < 0.05
-  let ok = 0
-end
-if test_step > 0.2
-  let ok = 0
-end
-if ok = 0
-  echo "float_step: the test charge moved OUT by $&test_step V, not about 0.108 V"
-else
-  let error_fc = v(qtest_param)[0] * float_step / test_step
-  let error_abs_fc = abs(error_fc)
-  let float_step_mv = 1e3 * float_step
-  let drift_mv = 1e3 * drift
-  let test_step_mv = 1e3 * test_step
-  echo "float_error_fc = $&error_fc"
-  echo "float_error_abs_fc = $&error_abs_fc"
-  echo "float_step_mv = $&float_step_mv"
-  echo "drift_before_mv = $&drift_mv"
-  echo "test_step_mv = $&test_step_mv"
-end
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(out) v(qtest_param)
 .endc
 .end

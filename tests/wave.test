@@ -163,6 +163,43 @@ test largest-orders {the largest value wins whatever the order} -body {
         [wave::largest {0.6 -0.2}]
 } -result {3.0 3.0 0.6 0.6}
 
+# Float step: 2.2 mV at the float edge against 108 mV for 162 fC, and 1 mV of drift before it
+set float_step [run_case float_step]
+
+test float-step-known {float step referred to the test charge, and the drift before it} -body {
+    set figures [wave::float_step $float_step]
+    list [near [dict get $figures float_error_fc] 3.3 1e-3] [near [dict get $figures float_error_abs_fc] 3.3 1e-3] \
+        [near [dict get $figures float_step_mv] 2.2 1e-3] [near [dict get $figures drift_before_mv] 1.0 1e-3] \
+        [near [dict get $figures test_step_mv] 108.0 1e-3]
+} -result {1 1 1 1 1}
+
+test float-step-sign {a float step against the test charge's direction reads negative, its size the same} -body {
+    set falling $float_step
+    set out {}
+    foreach t [dict get $float_step time] v [dict get $float_step v(out)] {
+        # mirror the float edge only: 1.2 us onwards moves down by 4.4 mV more
+        lappend out [expr {$t >= 1.2e-6 ? $v - 4.4e-3 : ($t > 1e-6 ? $v - 4.4e-3 * ($t - 1e-6) / 0.2e-6 : $v)}]
+    }
+    dict set falling v(out) $out
+    set figures [wave::float_step $falling]
+    list [near [dict get $figures float_error_fc] -3.3 1e-3] [near [dict get $figures float_error_abs_fc] 3.3 1e-3]
+} -result {1 1}
+
+test float-step-no-charge {a test charge that barely moves OUT fails} -body {
+    set flat $float_step
+    dict set flat v(qtest_param) [dict get $float_step v(qtest_param)]
+    set out {}
+    foreach t [dict get $float_step time] v [dict get $float_step v(out)] {
+        lappend out [expr {$t > 2.25e-6 ? 0.6032 + ($v - 0.6032) / 10 : $v}]
+    }
+    dict set flat v(out) $out
+    wave::float_step $flat
+} -returnCodes error -match glob -result "the test charge moved OUT by *, not about 0.108 V"
+
+test float-step-missing {a float-step record without the test charge fails} -body {
+    wave::float_step [dict create time [dict get $float_step time] v(out) [dict get $float_step v(out)]]
+} -returnCodes error -result "no waveform v(qtest_param)"
+
 # Garbled and missing inputs
 proc write_file {name text} {
     set path [file join $::work $name]

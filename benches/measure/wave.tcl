@@ -1,5 +1,5 @@
 # Figures of the transient block benches from the waveforms they write with wrdata
-# Usage: tclsh benches/measure/wave.tcl settle|startup|comparator|shifters DIR (reads DIR/waves.txt)
+# Usage: tclsh benches/measure/wave.tcl settle|startup|comparator|shifters|float_step DIR (reads DIR/waves.txt)
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -325,9 +325,32 @@ proc wave::settle {waves} {
     return $figures
 }
 
+# Integrator float step against the gain-64 test charge (benches/float_step.sp)
+# The units float at 1 us and the test charge starts at 2.25 us; the loop settles with about 160 ns, so
+# each level is read at least 1.1 us after its edge.
+proc wave::float_step {waves} {
+    set times [column $waves time]
+    set out [column $waves v(out)]
+    set charge_fc [at $times [column $waves v(qtest_param)] 0.0]
+    set drift_start [at $times $out 0.85e-6]
+    set before [at $times $out 0.98e-6]
+    set settled [at $times $out 2.2e-6]
+    set charged [at $times $out 3.6e-6]
+    set float_step [expr {$settled - $before}]
+    set test_step [expr {$charged - $settled}]
+    # Gain 8 on one 1.5 pF unit gives about 108 mV for 0.162 pC; far from it, the sequence did not run.
+    if {$test_step < 0.05 || $test_step > 0.2} {
+        fail "the test charge moved OUT by $test_step V, not about 0.108 V"
+    }
+    set error_fc [expr {$charge_fc * $float_step / $test_step}]
+    dict create float_error_fc $error_fc float_error_abs_fc [expr {abs($error_fc)}] \
+        float_step_mv [expr {1e3 * $float_step}] drift_before_mv [expr {1e3 * ($before - $drift_start)}] \
+        test_step_mv [expr {1e3 * $test_step}]
+}
+
 proc wave::main {arguments} {
-    if {[llength $arguments] != 2 || [lindex $arguments 0] ni {settle startup comparator shifters}} {
-        puts stderr "usage: tclsh wave.tcl settle|startup|comparator|shifters DIR"
+    if {[llength $arguments] != 2 || [lindex $arguments 0] ni {settle startup comparator shifters float_step}} {
+        puts stderr "usage: tclsh wave.tcl settle|startup|comparator|shifters|float_step DIR"
         exit 2
     }
     lassign $arguments bench directory
