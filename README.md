@@ -89,8 +89,8 @@ on the layout of that commit:
 
 The layout was mended after that run, and the configuration gained the float-step row (charge that the unit
 switches' control edges put into the summing node when the units float, at most 4 fC). A `signoff run` of it on
-the mended layout, outside CI on one core, ended in SIGNOFF PASS, with the float step at 3.0, 1.6 and 3.5 fC, the DC
-gain at 90.9, 91.4 and 86.4 dB and the noise at 0.41, 0.36 and 0.46 fC at tt, slow and fast. The old layout's float
+the mended layout, outside CI on four cores, ended in SIGNOFF PASS, with the float step at 3.02, 1.62 and 3.45 fC
+at tt, slow and fast and the noise at 0.46 fC at worst (fast). The old layout's float
 step read -152 fC at tt.
 
 The block benches at the crossed corners, `signoff/crossings.toml` (ff at 2.7 V and 85 C, ss at 3.6 V and -40 C,
