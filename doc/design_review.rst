@@ -172,7 +172,9 @@ Findings of the runs
        6.2 fF each) and float_rc into IN (8.0 fF). With the extraction in the benches every frame that ends at
        gain 8 read about 100 mV low at the integrator output, 0.162 pC 94 % low at tt.
      - breaks the gain-64 to gain-8 ranges
-     - Not fixed yet: the layout has to shield or balance those lines. The whole-channel benches simulate the
-       integrator's schematic until then, which is listed in ``signoff/pending``.
-     - autorange and frames8 with the merged extraction (clean-clone CI run of commit e41b586); no row of
-       ``signoff/integrator.toml`` holds the float step yet
+     - The gate stubs of the unit switches are shielded from the plate stubs and the float controls moved away
+       from the plates and IN (67.8 to 3.9 fF). The whole-channel benches still simulate the integrator's
+       schematic until a whole CI run has taken the extraction, which is listed in ``signoff/pending``.
+     - row integrator_float_step of ``signoff/integrator.toml`` (float_step bench, 4 fC; -152 fC on the old
+       layout, 3.02 fC at tt on the mended one); autorange and frames8 with the merged extraction (clean-clone CI
+       run of commit e41b586, before the mend); ``tests/wave.test`` for the float-step figure

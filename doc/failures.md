@@ -233,3 +233,10 @@ showed them.
   in a copy of the run. That copy is no design, since its edges and delays are not the shifters', but it shows
   that half of a frame's time goes into the shifters. A level shifter with fewer devices and softer internal edges
   is the next lever for the frame's cost (`signoff/pending`, ci_time).
+
+- **Mismatch sample 4 stopped in the supply ramp** (autorange, tt, all four charges, clean-clone CI run of commit
+  c3ad009). The transient stopped with "timestep too small" at 37.6 ns, while AVDD ramps from 0 V in 100 ns, so
+  the two mismatch rows had no figure. The same sample ran in the CI runs of 6fb3ac4 and e41b586, whose netlists
+  differed, so it drew other mismatch. In a copy of the run cut to 200 ns, a 200 ns supply ramp, a 1 ns largest
+  step or reltol 1e-4 each got past the ramp. None of them has run whole frames, so the benches are unchanged and
+  the two rows are listed in `signoff/pending`.
