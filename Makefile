@@ -37,8 +37,8 @@ build/gds/integrator.gds: layout/integrator.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/integrator.py
 
-# Integrator extraction with each device's parallel fingers merged into one instance, the netlist that
-# signoff/kobalt_span.toml is to simulate once a whole CI run has taken it
+# Integrator as simulated in signoff/kobalt_span.toml: signoff's extraction with each device's parallel
+# fingers merged into one instance
 extraction: build/extracted/integrator_merged.spice
 
 build/extracted/integrator.spice: build/gds/integrator.gds build/netlist/integrator.spice
@@ -78,11 +78,11 @@ reset-bench: build/tests/reset_tb.vvp
 	@vvp -n build/tests/reset_tb.vvp | grep '^unknown_outputs = '
 
 # One auto-ranged frame at the typical corner: make demo Q=2.592 (pC)
-demo: netlists rtl
+demo: netlists rtl extraction
 	signoff sim signoff/kobalt_span.toml demo --corner tt --at q=$(Q)
 
 # The same charge in the first frame after power-up and in the next, at tt and the fast corner; outside CI
-first-frame: netlists rtl
+first-frame: netlists rtl extraction
 	signoff sim signoff/kobalt_span.toml first_frame --corner tt --at charge_pc=$(Q_FIRST)
 	signoff sim signoff/kobalt_span.toml first_frame --corner fast --at charge_pc=$(Q_FIRST)
 
@@ -90,14 +90,14 @@ first-frame: netlists rtl
 plot: demo
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_frame.py build/signoff/kobalt_span.sim.demo/spec/demo/tt_q_$(Q)/frame_waves.txt \
-		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, schematic, make plot"
+		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, integrator extracted, make plot"
 
 # What CI runs
 # The short configurations run on two cores each beside the whole-channel one, whose last frames
 # leave cores idle; their reports are printed once all have ended.
 MAIN_CONFIG := signoff/kobalt_span.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-test: netlists rtl layout check
+test: netlists rtl layout extraction check
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
 		signoff run -j 2 $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

@@ -10,11 +10,12 @@
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .include $ROOT/spice/kobalt_span_analog.spice
 
-* Supplies and reference, ramped up in 100 ns
+* Supplies and reference, ramped up in 200 ns
 * The run starts from all nodes at 0 V (tran uic), because the whole circuit has no reliable operating point.
-vavdd avdd 0 pwl(0 0 100n {vdd})
-vdvdd dvdd 0 pwl(0 0 100n {dvdd})
-vref_source vref_bench 0 pwl(0 0 100n 2.0)
+* One mismatch draw stopped with "timestep too small" at 37.6 ns in a 100 ns ramp, and got past a 200 ns one.
+vavdd avdd 0 pwl(0 0 200n {vdd})
+vdvdd dvdd 0 pwl(0 0 200n {dvdd})
+vref_source vref_bench 0 pwl(0 0 200n 2.0)
 rref vref_bench vref 50
 
 * Clock, 4 MHz, started once the supplies are up

@@ -36,4 +36,9 @@ while i < nframes
   echo "$&i,$&q,$&r,$&o,$&c,$&out_v,$&vref_v,$&range2_v,$&range1_v,$&range0_v,$&ovr_v,$&valid_v,$&dvdd_v,$&cmim_v,$&tread,$&sim_end" >> frames.csv
   let i = i + 1
 end
+
+* Run cost, for the simulation-time table
+rusage time
+rusage traniter
+rusage tranpoints
 .endc
