@@ -145,11 +145,11 @@ proc frames::figures {mode frames_path {extra_path {}}} {
         if {[dict get $row q_pc] <= 0 || [dict get $row clip_expected] != 0} continue
         set row
     }]
-    # A run of one clipped overrange frame has no charge to read, and no row reads its error.
-    if {[llength $read] > 0 && $mode ne "swing"} {
+    if {$mode ne "swing"} {
+        if {[llength $read] == 0} {
+            fail "no frame with a charge to read"
+        }
         dict set figures max_err_pct [tcl::mathfunc::max {*}[lmap row $read {charge_error_pct $row}]]
-    } elseif {$mode ni {swing frames}} {
-        fail "no frame with a charge to read"
     }
 
     switch -- $mode {
