@@ -238,5 +238,6 @@ showed them.
   c3ad009). The transient stopped with "timestep too small" at 37.6 ns, while AVDD ramps from 0 V in 100 ns, so
   the two mismatch rows had no figure. The same sample ran in the CI runs of 6fb3ac4 and e41b586, whose netlists
   differed, so it drew other mismatch. In a copy of the run cut to 200 ns, a 200 ns supply ramp, a 1 ns largest
-  step or reltol 1e-4 each got past the ramp. None of them has run whole frames, so the benches are unchanged and
-  the two rows are listed in `signoff/pending`.
+  step or reltol 1e-4 each got past the ramp. The supplies and VREF now ramp in 200 ns (benches/channel.inc). With
+  that and the merged extraction in the benches, `signoff sim` of autorange at tt and 0.162 pC ran all five samples
+  through their frames (69.15 to 69.44 % FS, 3.56 to 3.96 % error, 57 CPU minutes for the six runs).
