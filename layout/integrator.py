@@ -69,7 +69,7 @@ def port(net, x, y, metal, side):
 # MOS with strapped fingers
 
 # Grounded stubs beside the gate stubs of the unit switches, drawn with the other stubs
-shields = []  # (x, side, gate net, y of the gate port)
+shields = []  # (x, side, gate net, y of the gate port, x and y of the shielded port, x of its strip)
 SHIELD_JOG = 0.7
 
 
@@ -106,9 +106,9 @@ def mos(kind, w, l, ng, x, y, gate, drain, source, side, spots=(0.2, 0.5, 0.8), 
         port(source, x_source, y + finger / 2, "Metal2", side)
         port(drain, x_drain, y + finger / 2, "Metal2", side)
         port(gate, x_gate, gate_y, "Metal1", side)
-        for key, xp in (("S", x_source), ("D", x_drain)):
+        for key, xp, xs in (("S", x_source, strips[0]), ("D", x_drain, strips[1])):
             if key in shielded:
-                shields.append(((xp + x_gate) / 2, side, gate, gate_y))
+                shields.append(((xp + x_gate) / 2, side, gate, gate_y, xp, y + finger / 2, xs))
         return (x_source - 0.3, x_drain + 0.3)
     assert finger >= 2.0, (kind, w, ng)
     straps = {"S": y + 0.25 * finger, "D": y + 0.75 * finger}
@@ -262,10 +262,16 @@ for y_bar in (Y_N0 - 2.2, Y_N1 - 2.2, Y_N2 - 2.2):
 
 SWITCH_X = ota_right + 6.0
 Y_SN = -8.0
-switch_n = [(N, (1, 0.45, 1), "TRACK", "VCMI", "vhold"), (N, (2, 0.45, 1), "RST", "OUT", "IN")]
+# The unit switches alternate in direction, so that their OUT stubs stand in pairs, the first beside the reset
+# switch's, and no plate stub has an OUT stub beside it. The reset switch stays at the left end, where the IN
+# track ends.
+switch_n = [(N, (1, 0.45, 1), "TRACK", "VCMI", "vhold"), (N, (2, 0.45, 1), "RST", "OUT", "IN", None, ("D",))]
 for k in range(1, 8):
-    switch_n.append((N, (1, 0.45, 1), "close", "OUT", f"plate{k}", None, ("S",)))
-    switch_n.append((N, (0.3, 0.45, 1), "close_b/low", f"plate{k}", f"plate{k}", None, ("S", "D")))
+    dummy = (N, (0.3, 0.45, 1), "close_b/low", f"plate{k}", f"plate{k}", None, ("S", "D"))
+    if k % 2:
+        switch_n += [(N, (1, 0.45, 1), "close", f"plate{k}", "OUT", None, ("D",)), dummy]
+    else:
+        switch_n += [dummy, (N, (1, 0.45, 1), "close", "OUT", f"plate{k}", None, ("S",))]
 units_right = place_row(switch_n, SWITCH_X, Y_SN, 1.2, "up")
 driver_n = [
     (N, (1, 0.45, 1), "FLOAT", "float_b", "AVSS"), (N, (1, 0.45, 1), "float_rc", "float_late", "AVSS"),
@@ -318,8 +324,10 @@ x = pmos_group([
 rect("ThickGateOx", 0.0, WELL_LOW - 0.5, x, WELL_HIGH + 0.5)
 
 x = SWITCH_X
-x = pmos_group([(P, (1, 0.4, 1), "RST_B", "OUT", "IN")]
-               + [(P, (2, 0.4, 1), "close_b", "OUT", f"plate{k}", None, ("S",)) for k in range(1, 8)],
+# As in the NMOS row, with an OUT stub at each end beside the well's OUT taps
+x = pmos_group([(P, (1, 0.4, 1), "RST_B", "IN", "OUT", None, ("D",))]
+               + [(P, (2, 0.4, 1), "close_b", "OUT", f"plate{k}", None, ("S",)) if k % 2 else
+                  (P, (2, 0.4, 1), "close_b", f"plate{k}", "OUT", None, ("D",)) for k in range(1, 8)],
                x, "OUT", 1.2)
 x = pmos_group([(P, (0.5, 0.4, 1), "TRACK_B", "VCMI", "vhold")], x, "VCMI", 1.2)
 # the float driver stays clear of the unit switches below, whose plate stubs would cross its tracks
@@ -386,8 +394,21 @@ def cap(x0, y0, size):
     pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x0 + 0.6, y0 + 0.6)
 
 
+# The gap left of the OUT unit holds its column's lanes with grounded lanes between them. OUT's lane runs for
+# over 100 um beside the plate lanes and would otherwise add tens of fF to the feedback at gain 8. OUT's branch
+# to its unit runs below the top plates' bridge, which is IN.
+SHIELDED_GAP = 1
+OUT_BRANCH_DROP = 6.0
+
+
 def lane(gap_column, k):
+    if gap_column == SHIELDED_GAP:
+        return AX + gap_column * PITCH + PLATE + 0.75 + 1.4 * k
     return AX + gap_column * PITCH + PLATE + 0.85 + 1.1 * k
+
+
+def lane_width(gap_column):
+    return 0.3 if gap_column == SHIELDED_GAP else 0.5
 
 
 def short_dummy(xc, yc, dx, dy, length=2.0):
@@ -417,13 +438,24 @@ for c in range(5):
                 short_dummy(xm, y0 - 0.2, 0, -1)
             continue
         # bottom plate out through the gap beside the unit
+        yb = ym - OUT_BRANCH_DROP if net == "OUT" else ym
         if c in (1, 2):
-            xl = lane(c - 1, 3 - r)
-            rect("Metal5", xl - 0.25, ym - 0.5, x0, ym + 0.5)
+            xl, wl = lane(c - 1, 3 - r), lane_width(c - 1)
+            rect("Metal5", xl - wl / 2, yb - 0.5, x0, yb + 0.5)
         else:
-            xl = lane(c, r - 2)
-            rect("Metal5", x1, ym - 0.5, xl + 0.25, ym + 0.5)
-        lines.append((net, xl, ym + 0.5, "Metal5", 0.5))
+            xl, wl = lane(c, r - 2), lane_width(c)
+            rect("Metal5", x1, yb - 0.5, xl + wl / 2, yb + 0.5)
+        lines.append((net, xl, yb + 0.5, "Metal5", wl))
+# Grounded lanes beside OUT's lane, the right one short of OUT's branch to its unit, and a grounded frame
+# in the gaps along the OUT unit's other three sides, between its bottom plate and its neighbours'.
+x0, y0, x1, y1 = plate_box(2, 2)
+x_left, x_right = lane(SHIELDED_GAP, 0.5), lane(SHIELDED_GAP, 1.5)
+x_frame, y_top, y_bottom = x1 + GAP / 2, y1 + GAP / 2, y0 - GAP / 2
+for xs, top_y in ((x_left, y_top + 0.5), (x_right, (y0 + y1) / 2 - OUT_BRANCH_DROP - 0.9)):
+    lines.append(("AVSS/between", xs, top_y, "Metal5", 0.3))
+rect("Metal5", x_left - 0.15, y_top - 0.5, x_frame + 0.5, y_top + 0.5)
+rect("Metal5", x_frame - 0.5, y_bottom - 0.5, x_frame + 0.5, y_top + 0.5)
+rect("Metal5", x_right - 0.15, y_bottom - 0.5, x_frame + 0.5, y_bottom + 0.5)
 
 # top plates: bridges between the units, and a ring of bridges between the dummies
 
@@ -535,18 +567,29 @@ for track, yt in track_y.items():
             via(xp, yt, "Metal3", "Metal4")
             land(track, xp)
 
-# Shields from the switch row's substrate bar or down from the AVSS track, past the end of the gate stub
-for xs, side, gate, y_gate in shields:
-    yt = track_y[gate]
+# Shields from the switch row's substrate bar up to the AVSS track between IN and OUT, or from the gate
+# down to it. Past the end of the gate stub they keep the switch's two channel stubs apart.
+y_between = track_y["AVSS/between"]
+for xs, side, gate, y_gate, xp, yp, x_strip in shields:
     if side == "up":
         via(xs, Y_SN - 1.7, "Metal1", "Metal5")
-        rect("Metal5", xs - 0.15, Y_SN - 1.7, xs + 0.15, yt + 0.5)
-        segments.append(("Metal5", "AVSS", xs, Y_SN - 1.85, yt + 0.5, 0.3))
+        rect("Metal5", xs - 0.15, Y_SN - 1.7, xs + 0.15, y_between + 0.15)
+        via(xs, y_between, "Metal4", "Metal5")
+        segments.append(("Metal5", "AVSS", xs, Y_SN - 1.85, y_between + 0.3, 0.3))
     else:
-        rect("Metal3", xs - 0.15, yt - 0.5, xs + 0.15, y_gate + 0.3)
+        rect("Metal3", xs - 0.15, y_between - 0.15, xs + 0.15, y_gate + 0.3)
+        via(xs, y_between, "Metal3", "Metal4")
         via(xs, track_y["AVSS"], "Metal3", "Metal4")
         land("AVSS", xs)
-        segments.append(("Metal3", "AVSS", xs, yt - 0.5, y_gate + 0.3, 0.3))
+        segments.append(("Metal3", "AVSS", xs, y_between - 0.3, y_gate + 0.3, 0.3))
+        # A Metal2 tab from the shield under the shielded stub, as far as the well's edge, and a Metal1 tab
+        # under the stub's jog take their fringe to the well, which is OUT's in the unit switches.
+        rect("Metal2", min(xp - 0.45, xs - 0.15), WELL_LOW - 0.3, max(xp + 0.45, xs + 0.15), yp - 0.45)
+        via(xs, WELL_LOW + 0.5, "Metal2", "Metal3")
+        x_outer, x_inner = (xp - 0.45, x_strip - 0.345) if xp < x_strip else (xp + 0.45, x_strip + 0.345)
+        rect("Metal1", x_outer, yp - 0.95, x_inner, yp + 0.3)
+        via(grid((x_outer + x_inner) / 2), yp - 0.75, "Metal1", "Metal2")
+    land("AVSS/between", xs)
 
 for net, xs in reach.items():
     yt = track_y[net]

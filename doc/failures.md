@@ -110,6 +110,27 @@ showed them.
   `signoff extract` refused the layout against the schematic and the fault's build failed, which counts as no
   catch. The fault now swaps the inputs in the schematic and in the layout alike, so the two still match and the
   fault reaches the stability bench on either view.
+- **OUT's wiring beside the floating plates added 54 fF to the gain-8 feedback** (float_step, tt: test step
+  103.86 mV on the extraction against 107.60 mV on the schematic). At gain 8 the seven floating units reach IN
+  through their own 1.5 pF, so any capacitance from OUT to a plate adds to the feedback. `signoff extract` gave
+  59.1 fF from OUT to the seven plates and IN. OUT's bottom-plate lane ran 0.6 um beside the lanes of the units
+  above and below the OUT unit for 134 and 97 um (16.2 and 13.7 fF), and in both switch rows the OUT stub of each
+  unit switch stood 0.85 um from a plate stub of the next switch (about 4 fF a plate). We now run grounded lanes
+  on both sides of OUT's lane and a grounded Metal5 frame along the OUT unit's other three sides. The unit
+  switches alternate in direction, so that their OUT stubs stand in pairs and no plate stub has an OUT stub
+  beside it, and the switch shields run on to the AVSS track between IN and OUT. Metal2 and Metal1 tabs from the
+  PMOS shields lie under each plate stub and its jog, over the switches' well, which is on OUT. OUT's branch to
+  its unit runs below the top plates' bridge, and the reset switches stay at the left end, where the IN track
+  ends. In `signoff extract` each plate now has 0.57 to 0.87 fF to OUT (4.98 fF in all, from 4.2 to 16.2 fF
+  each) and IN has 3.87 fF (from 5.44 fF), 8.86 fF in all. About 3 fF of OUT to IN is the unit's own top plate
+  fringing onto its bottom plate, which every unit has (2.9 to 3.6 fF from each plate to IN). float_step
+  (`signoff sim signoff/integrator.toml float_step --corner X`) reads a test step of 107.17, 118.82 and 97.547 mV
+  at tt, slow and fast against 107.60, 119.31 and 97.904 mV on the schematic (0.40, 0.41 and 0.36 % low), and a
+  float error of 3.09, 1.69 and 3.52 fC.
+- **The first layout of those shields failed DRC** (`signoff run signoff/integrator.toml --only drc,lvs`). The
+  lanes beside the OUT unit were 0.45 um from the 32.75 um bottom plates, where wide Metal5 needs 0.6 um (M5.f),
+  and four Via1 cuts placed at a midpoint off the 5 nm grid came out 0.185 um wide (V1.a). The lanes now start
+  0.6 um from the plates and the midpoint is snapped to the grid.
 
 ## Benches
 

@@ -22,9 +22,17 @@ seven plates, IN and the V_CMI hold node. close, close_b and the float driver's 
 so the gate stubs of the NMOS unit switches and dummies are about 9 um long, and close_b has a second track at
 the top of the channel for the PMOS gates. The two close_b tracks meet on the driver's own stub, and a second
 AVSS track between IN and OUT is joined to the AVSS stubs that cross it. Between each unit switch's gate stub
-and its plate stub runs a grounded stub, from the switch row's substrate bar on Metal5 or down from the AVSS
-track on Metal3, to one track past the end of the gate stub. The float driver's PMOS devices sit to the right of
-the unit switches, so that no driver track crosses a plate stub.
+and its plate stub runs a grounded stub, from the switch row's substrate bar on Metal5 or down from the gate on
+Metal3, as far as that AVSS track, so that it also parts the switch's two channel stubs. The float driver's PMOS
+devices sit to the right of the unit switches, so that no driver track crosses a plate stub.
+
+OUT is kept from the floating plates as well, since at gain 8 any capacitance from OUT to a plate adds to the
+feedback through that plate's unit. The unit switches alternate in direction, so that their OUT stubs stand in
+pairs and no plate stub has an OUT stub beside it, and the reset switches sit at the left end, where the IN
+track ends. In the PMOS row, whose NWell is on OUT, Metal2 and Metal1 tabs from each grounded stub lie under the
+plate stub and its jog. In the array, OUT's lane runs between two grounded lanes in the gap left of the OUT
+unit, a grounded Metal5 frame lies in the gaps along the unit's other three sides, and OUT's branch to the unit
+runs below the top plates' bridge.
 
 | Block | Arrangement |
 |---|---|
@@ -47,21 +55,22 @@ own, which makes the extracted integrator 359 transistors against 53 in the sche
 
 ## Results
 
-The figures come from `signoff run signoff/integrator.toml` on one core, on the layout with the shielded
-switch stubs, and from `signoff extract` for the capacitances.
+The figures come from `signoff run -j 2 signoff/integrator.toml` on the layout with OUT shielded from the
+plates, and from `signoff extract signoff/integrator.toml integrator` for the capacitances. The rows of earlier
+layouts name their own state.
 
 | Figure | Value |
 |---|---|
 | DRC, kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS | circuits match uniquely |
-| area of the bounding box | 167,700 um2 (515.5 x 325.4 um) |
-| wiring capacitance, all nets | 3,316 fF |
+| area of the bounding box | 168,900 um2 (519.0 x 325.4 um) |
+| wiring capacitance, all nets | 3,407 fF |
 | planted open unit (tests/faults/integrator_unit_open.patch) | caught by LVS |
 
 The OTA's open-loop DC gain on the extracted layout, lowest of the four output levels 0.6, 1.0, 1.4
 and 1.75 V, is 90.9 dB at tt, 91.4 dB at the slow corner and 86.4 dB at the fast corner, against a
-floor of 80 dB. The noise estimate at gain 64 with the extracted integrator is 0.41, 0.36 and 0.46 fC
-at tt, slow and fast (datasheet, section Noise).
+floor of 80 dB. The noise estimate at gain 64 with the extracted integrator is 0.42, 0.37 and 0.47 fC
+at tt, slow and fast.
 
 The float step is the charge that the float edge of the seven units leaves on the summing node, read by the
 float_step bench as an output step at gain 8 and referred to the input through the step of a 0.162 pC test
@@ -72,7 +81,28 @@ charge.
 |---|---|---|---|
 | layout before the shields | -152.2 | not run | not run |
 | shielded layout | 3.02 | 1.62 | 3.45 |
+| OUT also shielded from the plates | 3.09 | 1.69 | 3.52 |
 | schematic | 0.38 | -0.21 | 0.01 |
+
+The same bench's 0.162 pC test step gives the feedback capacitance at gain 8. Before OUT was shielded from the
+plates it read 103.86 mV at tt on the extraction against 107.60 mV on the schematic, 54 fF of extra feedback.
+`signoff sim signoff/integrator.toml float_step --corner X`, with `--schematic` for the reference, now gives:
+
+| Test step, mV | tt | slow | fast |
+|---|---|---|---|
+| extraction | 107.17 | 118.82 | 97.547 |
+| schematic | 107.60 | 119.31 | 97.904 |
+| difference | -0.40 % | -0.41 % | -0.36 % |
+
+| Pair | Before, fF | After, fF |
+|---|---|---|
+| OUT to plate 2 and plate 7, the units above and below OUT | 16.2 and 13.7 | 0.57 and 0.87 |
+| OUT to each of the other plates | 4.2 to 6.0 | 0.64 to 0.81 |
+| OUT to IN | 5.4 | 3.9 |
+| OUT to the seven plates and IN | 59.1 | 8.9 |
+
+About 3 fF of OUT to IN is the unit's own top plate fringing onto its bottom plate, which every unit has (2.9 to
+3.6 fF from each plate to IN), so it scales the units alike.
 
 The wiring capacitance between the float controls and the nodes that hold charge while the units float, before
 and after the shields:
