@@ -173,8 +173,17 @@ Findings of the runs
        gain 8 read about 100 mV low at the integrator output, 0.162 pC 94 % low at tt.
      - breaks the gain-64 to gain-8 ranges
      - The gate stubs of the unit switches are shielded from the plate stubs and the float controls moved away
-       from the plates and IN (67.8 to 3.9 fF). The whole-channel benches still simulate the integrator's
-       schematic until a whole CI run has taken the extraction, which is listed in ``signoff/pending``.
+       from the plates and IN (67.8 to 3.9 fF). The whole-channel benches simulate the merged extraction again.
      - row integrator_float_step of ``signoff/integrator.toml`` (float_step bench, 4 fC; -152 fC on the old
        layout, 3.02 fC at tt on the mended one); autorange and frames8 with the merged extraction (clean-clone CI
        run of commit e41b586, before the mend); ``tests/wave.test`` for the float-step figure
+   * - 18
+     - OUT's wiring in the drawn integrator reaches the seven floating plates (59.1 fF with IN), which adds to the
+       one feedback unit at gain 8. The float-step bench's test charge read 3.5 % low at tt against the schematic,
+       and the whole channel's 0.162 pC frame 3.77 % off at tt.
+     - gain error of every range that ends at integrator gain 8
+     - OUT runs between grounded lanes and the OUT unit sits in a grounded Metal5 frame, and the unit switches
+       alternate so that no plate stub lies beside an OUT stub (8.9 fF in all, doc/failures.md).
+     - the float_step bench's test step against the schematic's (within 0.41 % at tt, slow and fast, printed as
+       test_step_mv, no row); autorange at 0.162 pC with the merged extraction (``signoff sim`` at tt and fast,
+       0.68 and 0.34 %)

@@ -126,7 +126,10 @@ showed them.
   fringing onto its bottom plate, which every unit has (2.9 to 3.6 fF from each plate to IN). float_step
   (`signoff sim signoff/integrator.toml float_step --corner X`) reads a test step of 107.17, 118.82 and 97.547 mV
   at tt, slow and fast against 107.60, 119.31 and 97.904 mV on the schematic (0.40, 0.41 and 0.36 % low), and a
-  float error of 3.09, 1.69 and 3.52 fC.
+  float error of 3.09, 1.69 and 3.52 fC. In the whole channel with the merged extraction, the 0.162 pC autorange
+  frame read 3.77 % off at tt and 3.18 % at fast on the old layout, and 0.68 % and 0.34 % on this one (`signoff
+  sim` of autorange, one corner a run). The float step's positive offset now offsets part of the designed 0.9 %
+  that a gain-8 frame loses in cycle 8, so these frames read closer than on the schematic (2.43 % at tt).
 - **The first layout of those shields failed DRC** (`signoff run signoff/integrator.toml --only drc,lvs`). The
   lanes beside the OUT unit were 0.45 um from the 32.75 um bottom plates, where wide Metal5 needs 0.6 um (M5.f),
   and four Via1 cuts placed at a midpoint off the 5 nm grid came out 0.185 um wide (V1.a). The lanes now start
