@@ -203,6 +203,27 @@ showed them.
   was halved to cut kickback.
 - **Bias current 5.5 times too high.** The first 40 um resistor (10.5 kohm) gave 27.6 uA per output; 110 um gives
   5.0 uA at tt.
+- **A latch whose nodes were the outputs moved OUT by -4.4 to -5.7 mV** (copies of the demo run at 2.592 pC, tt,
+  against the 14-MOS shifter). The 6-MOS cell (input inverter and a latch driving OUT and OUT_B) cut the frame from
+  509 to 321 CPU s, but a latch PMOS has to lose against an NMOS with 1.08 V of gate drive, so the rising outputs
+  took 0.3 to 0.7 ns into 30 fF instead of 0.14 ns. The PGA's reset, the unit switches and the S/H switch then
+  left different charge. Not used.
+- **One inverter on each latch node moved OUT by +8.0 mV** (same run). The rising output then leads the falling
+  one, which reverses which half of each transmission gate opens last. Not used.
+- **A 6-MOS shifter with core-device input inverter stopped in the supply ramp** (same run, 20 um latch NMOS,
+  1 um input PMOS). The transient stopped with "timestep too small" at 36.7 ns, while AVDD was at 1.2 V. Other
+  sizes of the same cell ran through, so that size was dropped.
+- **The 8-MOS shifter with an HV input inverter moved OUT by -3.1 mV** (same run). With 1.08 V of drive the HV PMOS
+  delays and softens INB, so OUT fell 1 ns later and nearly three times slower than with core devices. A core-device
+  input inverter brought OUT to 1.35 mV below the 14-MOS cell's (signoff demo at 2.592 pC, tt: 1.134499 V against
+  1.135847 V, the same range code). Stronger latch and inverter devices gained less than 0.25 mV in copies of the
+  run, and a slower OUT_B inverter, which delays OUT_B's rising edge as the old buffers did, lost 0.3 to 1 mV. In a
+  copy with the same sizes drawn as single fingers, most of the difference came when the unit switches opened
+  (0.6 mV) and when the S/H held (0.3 mV). The cells are drawn in HV devices only, so the input inverter stays HV
+  and is made 10 um wide to switch the 50 um latch NMOS in about 1 ns. With it the demo read 1.1334 V, 2.4 mV
+  below the 14-MOS cell's, range 5 (signoff demo at tt, integrator as schematic). That shift is an offset of
+  0.2 % FS in the frame's charge injection and not a failure of any row, and OUT_B comes from an inverter on OUT,
+  so that OUT falls before OUT_B rises, as with the old two-stage buffers.
 
 ## Whole channel
 
@@ -257,6 +278,15 @@ showed them.
   in a copy of the run. That copy is no design, since its edges and delays are not the shifters', but it shows
   that half of a frame's time goes into the shifters. A level shifter with fewer devices and softer internal edges
   is the next lever for the frame's cost (`signoff/pending`, ci_time).
+
+- **The 8-MOS level shifter cut the frame by a quarter, not by half** (signoff demo at 2.592 pC, tt). With a
+  core-device input inverter the frame took 409 CPU s against 531 and 604 s for two runs of the 14-MOS cell on the
+  same machine under other loads, with 18,048 time points against 18,195 and 456 MOS against 546. With the HV input
+  inverter that the cell keeps, autorange at 0.162 pC and tt took 68,900 Newton iterations against 77,300 with the
+  14-MOS cell (`signoff sim`, ngspice's rusage). In copies of the run with only the clock shifter changed, a cell
+  with one inverter on each latch node gave 16,114 points and one with a 40 um latch driving its outputs directly gave
+  18,229, with OUT within 0.14 mV in both. The clock shifter's edges thus account for about a tenth of the points. The
+  rest were not broken down further.
 
 - **Mismatch sample 4 stopped in the supply ramp** (autorange, tt, all four charges, clean-clone CI run of commit
   c3ad009). The transient stopped with "timestep too small" at 37.6 ns, while AVDD ramps from 0 V in 100 ns, so
