@@ -219,8 +219,8 @@ showed them.
   1.135847 V, the same range code). Stronger latch and inverter devices gained less than 0.25 mV in copies of the
   run, and a slower OUT_B inverter, which delays OUT_B's rising edge as the old buffers did, lost 0.3 to 1 mV. In a
   copy with the same sizes drawn as single fingers, most of the difference came when the unit switches opened
-  (0.6 mV) and when the S/H held (0.3 mV). The cells are drawn in HV devices only, so the input inverter stays HV
-  and is made 10 um wide to switch the 50 um latch NMOS in about 1 ns. With it the demo read 1.1334 V, 2.4 mV
+  (0.6 mV) and when the S/H held (0.3 mV). Since the cells are drawn in HV devices only, the input inverter was
+  then made HV and 10 um wide, to switch the 50 um latch NMOS in about 1 ns. With it the demo read 1.1334 V, 2.4 mV
   below the 14-MOS cell's, range 5 (signoff demo at tt, integrator as schematic). That shift is an offset of
   0.2 % FS in the frame's charge injection and not a failure of any row, and OUT_B comes from an inverter on OUT,
   so that OUT falls before OUT_B rises, as with the old two-stage buffers.
@@ -283,7 +283,13 @@ showed them.
   core-device input inverter the frame took 409 CPU s against 531 and 604 s for two runs of the 14-MOS cell on the
   same machine under other loads, with 18,048 time points against 18,195 and 456 MOS against 546. With the HV input
   inverter that the cell keeps, autorange at 0.162 pC and tt took 68,900 Newton iterations against 77,300 with the
-  14-MOS cell (`signoff sim`, ngspice's rusage). In copies of the run with only the clock shifter changed, a cell
+  14-MOS cell (`signoff sim`, ngspice's rusage).
+- **The 8-MOS level shifter stopped three slow-corner runs** (clean-clone CI run of commit bebeba8, stopped by hand
+  after 31 minutes). autorange at 9.6 and 5.184 pC and swing stopped with "timestep too small" 2.8 ns after a falling
+  clock edge, at 10.4, 24.9 and 31.1 us, where the comparators latch on the shifted clock. The tt and fast runs and
+  autorange at slow at 0.162 and 2.592 pC ran through. Its latch pulls OUT down with a 50 um NMOS and no buffer, so
+  the clock's edges are sharper than the old cell's. The channel went back to the 14-MOS cell, which ran every corner
+  in the CI runs before, and the frame's cost stays where it was (`signoff/pending`, ci_time). In copies of the run with only the clock shifter changed, a cell
   with one inverter on each latch node gave 16,114 points and one with a 40 um latch driving its outputs directly gave
   18,229, with OUT within 0.14 mV in both. The clock shifter's edges thus account for about a tenth of the points. The
   rest were not broken down further.
