@@ -185,5 +185,5 @@ Findings of the runs
      - OUT runs between grounded lanes and the OUT unit sits in a grounded Metal5 frame, and the unit switches
        alternate so that no plate stub lies beside an OUT stub (8.9 fF in all, doc/failures.md).
      - the float_step bench's test step against the schematic's (within 0.41 % at tt, slow and fast, printed as
-       test_step_mv, no row); autorange at 0.162 pC with the merged extraction (``signoff sim`` at tt and fast,
-       0.68 and 0.34 %)
+       test_step_mv, no row); row function_error, autorange at 0.162 pC with the merged extraction (clean-clone CI
+       run of commit 286dd67: 0.68, 1.43 and 0.34 % at tt, slow and fast)

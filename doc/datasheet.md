@@ -55,51 +55,50 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 
 ## Performance
 
-Figures from the clean-clone CI run of commit c3ad009 (`signoff run signoff/kobalt_span.toml`). Every figure of
-the whole channel comes from the schematics, the integrator's included, since the whole-channel benches do not
-simulate the integrator's extraction yet. The corners are tt (3.3 V, 25 C), slow (ss, 2.7 V, -40 C, smallest MIM)
-and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the worst of the four charges. Supply power is
-judged at tt only (0.94 to 2.32 mW over the slow and fast corners).
+Figures from the clean-clone CI run of commit 286dd67 (`signoff run signoff/kobalt_span.toml`). The whole-channel
+benches simulate the integrator's merged extraction and every other cell as a schematic. The corners are tt (3.3 V,
+25 C), slow (ss, 2.7 V, -40 C, smallest MIM) and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the
+worst of the four charges. Supply power is judged at tt only.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Input-referred noise at gain 64, schematic integrator (estimate) | 0.43 fC | 0.37 fC | 0.47 fC | 1.0 fC (0.6 fC stretch) |
-| Gain at 12 pC against 3 pC, forced range 7 | 0.101 % | 0.062 % | 0.035 % | 0.5 % |
+| Input-referred noise at gain 64, integrator extracted (estimate) | 0.43 fC | 0.38 fC | 0.48 fC | 1.0 fC (0.6 fC stretch) |
+| Gain at 12 pC against 3 pC, forced range 7 | 0.102 % | 0.076 % | 0.081 % | 0.5 % |
 | PGA settling 2 us after the amplify edge, gain 8 | 0.0014 % | 0.0016 % | 0.0119 % | 0.02 % |
-| Untrimmed charge error, auto-ranged, four charges | 2.43 % | 2.48 % | 2.66 % | 5 % |
-| Lowest output below gain 64 | 66.8 % FS | 74.2 % FS | 60.7 % FS | at least 40 % FS |
-| Highest output | 72.0 % FS | 80.1 % FS | 65.5 % FS | at most 100 % FS |
+| Untrimmed charge error, auto-ranged, four charges | 0.68 % | 1.43 % | 0.34 % | 5 % |
+| Lowest output below gain 64 | 66.9 % FS | 74.3 % FS | 60.8 % FS | at least 40 % FS |
+| Highest output | 72.1 % FS | 80.2 % FS | 65.5 % FS | at most 100 % FS |
 | Supply power (AVDD, DVDD and VREF) | 1.56 mW |  |  | 2.1 mW at tt |
-| Phase margin, integrator | 72.7 deg | 72.7 deg | 72.0 deg | 60 deg |
+| Phase margin, integrator | 72.1 deg | 72.1 deg | 71.5 deg | 60 deg |
 | Phase margin, PGA | 80.1 deg | 79.4 deg | 80.1 deg | 60 deg |
 | Phase margin, S/H | 84.3 deg | 84.0 deg | 84.5 deg | 60 deg |
 | Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
 
 The PGA carries a 2 pF output capacitor, since the S/H input resistor hides the S/H's own load from it. Over the
-ten frames of frames8 at tt the untrimmed error is 0.02 to 2.79 %, the largest at the smallest charge of range 0.
-In four of the five fixed-seed mismatch samples at tt the outputs stay between 66.7 and 72.0 % FS with no range-code
-error. Sample 4 stopped in the supply ramp of the bench at all four charges and gave no figure, which is listed in
-`signoff/pending`.
+ten frames of frames8 at tt the untrimmed error is 0.05 to 2.39 %, the largest for the late pulse of frame 9. In
+the five fixed-seed mismatch samples at tt the outputs stay between 66.8 and 72.1 % FS with no range-code error.
+A frame that stays at integrator gain 8 counts the charge of cycle 8 at gain 1 and reads 0.9 % low for that, while
+the float step of the drawn integrator (3.1 fC at tt) adds to its reading.
 
 ## Noise
 
 The input-referred noise at gain 64 is an estimate from .noise through the CDS transfer, since ngspice has no
 periodic noise analysis. The noise bench reads the charge that the PGA units hold when Cc opens at the second CDS
 sample, which is the charge that the amplify phase moves to the output, and sorts the contributions by the nets
-of each device. The figures below come from the noise bench of `signoff/integrator.toml` in the clean-clone CI
-run of commit 6fb3ac4, with the integrator extracted and the PGA and bias cell as schematics.
+of each device. The figures below come from the noise bench of `signoff/kobalt_span.toml` in the clean-clone CI
+run of commit 286dd67, with the integrator extracted and the PGA and bias cell as schematics.
 
 | Contribution, fC rms | tt | slow | fast |
 |---|---|---|---|
-| input pair | 0.31 | 0.27 | 0.34 |
-| folding sinks and their resistors | 0.25 | 0.21 | 0.27 |
-| bias cell and the integrator's bias branches | 0.08 | 0.07 | 0.09 |
-| PGA amplifier | 0.09 | 0.08 | 0.10 |
-| switches of the integrator and PGA | 0.02 | 0.02 | 0.02 |
+| input pair | 0.32 | 0.28 | 0.35 |
+| folding sinks and their resistors | 0.25 | 0.22 | 0.28 |
+| bias cell and the integrator's bias branches | 0.08 | 0.08 | 0.09 |
+| PGA amplifier | 0.07 | 0.06 | 0.08 |
+| switches of the integrator and PGA | 0.03 | 0.02 | 0.03 |
 | tail, cascodes and mirror | 0.10 | 0.09 | 0.11 |
-| total | 0.42 | 0.37 | 0.47 |
+| total | 0.43 | 0.38 | 0.48 |
 
-The same bench with the integrator's schematic read 0.43, 0.37 and 0.47 fC in the CI run of commit c3ad009. The contributions add in power, and
+The sink resistors alone give 0.15, 0.13 and 0.17 fC of the sinks' share. The contributions add in power, and
 a 1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
 settling after late light).
 

@@ -294,6 +294,13 @@ showed them.
   18,229, with OUT within 0.14 mV in both. The clock shifter's edges thus account for about a tenth of the points. The
   rest were not broken down further.
 
+- **The swapped-input fault met an extraction out of step with its schematic** (clean-clone CI run of commit
+  286dd67). The fault's build step was still `make netlists`, from the time when the whole-channel benches simulated
+  the integrator's schematic. The patched schematic then met the unpatched extraction, signoff refused the pair
+  ("nets wired differently: foldl, foldr"), the stability rows had no value and the fault counted as not caught.
+  The build step is now `make netlists extraction`. `signoff run signoff/kobalt_span.toml --only faults` then read
+  -108.4 to -107.7 deg for the patched integrator's loop, and was stopped in its clean comparison run.
+
 - **Mismatch sample 4 stopped in the supply ramp** (autorange, tt, all four charges, clean-clone CI run of commit
   c3ad009). The transient stopped with "timestep too small" at 37.6 ns, while AVDD ramps from 0 V in 100 ns, so
   the two mismatch rows had no figure. The same sample ran in the CI runs of 6fb3ac4 and e41b586, whose netlists
