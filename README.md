@@ -152,7 +152,7 @@ then runs its frames of 30.5 us.
 | frames8 | one frame of the table of ten | 572 to 602 s a run, 98 min for the ten (CI run) |
 | swing | 3 frames | 28 to 32 min a corner (CI run) |
 | overrange | 2 frames | 17.3 min (CI run, alone at the end) |
-| demo | one frame of 2.592 pC | 509 s at tt with the schematic integrator |
+| demo | one frame of 2.592 pC | 509 s at tt with the schematic integrator (`signoff sim --schematic`); with the extraction a frame costs what an autorange run does |
 | gain (signoff/integrator.toml) | four extracted integrators with their bias cells | 2.5 to 2.9 min a corner |
 | float_step (signoff/integrator.toml) | one extracted integrator floating its units | 30 to 36 s a corner |
 | crossings (signoff/crossings.toml) | startup, shifters, noise, settle and comparator at four crossed corners, 20 runs | 8.7 min in all |
