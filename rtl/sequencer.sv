@@ -3,6 +3,8 @@
 // integration window during which the range comparator may switch the integrator to gain 1, the flash
 // decision, PGA amplify and the S/H hold. RANGE and OVR are updated at cycle 119, and VALID then stays
 // high for a fixed read window or until the S/H tracks again in the next frame, whichever comes first.
+// A START seen on the edge that ends cycle 119 begins the next frame at once, and LED marks the cycles in
+// which a pulsed light source may be on.
 
 module sequencer #(
     parameter int READ_CYCLES = 40
@@ -24,7 +26,8 @@ module sequencer #(
     output logic       sh_track,
     output logic [2:0] range_code,
     output logic       valid,
-    output logic       overrange
+    output logic       overrange,
+    output logic       led
 );
 
   // Frame cycles
@@ -32,6 +35,8 @@ module sequencer #(
   localparam int INT_RELEASE = 7;
   localparam int WINDOW_START = 8;
   localparam int UNITS_FLOAT = 9;
+  localparam int LED_ON = 10;
+  localparam int LED_OFF = 96;
   localparam int LAST_DECISION = 99;
   localparam int LAST_FLAG = 107;
   localparam int WINDOW_END = 108;
@@ -84,7 +89,13 @@ module sequencer #(
         forced_range <= frange;
       end
     end else if (cycle == 7'(HOLD)) begin
-      running <= 1'b0;
+      if (start) begin
+        cycle <= '0;
+        forced <= force_range;
+        forced_range <= frange;
+      end else begin
+        running <= 1'b0;
+      end
     end else begin
       cycle <= cycle + 7'd1;
     end
@@ -140,7 +151,7 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       controls <= RESET_CONTROLS;
-    end else if (!running) begin
+    end else if (!running || cycle == 7'(HOLD)) begin
       if (start) controls <= RESET_CONTROLS;
     end else begin
       case (cycle + 7'd1)
@@ -172,6 +183,19 @@ module sequencer #(
       if (hit_sampled && !forced && !gain_one && hit_cycle >= 7'(WINDOW_START)
           && hit_cycle <= 7'(LAST_DECISION))
         controls.int_float <= 1'b0;
+    end
+  end
+
+  // Light window
+  // LED ends three cycles before the last decision, so that light from a driver up to 500 ns late is
+  // still seen by it and an LED's supply droop recovers before the second CDS sample.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      led <= 1'b0;
+    end else if (running && cycle + 7'd1 == 7'(LED_ON)) begin
+      led <= 1'b1;
+    end else if (!running || cycle + 7'd1 == 7'(LED_OFF)) begin
+      led <= 1'b0;
     end
   end
 
