@@ -13,7 +13,10 @@
 * Supplies and reference, ramped up in 200 ns
 * The run starts from all nodes at 0 V (tran uic), because the whole circuit has no reliable operating point.
 * One mismatch draw stopped with "timestep too small" at 37.6 ns in a 100 ns ramp, and got past a 200 ns one.
-vavdd avdd 0 pwl(0 0 200n {vdd})
+vavdd avdd_source 0 pwl(0 0 200n {vdd})
+* A deck may pull AVDD down by the voltage it puts on avdd_droop, which otherwise rests at 0 V.
+eavdd_droop avdd_source avdd avdd_droop 0 1
+ravdd_droop avdd_droop 0 1k
 vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 vref_source vref_bench 0 pwl(0 0 200n 2.0)
 rref vref_bench vref 50

@@ -102,6 +102,32 @@ The sink resistors alone give 0.15, 0.13 and 0.17 fC of the sinks' share. The co
 a 1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
 settling after late light).
 
+## Pulsed light and the supply
+
+The LED output is high from the start of cycle 10 to the start of cycle 96 of each frame. A pulsed light source
+must be on only while LED is high, and its light may follow LED by up to 500 ns. Light in cycle 8 would be counted
+at the wrong gain, and light after cycle 98 comes after the last range decision.
+
+AVDD must be the same at both CDS samples (cycles 8 and 108), since the integrator passes a part of it to the output.
+A step of AVDD between the two samples moves the held charge by the figures below, at gain 64 and referred to the
+input. A droop that has recovered before the second sample cancels. The LED window ends 2.5 us before the second
+sample, so a droop from an LED driver up to 500 ns late has those 2.5 us to recover. A ripple on AVDD is weighted by
+the CDS transfer |2 sin(pi f T)| with T = 25 us, which reaches 2 from 20 kHz up.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Held charge per volt of AVDD step between the CDS samples | 21.6 fC/V | 20.1 fC/V | 21.1 fC/V |
+| Held charge per volt of AVDD ripple, worst from 10 Hz to 10 MHz | 102 fC/V at 6.3 MHz | 107 fC/V at 5.6 MHz | 100 fC/V at 6.3 MHz |
+
+These come from the AC transfer of the noise bench's circuit with the source on AVDD (`signoff sim
+signoff/kobalt_span.toml supply` at each corner, integrator extracted). The step figure is the transfer between
+300 Hz and 1 kHz, where it is flat. A 10 mV difference between the samples is thus about 0.2 fC, 0.13 % of a
+0.162 pC reading.
+
+One frame of 0.162 pC that follows LED 500 ns late with 30 ns edges, while AVDD is 100 mV lower during the light,
+read range 0 and 0.98 % high untrimmed at tt (`signoff sim signoff/kobalt_span.toml pulsed --corner tt`, the rows
+pulsed_codes and pulsed_error).
+
 ## Reading the output
 
 VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALID is high, which is for 40 cycles

@@ -308,3 +308,28 @@ showed them.
   step or reltol 1e-4 each got past the ramp. The supplies and VREF now ramp in 200 ns (benches/channel.inc). With
   that and the merged extraction in the benches, `signoff sim` of autorange at tt and 0.162 pC ran all five samples
   through their frames (69.15 to 69.44 % FS, 3.56 to 3.96 % error, 57 CPU minutes for the six runs).
+
+## Flash clock, pulsed light and supply rejection
+
+- **The flash comparators latched on every falling edge.** Their kickback moved the PGA output by 2.05 mV at each
+  falling edge of amplify and left OUT 1.2 mV low (signoff demo at 2.592 pC, tt). They now latch once a frame, on a
+  clock that an 8-MOS gate (xschem/clock_gate.sch) makes from the shifted clock and the inverted Cc and
+  integrator-reset controls. The same demo, old and new side by side on one machine:
+
+  | Circuit | OUT | Range | MOS | Newton iterations | Time points | CPU s |
+  |---|---|---|---|---|---|---|
+  | flash on every falling edge | 1.134457 V | 5 | 549 | 78,168 | 22,157 | 522.1 |
+  | flash gated to cycle 108 | 1.135671 V | 5 | 557 | 78,346 | 22,317 | 523.4 |
+
+  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. The frame got no cheaper: the range
+  comparator still latches on every falling edge of the shifted clock, and that clock's shifter sets most of the
+  points at each edge.
+- **A lossless line for the LED's 500 ns stopped the pulsed frame in the power-up** (pulsed, tt). ngspice stopped
+  with "timestep too small" at 71.6 ns, while the supplies ramped and LED was still low, after 81 time points. A copy
+  of the run with the line replaced by a resistor got past 1 us. The bench now delays the LED pin as logic, through a
+  bridge and a 499 ns buffer, and brings it back through bridges with 30 ns and 100 ns edges.
+- **The first low band of the supply measurement was too wide** (supply, tt and slow). From 300 Hz to 3 kHz the
+  transfer's imaginary part reached 1.05 % of its real part at 2.8 kHz at tt and 1.09 % at slow, from the
+  integrator's finite bandwidth, and the measurement refused it as not flat. The band is now 300 Hz to 1 kHz, where
+  the imaginary part stays under 0.5 % and the real part within 0.03 % at the three corners.
+
