@@ -108,11 +108,11 @@ The LED output is high from the start of cycle 10 to the start of cycle 96 of ea
 must be on only while LED is high, and its light may follow LED by up to 500 ns. Light in cycle 8 would be counted
 at the wrong gain, and light after cycle 98 comes after the last range decision.
 
-AVDD must be the same at both CDS samples (cycles 8 and 108), since the integrator passes a part of it to the output.
-A step of AVDD between the two samples moves the held charge by the figures below, at gain 64 and referred to the
-input. A droop that has recovered before the second sample cancels. The LED window ends 2.5 us before the second
-sample, so a droop from an LED driver up to 500 ns late has those 2.5 us to recover. A ripple on AVDD is weighted by
-the CDS transfer |2 sin(pi f T)| with T = 25 us, which reaches 2 from 20 kHz up.
+AVDD must be the same at both CDS samples (cycles 8 and 108), since the integrator passes a part of it to the
+output. A step of AVDD between the two samples moves the held charge by the figures below, at gain 64 and referred
+to the input. A droop that has recovered before the second sample cancels. LED falls 3 us before the second
+sample, so the droop of an LED driver that turns its light off up to 500 ns later has 2.5 us to recover.
+A ripple on AVDD is weighted by the CDS transfer |2 sin(pi f T)| with T = 25 us, which reaches 2 from 20 kHz up.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -126,7 +126,8 @@ signoff/kobalt_span.toml supply` at each corner, integrator extracted). The step
 
 One frame of 0.162 pC that follows LED 500 ns late with 30 ns edges, while AVDD is 100 mV lower during the light,
 read range 0 and 0.98 % high untrimmed at tt (`signoff sim signoff/kobalt_span.toml pulsed --corner tt`, the rows
-pulsed_codes and pulsed_error).
+pulsed_codes and pulsed_error). Its droop ends 2.45 us before the second sample, and a copy of the run without
+the droop read OUT 0.095 mV lower, 0.018 fC at the input, so the droop cancelled.
 
 ## Reading the output
 

@@ -321,13 +321,20 @@ showed them.
   | flash on every falling edge | 1.134457 V | 5 | 549 | 78,168 | 22,157 | 522.1 |
   | flash gated to cycle 108 | 1.135671 V | 5 | 557 | 78,346 | 22,317 | 523.4 |
 
-  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. The frame got no cheaper: the range
+  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. In the demo's waveforms at tt and slow
+  (flash_clock_waves.txt) the gated clock rises once in the run, in cycle 108. At the edge that starts cycle 108
+  the shifted clock falls through AVDD/2 1.38 ns (tt) and 1.87 ns (slow) before the inverted Cc control rises, and
+  the gated clock stays under 1 mV. At the edge that starts cycle 109 the clock and the inverted reset control both
+  fall, and the gated clock falls once. The flash outputs change 4 ns after the falling edge in cycle 108, 121 ns
+  before the sequencer samples them, and at slow two of them changed from the state they held before. The frame got no cheaper: the range
   comparator still latches on every falling edge of the shifted clock, and that clock's shifter sets most of the
   points at each edge.
 - **A lossless line for the LED's 500 ns stopped the pulsed frame in the power-up** (pulsed, tt). ngspice stopped
   with "timestep too small" at 71.6 ns, while the supplies ramped and LED was still low, after 81 time points. A copy
   of the run with the line replaced by a resistor got past 1 us. The bench now delays the LED pin as logic, through a
-  bridge and a 499 ns buffer, and brings it back through bridges with 30 ns and 100 ns edges.
+  bridge and a 499 ns buffer, and brings it back through bridges with 30 ns and 100 ns edges. That frame ran
+  through: range 0, 0.98 % high, 557 MOS, 77,152 Newton iterations, 22,148 time points and 723 CPU s with other
+  runs on the machine.
 - **The first low band of the supply measurement was too wide** (supply, tt and slow). From 300 Hz to 3 kHz the
   transfer's imaginary part reached 1.05 % of its real part at 2.8 kHz at tt and 1.09 % at slow, from the
   integrator's finite bandwidth, and the measurement refused it as not flat. The band is now 300 Hz to 1 kHz, where
