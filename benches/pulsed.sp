@@ -13,8 +13,8 @@ vfrange2 frange2 0 0
 vfrange1 frange1 0 0
 vfrange0 frange0 0 0
 
-* LED pin, delayed by 500 ns as logic and brought back with the driver's edges: 30 ns for the light, 100 ns for
-* the supply droop. A lossless line in place of the digital delay stopped the power-up with "timestep too small".
+* LED pin, delayed by 500 ns as logic and brought back with the driver's edges, 30 ns for the light and 100 ns
+* for the supply droop. A lossless line in place of the digital delay stopped the power-up with "timestep too small".
 aled_pin [led] [d_led_pin] led_pin_bridge
 .model led_pin_bridge adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 aled_delay d_led_pin d_light led_delay

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Clock gate for the flash comparators: CLK while both enables are high} 60 -1640 0 0 0.6 0.6 {}
+T {Clock gate for the flash comparators, CLK while both enables are high} 60 -1640 0 0 0.6 0.6 {}
 C {iopin.sym} -200 -1560 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 -1530 0 0 {name=p2 lab=AVSS}
 C {ipin.sym} -200 -1500 0 0 {name=p3 lab=CLK}
