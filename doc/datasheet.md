@@ -127,7 +127,8 @@ signoff/kobalt_span.toml supply` at each corner, integrator extracted). The step
 One frame of 0.162 pC that follows LED 500 ns late with 30 ns edges, while AVDD is 100 mV lower during the light,
 read range 0 and 0.98 % high untrimmed at tt (`signoff sim signoff/kobalt_span.toml pulsed --corner tt`, the rows
 pulsed_codes and pulsed_error). Its droop ends 2.45 us before the second sample, and a copy of the run without
-the droop read OUT 0.095 mV lower, 0.018 fC at the input, so the droop cancelled.
+the droop read OUT 0.095 mV lower, 0.018 fC at the input, so the droop cancelled. The same frame at slow, outside
+the rows, read range 0 and 0.28 % high.
 
 ## Reading the output
 

@@ -321,10 +321,11 @@ showed them.
   | flash on every falling edge | 1.134457 V | 5 | 549 | 78,168 | 22,157 | 522.1 |
   | flash gated to cycle 108 | 1.135671 V | 5 | 557 | 78,346 | 22,317 | 523.4 |
 
-  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. In the demo's waveforms at tt and slow
-  (flash_clock_waves.txt) the gated clock rises once in the run, in cycle 108. At the edge that starts cycle 108
-  the shifted clock falls through AVDD/2 1.38 ns (tt) and 1.87 ns (slow) before the inverted Cc control rises, and
-  the gated clock stays under 1 mV. At the edge that starts cycle 109 the clock and the inverted reset control both
+  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. In the demo's waveforms at tt, slow and
+  fast (flash_clock_waves.txt) the gated clock rises once in the run, in cycle 108. At the edge that starts cycle
+  108 the shifted clock falls through AVDD/2 1.38 ns (tt), 1.87 ns (slow) and 1.31 ns (fast) before the inverted Cc
+  control rises, and the gated clock stays under 1 mV. About 1 ns of that lead is the bench's, whose sequencer
+  clock follows the CLK pin by 1 ns, and the rest is the shifter's, whose OUT_B rises later than it falls. At the edge that starts cycle 109 the clock and the inverted reset control both
   fall, and the gated clock falls once. The flash outputs change 4 ns after the falling edge in cycle 108, 121 ns
   before the sequencer samples them, and at slow two of them changed from the state they held before. The frame got no cheaper: the range
   comparator still latches on every falling edge of the shifted clock, and that clock's shifter sets most of the
