@@ -31,7 +31,6 @@ module sequencer #(
   localparam int CMI_HOLD = 6;
   localparam int INT_RELEASE = 7;
   localparam int WINDOW_START = 8;
-  localparam int UNITS_FLOAT = 9;
   localparam int LAST_DECISION = 99;
   localparam int LAST_FLAG = 107;
   localparam int WINDOW_END = 108;
@@ -146,14 +145,14 @@ module sequencer #(
       case (cycle + 7'd1)
         7'(CMI_HOLD): controls.cmi_track <= 1'b0;
         7'(INT_RELEASE): controls.int_reset <= 1'b0;
+        // The units float on the edge of the first CDS sample. The PGA delays its release by a few ns
+        // more than the integrator's float driver, so the float comes first and is common to both samples.
         7'(WINDOW_START): begin
           controls.pga_reset <= 1'b0;
           controls.unit_ref <= 4'b0000;
           controls.unit_out <= 4'b1111;
+          controls.int_float <= !gain_one;
         end
-        // The units float one cycle after the first CDS sample, once the integrator output has
-        // settled from the PGA's release; a float within it left up to 10 mV on the floating plates.
-        7'(UNITS_FLOAT): controls.int_float <= !gain_one;
         7'(WINDOW_END): controls.cc_connect <= 1'b0;
         7'(FLASH_LATCH): begin
           controls.int_reset <= 1'b1;

@@ -78,9 +78,9 @@ module sequencer_tb;
     check(!int_reset && pga_reset && !int_float, "integrator released at 7 with all units");
     to_cycle(8);
     check(!pga_reset && unit_out == 4'b1111 && unit_ref == 4'b0000, "first CDS sample at 8");
-    check(!int_float, "units still in feedback at the first CDS sample");
+    check(int_float == gain_eight, "units float on the edge of the first CDS sample, only at gain 8");
     to_cycle(9);
-    check(int_float == gain_eight, "units float at 9 only at gain 8");
+    check(int_float == gain_eight, "units still floating at 9 only at gain 8");
   endtask
 
   initial begin
