@@ -49,6 +49,84 @@ showed them.
   gives 1.87 % and OVR on frame 9, for 0.44 fC of noise at tt and 0.49 fC at the fast corner instead of 0.33 and
   0.36 fC.
 
+- **Light in cycle 8 weighed 0.31 at gain 8, and steady light read 1.48 % low against light timed by LED**
+  (cycle8, tt, the sequencer and PGA before the change below). The units floated at cycle 9, one cycle after the
+  first CDS sample, so charge that arrived between the two stayed on the floating units at gain 1. In the cycle8
+  deck 0.162 pC delivered in the last 230 ns of cycle 8 moved the PGA units' charge by 0.311, 0.325 and 0.293 of
+  what the same charge moved after the float, at tt, slow and fast. Steady light read 370, 379 and 359 ns short
+  of its window at gain 8 and 5.7 to 5.9 ns long in frames that end at gain 1, so over a 25 us window the two
+  kinds of frame were 1.50, 1.54 and 1.46 % apart, where the plan had estimated 0.7 to 0.9 %. These are
+  scratch runs of benches/cycle8.sp with float_cycle = 9 on a copy of the previous commit's PGA and sequencer.
+- **The units now float on the edge of the first CDS sample, and the PGA delays its release** (first attempt,
+  cycle8, tt). The sequencer sets int_float on the edge into cycle 8 with the PGA reset and the unit controls. In
+  the PGA cell an inverter, 32 kohm of rppd, a 0.3 pF MIM and two inverters, sized as the integrator's float
+  driver, delay the reset switch and its dummy, and a header and a footer (4 and 2 um) hold the unit switch
+  drivers' release edges until the delayed release, so the units still move about 3 ns after the reset switch
+  opens. Ten MOS were added to the PGA, none to the drawn integrator. With 32 kohm the release came only 0.49 ns
+  after the float (8.82 against 8.33 ns after the bench edge, each where its switch's gate crosses 1.3 V), which
+  left no margin for the shifters. Weight 1.000 (200 CPU s).
+- **The cycle8 deck's first readings were wrong** (cycle8, tt, scratch). It first read the voltage across Cc,
+  which also counts light from before the PGA's release, so frames that end at gain 1 read steady light 200 ns
+  long; it now reads the PGA units' charge, which starts at the release. Its gain-1 runs also ramped FLOAT down
+  over 1 us instead of 1 ns, from a missing point in the source.
+- **Second attempt, 44 kohm** (cycle8 at tt, slow and fast). The release comes 2.88, 2.92 and 3.06 ns after the
+  float (11.21, 11.75 and 11.09 ns after the bench edge), since both delays are an rppd into a MIM through the same
+  kind of inverters and follow each other across the corners. The weight of cycle 8 at gain 8 is 1.0002, 0.99993
+  and 0.99995. Frames that end at gain 1 read steady light 5.8, 6.0 and 5.6 ns long, within 0.03 % of a 25 us
+  window, so the gap's charge, counted -7 times there, is too small to see beside the other terms. Frames that
+  stay at gain 8 still read steady light 144, 153 and 133 ns short (0.57, 0.61 and 0.53 % of a window), and the
+  split across the 3/4 boundary is 0.60, 0.63 and 0.55 % against the 0.2 % aimed at. That part is not the float
+  timing but the gain-8 loop's lag: light still flowing at the second sample has part of its charge on the
+  photodiode not yet integrated, about tau times the current, and the gain-8 loop's tau is several times the
+  gain-1 loop's that the first sample sees. Light timed by LED has settled by then. The earlier note that steady
+  light hides the lag holds only where both samples see the same loop, which at gain 8 they do not. The row
+  cycle8_split stays pending with this reason. A longer gap lets the lag at the first sample grow towards the
+  gain-8 one but multiplies the gap's charge by -7 in switching frames (about 0.03 % a ns of gap), so it does not
+  help; the lag falls only with a faster gain-8 loop. The deck's seven runs of 3.7 us took 200 and 229 CPU s at
+  tt in two runs (`signoff sim` under `/usr/bin/time`), on 252 MOS, 54 of them in the extracted integrator and 84
+  in six level shifters; its iterations were not counted. The channel has 559 MOS now against 549.
+- **Auto-ranged frames with the change** (autorange at tt, `signoff sim --at charge_pc=...`, one frame a run,
+  against the same runs on a copy of commit 4908122). 0.162 pC read OUT 1.1378 V against 1.1409 V, a charge error
+  of 0.33 % low against 0.68 % low (729 CPU s, 77,438 iterations). 2.592 pC, which switches to gain 1, read OUT
+  1.1373 V against 1.1345 V, 0.27 % low against 0.06 % high (663 CPU s, 78,474 iterations). No range code
+  changed. Of the 0.33 % that the switching frame moved, the float's 3 ns lead explains about 0.08 % (charge in
+  the gap counted -7 times) and the release 9 ns later than before, which shortens the window, about 0.04 %; the
+  rest, about 0.2 % or 1.8 mV at OUT, is an offset that the float brings into the first sample. In scratch dark
+  runs of the cycle8 deck at tt the PGA units held -2.617 mV with the previous PGA and no float, -2.549 mV with
+  the new PGA and no float, -2.565 mV with the float at cycle 9 and -1.544 mV with the float 3 ns before the
+  release. So the PGA's own change moves its offset by 0.07 mV, while the float, 3 ns before the first sample,
+  moves it by 1.0 mV; the integrator has had no time to settle from the float's edge when the PGA samples, so
+  the switch charge does not cancel as the plan expected. A faster release inverter (8 um) and driving the
+  reset dummy one inverter after the reset switch changed it by 0.001 and 0.2 mV. It is the same in every frame
+  of a range, so trim's offset removes it; it was not traced further.
+- **The noise bench took both CDS samples at gain 8** (noise, every corner). With the units floating just before
+  the first sample, the charge they freeze is common to both samples and cancels, but the first sample then takes
+  the summing node as the gain-1 loop left it, with several times the gain-8 loop's bandwidth, times the gain-8
+  noise gain. The bench now runs .noise twice, at gain 8 for the held charge at the second sample and at gain 1
+  for the first sample's quantity, and benches/measure/noise.tcl combines each device's two densities with the
+  weight d1^2 + d2^2 - 2 d1 d2 cos(2 pi f T); the PGA's devices keep their gain-8 density at both samples. It
+  prints the combined qn_fc, the old stationary estimate as qn_stationary_fc, and float_share_fc, the power
+  between them. At tt the noise rose from 0.429 to 0.732 fC (kobalt_span) and from 0.421 to 0.722 fC (integrator
+  configuration), a float share of 0.59 fC against the 0.35 fC aimed at; at slow 0.63 and 0.62 fC (share
+  0.51), at fast 0.83 and 0.82 fC (share 0.68).
+  The first-sample quantity takes each floating plate at OUT, 8 v(out) - 7 v(in). Above some 50 MHz the unit
+  switches' resistance keeps the plates from following OUT, so it reads high there: at tt 0.14 of the 0.54 fC^2
+  lie above 30 MHz, and without them the noise would be 0.63 fC and the share 0.48 fC. Between 100 kHz and
+  10 MHz alone the combination holds 0.33 fC^2 against 0.15 fC^2 at gain 8, so a float just before the first
+  sample does not remove the float's share, as the plan expected; it moves it from the frozen charge into the
+  first sample.
+- **The first-sample quantity first read 10.5 fC** (noise, tt, scratch). The 1e9 H inductors that hold the
+  operating point resonated at a few Hz with the feedback units, differently at either gain, and the two
+  samples' combination does not cancel what differs below 10 Hz. They are 1e13 H now (resonance below 0.1 Hz);
+  the stationary estimate did not move (0.42937 fC at tt both ways).
+- **Taking the first sample as the summing node times a gain measured at the hold node read 0.46 fC at tt**
+  (noise, scratch, the same runs). On the extracted integrator a signal at the hold node gives v(out)/v(in) = 10.75
+  at gain 8 and 2.89 at gain 1, against 17.66 and 3.09 on the schematic, while the OTA's own noise sees about
+  the schematic's noise gain (the stationary estimates agree within 3 %). Scaled that way the first sample's
+  density was 0.65 of the held charge's at low frequency, where the two must agree, so that reading was too low
+  and was dropped. Why the hold node reaches OUT so differently on the extraction is not known (scratch AC
+  runs of the noise deck with Cpd at 25 and 50 pF and either integrator netlist).
+
 ## Integrator layout
 
 - **First DRC, 260 errors** (`signoff run signoff/integrator.toml --only drc`). The M2 to M4 via landing pads were
