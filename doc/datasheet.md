@@ -17,23 +17,26 @@ the window has closed. The eight ranges run from gain 1 (up to 12 pC) to gain 64
 | OUT | output | analog | held output, VREF at zero charge, falling by 1.2 V at full scale |
 | CLK | input | DVDD | 4 MHz |
 | RST_N | input | DVDD | asynchronous reset, low active; the frame restarts from reset |
-| START | input | DVDD | starts a frame when seen on a rising CLK edge; ignored while a frame runs |
+| START | input | DVDD | starts a frame when seen on a rising CLK edge; ignored while a frame runs, except on the edge that ends its last cycle, which starts the next frame at once |
 | FORCE, FRANGE[2:0] | input | DVDD | forced range for test, sampled with START |
 | RANGE[2:0] | output | DVDD | range of the held output |
 | VALID | output | DVDD | high while OUT holds a finished frame that may be read |
 | OVR | output | DVDD | a range decision came too late to be acted on |
+| LED | output | DVDD | high in cycles 10 to 95 of each frame, when a pulsed light source may be on |
 
 ## Normal operation
 
 A frame takes 120 cycles of CLK (30 us) from the edge on which START is seen. The window of integration runs from
 cycle 8 to cycle 108 (25.0 us) and is set by the two correlated double samples: the release of the PGA reset and the
 opening of the PGA's input capacitor. The integrator starts each frame with all eight feedback units and floats
-seven of them one cycle after the window opens, which puts it at gain 8; the charge of that first cycle is
-therefore counted at gain 1, which reads 0.9 % low at gain 8 until trim. While it integrates, the range
+seven of them on the edge that opens the window, about 3 ns before the PGA releases its reset, which puts it at
+gain 8 for the whole window. While it integrates, the range
 comparator compares its output with V_RC on every falling CLK edge, and a crossing reconnects the integrator's
 remaining feedback units within two cycles, which puts the integrator at gain 1 with every charge since its reset
 counted once. After the window the flash counts how many of its three thresholds the acquired PGA output has passed,
-the PGA amplifies by 8, 4, 2 or 1 in cycles 110 to 118, and the S/H holds from cycle 119.
+latching once, on the falling edge in cycle 108. The PGA amplifies by 8, 4, 2 or 1 in cycles 110 to 118, and the
+S/H holds from cycle 119. A START seen on the edge that ends cycle 119 starts the next frame at once, so frames
+can follow each other every 120 cycles.
 
 RANGE = {integrator at gain 1, PGA code}. The output stands for the charge
 
@@ -121,8 +124,8 @@ The units float on the edge of the first CDS sample, and the PGA delays its rele
 3.1 ns after the float, so light in cycle 8 is counted in full at gain 8. The cycle8 bench of
 `signoff/kobalt_span.toml` measures, on the integrator and PGA with their level shifters, the weight of 0.162 pC
 delivered in the last 230 ns of cycle 8 against the same charge after the float, and the reading of steady light
-against the window from the PGA's release, referred to a 25 us window (`signoff sim`, one corner a run,
-branch float). The figures before the change come from scratch runs of the same deck on the PGA and sequencer of
+against the window from the PGA's release, referred to a 25 us window (`signoff sim`, one corner a run).
+The figures before the change come from scratch runs of the same deck on the PGA and sequencer of
 commit 4908122, with the units floating at cycle 9.
 
 | Figure | tt | slow | fast |
