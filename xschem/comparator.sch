@@ -18,7 +18,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1400 0 0 {name=MB1
 l=4u
 w=1u
 ng=1
-m=1
+m=5
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -26,64 +26,12 @@ C {lab_pin.sym} 120 -1430 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -1370 0 1 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 80 -1400 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -1400 0 1 {name=l5 sig_type=std_logic lab=AVSS}
-T {diode unit, 1 uA; long for matching, 0.8 V at 5 uA} 250 -1460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1230 0 0 {name=MB2
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -1260 0 1 {name=l7 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -1200 0 1 {name=l8 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -1230 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -1230 0 1 {name=l10 sig_type=std_logic lab=AVSS}
-T {as MB1} 250 -1290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1060 0 0 {name=MB3
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -1090 0 1 {name=l12 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -1030 0 1 {name=l13 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -1060 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -1060 0 1 {name=l15 sig_type=std_logic lab=AVSS}
-T {as MB1} 250 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -890 0 0 {name=MB4
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -920 0 1 {name=l17 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -860 0 1 {name=l18 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -890 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -890 0 1 {name=l20 sig_type=std_logic lab=AVSS}
-T {as MB1} 250 -950 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -720 0 0 {name=MB5
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -750 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -690 0 1 {name=l23 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -720 0 0 {name=l24 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -720 0 1 {name=l25 sig_type=std_logic lab=AVSS}
-T {as MB1} 250 -780 0 0 0.25 0.25 {}
+T {five 1 uA units drawn with m, whose one mismatch draw moves only the tail current; long L, 0.8 V at 5 uA} 250 -1460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -550 0 0 {name=MT1
 l=4u
 w=1u
 ng=1
-m=1
+m=3
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -91,33 +39,7 @@ C {lab_pin.sym} 120 -580 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -520 0 1 {name=l28 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 80 -550 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -550 0 1 {name=l30 sig_type=std_logic lab=AVSS}
-T {tail unit; 3 uA with three units} 250 -610 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -380 0 0 {name=MT2
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -410 0 1 {name=l32 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 120 -350 0 1 {name=l33 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -380 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -380 0 1 {name=l35 sig_type=std_logic lab=AVSS}
-T {as MT1} 250 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -210 0 0 {name=MT3
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -240 0 1 {name=l37 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 120 -180 0 1 {name=l38 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 80 -210 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 120 -210 0 1 {name=l40 sig_type=std_logic lab=AVSS}
-T {as MT1} 250 -270 0 0 0.25 0.25 {}
+T {three units of MB1, 3 uA} 250 -610 0 0 0.25 0.25 {}
 T {preamplifier} 580 -1490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -1400 0 0 {name=M1
 l=2u
