@@ -11,33 +11,6 @@ C {iopin.sym} -200 -1500 0 0 {name=p3 lab=AVDD}
 C {iopin.sym} -200 -1470 0 0 {name=p4 lab=AVSS}
 C {ipin.sym} -200 -1440 0 0 {name=p5 lab=IN}
 C {opin.sym} -100 -1410 0 0 {name=p6 lab=OUT_B}
-T {input inverter on DVDD} 60 -1490 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -1400 0 0 {name=MPI
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -1370 0 1 {name=l100 sig_type=std_logic lab=INB}
-C {lab_pin.sym} 120 -1430 0 1 {name=l101 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 80 -1400 0 0 {name=l102 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 120 -1400 0 1 {name=l103 sig_type=std_logic lab=DVDD}
-T {drives only the MN1 gate} 250 -1460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1230 0 0 {name=MNI
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 -1260 0 1 {name=l104 sig_type=std_logic lab=INB}
-C {lab_pin.sym} 120 -1200 0 1 {name=l105 sig_type=std_logic lab=DVSS}
-C {lab_pin.sym} 80 -1230 0 0 {name=l106 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 120 -1230 0 1 {name=l107 sig_type=std_logic lab=AVSS}
-T {half of MPI} 250 -1290 0 0 0.25 0.25 {}
 T {latch, OUT_B taken from it without a buffer} 580 -1490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -1400 0 0 {name=MN1
 l=0.45u
@@ -48,10 +21,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 640 -1430 0 1 {name=l108 sig_type=std_logic lab=X}
-C {lab_pin.sym} 640 -1370 0 1 {name=l109 sig_type=std_logic lab=DVSS}
-C {lab_pin.sym} 600 -1400 0 0 {name=l110 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 640 -1370 0 1 {name=l109 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 600 -1400 0 0 {name=l110 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 640 -1400 0 1 {name=l111 sig_type=std_logic lab=AVSS}
-T {X carries only the MP2 gate, so 4 um wins against MP1} 770 -1460 0 0 0.25 0.25 {}
+T {source on IN and gate on DVDD, so X falls with IN and no input inverter is needed; X carries only the MP2 gate, so 4 um wins against MP1 and IN sinks only the charge of X} 770 -1460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -1230 0 0 {name=MP1
 l=0.45u
 w=0.3u

@@ -213,7 +213,7 @@ proc wave::shifters {waves} {
     }
     set clock {}
     foreach {input_edge output_edge} {rise fall fall rise} {
-        lappend clock [delay $waves v(in) $half_d $input_edge v(clock_b) $half_a $output_edge]
+        lappend clock [delay $waves v(in_clock) $half_d $input_edge v(clock_b) $half_a $output_edge]
     }
     set down {}
     foreach {input_edge output_edge} {rise fall fall rise} {
