@@ -267,7 +267,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1660 -1090 0 1 {name=l122 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 1660 -1030 0 1 {name=l123 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 1810 -1120 0 0 0.25 0.25 {}
-T {SR latch and drivers} 2140 -1490 0 0 0.4 0.4 {}
+T {SR latch, whose nodes are the outputs} 2140 -1490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -1400 0 0 {name=MI1
 l=0.45u
 w=1u
@@ -341,9 +341,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -520 0 1 {name=l150 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2200 -520 0 1 {name=l150 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2200 -580 0 1 {name=l151 sig_type=std_logic lab=PQB}
-C {lab_pin.sym} 2160 -550 0 0 {name=l152 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2160 -550 0 0 {name=l152 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2200 -550 0 1 {name=l153 sig_type=std_logic lab=AVDD}
 T {series pair, twice the NMOS} 2330 -610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -380 0 0 {name=MQ3
@@ -354,7 +354,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -410 0 1 {name=l155 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2200 -410 0 1 {name=l155 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2200 -350 0 1 {name=l156 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2160 -380 0 0 {name=l157 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2200 -380 0 1 {name=l158 sig_type=std_logic lab=AVSS}
@@ -367,9 +367,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -240 0 1 {name=l160 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2200 -240 0 1 {name=l160 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2200 -180 0 1 {name=l161 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2160 -210 0 0 {name=l162 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2160 -210 0 0 {name=l162 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2200 -210 0 1 {name=l163 sig_type=std_logic lab=AVSS}
 T {holds} 2330 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -40 0 0 {name=MQ5
@@ -393,9 +393,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 160 0 1 {name=l170 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2200 160 0 1 {name=l170 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2200 100 0 1 {name=l171 sig_type=std_logic lab=PQ}
-C {lab_pin.sym} 2160 130 0 0 {name=l172 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2160 130 0 0 {name=l172 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2200 130 0 1 {name=l173 sig_type=std_logic lab=AVDD}
 T {as MQ2} 2330 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1400 0 0 {name=MQ7
@@ -406,7 +406,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -1430 0 1 {name=l175 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2720 -1430 0 1 {name=l175 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2720 -1370 0 1 {name=l176 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2680 -1400 0 0 {name=l177 sig_type=std_logic lab=R}
 C {lab_pin.sym} 2720 -1400 0 1 {name=l178 sig_type=std_logic lab=AVSS}
@@ -419,63 +419,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -1260 0 1 {name=l180 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2720 -1260 0 1 {name=l180 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2720 -1200 0 1 {name=l181 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2680 -1230 0 0 {name=l182 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2680 -1230 0 0 {name=l182 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2720 -1230 0 1 {name=l183 sig_type=std_logic lab=AVSS}
 T {as MQ4} 2850 -1290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1060 0 0 {name=MO1
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -1030 0 1 {name=l185 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2720 -1090 0 1 {name=l186 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2680 -1060 0 0 {name=l187 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2720 -1060 0 1 {name=l188 sig_type=std_logic lab=AVDD}
-T {drives a level_down and wire} 2850 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -890 0 0 {name=MO2
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -920 0 1 {name=l190 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2720 -860 0 1 {name=l191 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2680 -890 0 0 {name=l192 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2720 -890 0 1 {name=l193 sig_type=std_logic lab=AVSS}
-T {half of MO1} 2850 -950 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -720 0 0 {name=MO3
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -690 0 1 {name=l195 sig_type=std_logic lab=OUT_B}
-C {lab_pin.sym} 2720 -750 0 1 {name=l196 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2680 -720 0 0 {name=l197 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2720 -720 0 1 {name=l198 sig_type=std_logic lab=AVDD}
-T {loads Q like MO1 loads QB} 2850 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -550 0 0 {name=MO4
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -580 0 1 {name=l200 sig_type=std_logic lab=OUT_B}
-C {lab_pin.sym} 2720 -520 0 1 {name=l201 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2680 -550 0 0 {name=l202 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2720 -550 0 1 {name=l203 sig_type=std_logic lab=AVSS}
-T {half of MO3} 2850 -610 0 0 0.25 0.25 {}
 C {capa.sym} 2700 -380 0 0 {name=Cw5
 m=1
 value=10f
@@ -539,7 +487,7 @@ m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3100 -1030 0 1 {name=lw6a sig_type=std_logic lab=QB}
+C {lab_pin.sym} 3100 -1030 0 1 {name=lw6a sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 3100 -970 0 1 {name=lw6b sig_type=std_logic lab=AVSS}
 C {capa.sym} 3300 -1000 0 0 {name=Cw14
 m=1
@@ -553,6 +501,6 @@ m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3500 -1030 0 1 {name=lw8a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 3500 -1030 0 1 {name=lw8a sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3500 -970 0 1 {name=lw8b sig_type=std_logic lab=AVSS}
 T {wire load estimate on the latch and SR nodes} 3100 -1520 0 0 0.25 0.25 {}

@@ -308,3 +308,39 @@ showed them.
   step or reltol 1e-4 each got past the ramp. The supplies and VREF now ramp in 200 ns (benches/channel.inc). With
   that and the merged extraction in the benches, `signoff sim` of autorange at tt and 0.162 pC ran all five samples
   through their frames (69.15 to 69.44 % FS, 3.56 to 3.96 % error, 57 CPU minutes for the six runs).
+
+## Level shifters and clock path
+
+The frame's cost was cut through its device count and the points at each clock edge. All figures of this
+section come from the demo frame at 2.592 pC and tt. Copies of the demo deck cut at 6.5 us hold the power-up and
+the first ten cycles of the frame, 40 clock edges. The current circuit gave 14,120 Newton iterations and 3,878
+points there with 549 MOS, and one with an ideal clock shifter (a B source behind 500 ohm) gave 11,673 and 3,396
+with 535 MOS. The CPU times of these copies moved by up to 30 % with the other runs on the machine, so they
+are compared by iterations and devices, and only the whole frames by CPU time.
+
+- **The 8-MOS level_up on the clock still costs points.** In the cut copy it gave 12,888 iterations against
+  14,120, but with the 8-MOS cell on all fifteen shifters and the comparator change below, a copy of the same
+  deck at the slow corner and 9.6 pC, cut at 11 us, took 43,920 iterations against 23,603 for the current circuit (7.2 a point against 3.6). The
+  channel therefore keeps level_up off the clock.
+- **Each buffer stage on the clock shifter adds points.** With the 8-MOS cell on the fourteen controls, the
+  comparator's bias units drawn with m (MB1 with m=5, MT1 with m=3, 31 MOS a comparator) and the 14-MOS cell on
+  the clock, the cut copy took 13,781 iterations and 3,832 points with 441 MOS. A clock cell of the 8-MOS kind
+  with a 3 and 1.5 um OUT_B inverter took 12,048 and 3,666 (435 MOS), and one whose latch node drives the
+  comparator clocks without a buffer took 11,022 and 3,301 (20 and 3 um latch devices) or 11,449 and 3,498
+  (50 and 4 um, as in level_up, so that the NMOS wins at every corner). Wider input inverters (6 and 3 um) or a
+  stronger X latch side (8 and 0.6 um) each added 2 to 3 %.
+- **Attempt 1: 8-MOS level_up on the controls, a 6-MOS clock shifter, comparator bias units with m.** 433 MOS,
+  61,974 iterations and 19,960 points against 549, 78,168 and 22,157. The frame took 428.6 CPU s against 651.6 s
+  for the current circuit, side by side (user plus system time of `signoff sim`), 65.8 %. OUT read 1.13207 V
+  against 1.13446 V, 2.39 mV lower, the shift that the 8-MOS cell gave before, range 5 in both.
+- **Attempt 2: the clock shifter's input inverter removed.** The X side of the clock latch is pulled down by an
+  NMOS with its gate on DVDD and its source on IN, so that X falls with the clock edge itself. IN then sinks the
+  charge of X, about 15 fF, and the CLK pin carries the 50 um gate of the OUT_B side. 431 MOS, 60,389 iterations
+  and 19,528 points. The frame took 386.1 CPU s against 638.3 s, side by side, 60.5 %. OUT read 1.13215 V, 2.31 mV
+  below the current circuit's 1.13446 V, range 5. The copy cut at 11 us at the slow corner took 19,824
+  iterations against 23,603.
+- **A level_up with its strong side driven from IN did not switch back.** The same trick on the OUT side of the
+  8-MOS cell (6 MOS) would have saved 28 MOS, but there the NMOS must win against the fully-on 4 um PMOS. Its
+  current flowed into IN through the sequencer's 1 kohm, held IN at 0.34 V, and OUT stayed at 2.8 V after the
+  control fell. The frame read OUT 2.046 V (copy of the demo deck, 62,176 iterations, 403 MOS). With the latch
+  node on OUT_B instead, OUT_B would lead OUT on every edge, the order that moved OUT by 8 mV before. Not used.
