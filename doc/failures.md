@@ -320,8 +320,8 @@ are compared by iterations and devices, and only the whole frames by CPU time.
 
 - **The 8-MOS level_up on the clock still costs points.** In the cut copy it gave 12,888 iterations against
   14,120, but with the 8-MOS cell on all fifteen shifters and the comparator change below, a copy of the same
-  deck at the slow corner and 9.6 pC, cut at 11 us, took 43,920 iterations against 23,603 for the current circuit (7.2 a point against 3.6). The
-  channel therefore keeps level_up off the clock.
+  deck at the slow corner and 9.6 pC, cut at 11 us, took 43,920 iterations against 23,603 for the current
+  circuit (7.2 a point against 3.6). The channel therefore keeps level_up off the clock.
 - **Each buffer stage on the clock shifter adds points.** With the 8-MOS cell on the fourteen controls, the
   comparator's bias units drawn with m (MB1 with m=5, MT1 with m=3, 31 MOS a comparator) and the 14-MOS cell on
   the clock, the cut copy took 13,781 iterations and 3,832 points with 441 MOS. A clock cell of the 8-MOS kind
@@ -344,3 +344,13 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   current flowed into IN through the sequencer's 1 kohm, held IN at 0.34 V, and OUT stayed at 2.8 V after the
   control fell. The frame read OUT 2.046 V (copy of the demo deck, 62,176 iterations, 403 MOS). With the latch
   node on OUT_B instead, OUT_B would lead OUT on every edge, the order that moved OUT by 8 mV before. Not used.
+- **Attempt 3: the comparator's outputs taken from its SR latch nodes.** Only OUT_B leaves the channel's
+  comparators, through a level_down, and the two output inverters only buffered the latch. Without them a
+  comparator has 27 MOS, and the comparator bench read no wrong decision at tt, slow and fast, with delays of
+  0.83, 1.01 and 0.79 ns against 0.77, 0.93 and 0.74 ns with the inverters in attempt 2. 415 MOS, 60,207 iterations and
+  19,448 points. The frame took 364.1 CPU s against 622.8 s for the current circuit, side by side, 58.5 %, and
+  OUT read 1.13208 V, 2.38 mV below the current circuit's 1.13446 V, range 5. This is the channel's circuit.
+  Half of the frame, the goal, is not reached. In one printed cycle of a cut copy, about 30 points remain at
+  each clock edge, from the bench's 1 ns clock ramp, the comparators' precharge and decision and the step
+  growing back to 5 ns, and about 25 points of 5 ns between the edges.
+
