@@ -350,6 +350,10 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   0.83, 1.01 and 0.79 ns against 0.77, 0.93 and 0.74 ns with the inverters in attempt 2. 415 MOS, 60,207 iterations and
   19,448 points. The frame took 364.1 CPU s against 622.8 s for the current circuit, side by side, 58.5 %, and
   OUT read 1.13208 V, 2.38 mV below the current circuit's 1.13446 V, range 5. This is the channel's circuit.
+  With it, `signoff sim` of autorange ran through at slow and 9.6 pC (range 7, 74.30 % FS, 60,855 iterations),
+  at fast and 0.162 pC (range 0, 65.62 % FS, 58,992 iterations) and in mismatch samples 1 to 4 at tt and
+  2.592 pC (range 5, 72.22 to 72.25 % FS, sample 4 past the supply ramp), and float_step of the integrator
+  configuration read 3.09, 1.69 and 3.52 fC at tt, slow and fast against 3.09, 1.69 and 3.52 fC before.
   Half of the frame, the goal, is not reached. In one printed cycle of a cut copy, about 30 points remain at
   each clock edge, from the bench's 1 ns clock ramp, the comparators' precharge and decision and the step
   growing back to 5 ns, and about 25 points of 5 ns between the edges.
