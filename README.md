@@ -15,7 +15,7 @@ x4, x2 or x1. A SystemVerilog sequencer runs the frame. `doc/frame.png`, made by
        |        ^ gain 1/8      |                |          ^ gain 1/2/4/8      |
   25 pF PD      |               +-[range comp]   |          |                   +-[flash x3 on rppd ladder]
                 |                      |         |          |                           |
-             [level shifters] <---- [sequencer, DVDD 1.2 V] ----> RANGE[2:0], VALID, OVR
+             [level shifters] <---- [sequencer, DVDD 1.2 V] ----> RANGE[2:0], VALID, OVR, LED
                                      CLK 4 MHz, START, FORCE, FRANGE[2:0]
 ```
 
@@ -170,7 +170,7 @@ slow-corner runs at clock edges, so the channel keeps the 14-MOS cell. The whole
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_down |
+| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_up_clock, level_down, clock_gate |
 | `spice/kobalt_span_analog.spice` | the level above the leaves, with the level shifters and estimated wiring |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |

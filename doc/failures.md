@@ -468,3 +468,21 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   each clock edge, from the bench's 1 ns clock ramp, the comparators' precharge and decision and the step
   growing back to 5 ns, and about 25 points of 5 ns between the edges.
 
+- **The 8-MOS level_up on the controls stopped a slow-corner frame again.** With the flash clock gate and the
+  float before the first CDS sample merged in, autorange at slow and 5.184 pC stopped with "timestep too small"
+  at 21.376 us, 1.4 ns after a falling clock edge, with trouble at the bias cell's node po1, the failure that the
+  8-MOS cell gave before. swing at slow ran through (0.0096 %, 170,150 iterations). The demo frame of that
+  circuit (433 MOS) took 408.3 CPU s against 640.6 s for the circuit of commit 4908122, side by side, 63.7 %.
+  The controls went back to the 14-MOS level_up, and the clock keeps level_up_clock and the comparators their
+  27 MOS. With that, autorange at slow ran through at 9.6 and 5.184 pC (437 and 439 CPU s) and the demo frame took
+  433.8 CPU s, in a batch with five other runs, not side by side with the old circuit.
+- **The 14-MOS controls stopped a slow-corner frame as well.** The same circuit with the controls back on the
+  14-MOS level_up stopped autorange at slow and 2.592 pC with "timestep too small" at 9.876 us, again 1.4 ns
+  after a falling clock edge and again at the bias cell's node PO1, while 0.162, 5.184 and 9.6 pC ran through. So
+  the control shifters were not the cause. PO1 to PO4, the nodes between each bias output mirror and its cascode,
+  had no wiring capacitance in the schematic, only the devices' own. Copies of the run at slow with 2.592 and
+  5.184 pC ran through with each of: the former comparator (with its output inverters), the flash comparators on
+  the ungated clock, and a 5 fF wire-load estimate on PO1 to PO4 (569 and 571 CPU s, with ten runs on eight
+  cores). The channel keeps the new comparator, the gated flash clock and the level_up_clock, and its bias
+  cell has the 5 fF estimates. These runs show that each change moved the stop away from that frame, not that
+  any of them removes its cause.
