@@ -16,12 +16,12 @@ xd5 nb5 nb5 avss avss sg13_hv_nmos w=5u l=4u ng=1 m=1
 xd6 nb6 nb6 avss avss sg13_hv_nmos w=5u l=4u ng=1 m=1
 xd7 nb7 nb7 avss avss sg13_hv_nmos w=5u l=4u ng=1 m=1
 
-* 4 MHz clock at 1.2 V through the clock shifter that also drives the other three comparators
-* The shifter inverts, so the 1.2 V clock falls where the comparator clock rises.
-vck cksrc 0 pulse({dvdd} 0 97n 1n 1n 124n 250n)
+* 4 MHz clock at 1.2 V through a level shifter that also drives the other three comparators
+vck cksrc 0 pulse(0 {dvdd} 97n 1n 1n 124n 250n)
 rck cksrc ckin 1k
-xup dvdd dvss avdd avss ckin clk level_up_clock
+xup dvdd dvss avdd avss ckin clk clkb level_up
 cclk clk avss 0.25p
+cclkb clkb avss 0.3p
 
 * inputs change 200 ns before each rising CLK edge (edge k at about 100 ns + k x 250 ns)
 * INP from a low-impedance stage, INN from a ladder-like tap (20 kohm, 1 pF)

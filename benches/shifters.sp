@@ -14,18 +14,11 @@ xup dvdd dvss avdd avss in out out_b level_up
 cout out avss 0.3p
 coutb out_b avss 0.3p
 
-* Comparator clock shifter, driven through 100 ohm as the channel benches drive CLK, on an input of its own
-* since its 50 um input NMOS would slow the edge that level_up sees; its output loads the clocks of four
-* comparators and their wire
-rin_clock src in_clock 100
-xclock dvdd dvss avdd avss in_clock clock_b level_up_clock
-cclock_b clock_b avss 0.2p
-
 * AVDD to 1.2 V, driven from the shifted output, loaded with 20 fF
 xdown avdd avss dvdd dvss out dout level_down
 cdout dout dvss 20f
 
-.save v(in) v(out) v(out_b) v(in_clock) v(clock_b) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+.save v(in) v(out) v(out_b) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 .tran 0.05n 220n
 .control
 run
@@ -33,6 +26,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.txt v(in) v(out) v(out_b) v(in_clock) v(clock_b) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+wrdata waves.txt v(in) v(out) v(out_b) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 .endc
 .end

@@ -12,7 +12,7 @@ xladder VREF AVSS vcmi vcms vrc t1 t2 t3 ladder
 * VREF is decoupled inside the PGA cell, where the amplify charge is drawn.
 
 * Level shifters into the analog domain
-xlu_clk DVDD DVSS AVDD AVSS CLK clk_a_b level_up_clock
+xlu_clk DVDD DVSS AVDD AVSS CLK clk_a clk_a_b level_up
 xlu_int_reset DVDD DVSS AVDD AVSS INT_RESET sw_int_reset sw_int_reset_b level_up
 xlu_cmi_track DVDD DVSS AVDD AVSS CMI_TRACK sw_cmi_track sw_cmi_track_b level_up
 xlu_int_float DVDD DVSS AVDD AVSS INT_FLOAT sw_int_float sw_int_float_b level_up

@@ -52,19 +52,8 @@ set shifters [run_case shifters]
 test shifters-known {slowest of four up delays, slowest of two down delays, one negative} -body {
     set figures [wave::shifters $shifters]
     list [near [dict get $figures up_delay_ns] 3.5 1e-3] [near [dict get $figures down_delay_ns] 0.6 1e-3] \
-        [near [dict get $figures clock_delay_ns] 2.5 1e-3] \
         [near [dict get $figures up_edge_ns] 1.2 1e-3] [near [dict get $figures static_na] 4.5 1e-3]
-} -result {1 1 1 1 1}
-
-test shifters-clock-missing {a shifter run without the clock shifter's output fails} -body {
-    wave::shifters [dict remove $shifters v(clock_b)]
-} -returnCodes error -result "no waveform v(clock_b)"
-
-test shifters-clock-input {the clock shifter's delay runs from its own input, not from IN} -body {
-    set shared $shifters
-    dict set shared v(in_clock) [dict get $shifters v(in)]
-    near [dict get [wave::shifters $shared] clock_delay_ns] 2.0 1e-3
-} -result 1
+} -result {1 1 1 1}
 
 test shifters-edges {each delay pairs the right edges} -body {
     set result {}

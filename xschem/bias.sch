@@ -407,32 +407,3 @@ C {lab_pin.sym} 2720 -920 0 1 {name=l146 sig_type=std_logic lab=PO7}
 C {lab_pin.sym} 2680 -890 0 0 {name=l147 sig_type=std_logic lab=PCAS}
 C {lab_pin.sym} 2720 -890 0 1 {name=l148 sig_type=std_logic lab=AVDD}
 T {as MO1C} 2850 -950 0 0 0.25 0.25 {}
-C {capa.sym} 2700 -1300 0 0 {name=Cw_po1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -1330 0 1 {name=lpo1a sig_type=std_logic lab=PO1}
-C {lab_pin.sym} 2700 -1270 0 1 {name=lpo1b sig_type=std_logic lab=AVSS}
-C {capa.sym} 2700 -960 0 0 {name=Cw_po2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -990 0 1 {name=lpo2a sig_type=std_logic lab=PO2}
-C {lab_pin.sym} 2700 -930 0 1 {name=lpo2b sig_type=std_logic lab=AVSS}
-C {capa.sym} 2700 -620 0 0 {name=Cw_po3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -650 0 1 {name=lpo3a sig_type=std_logic lab=PO3}
-C {lab_pin.sym} 2700 -590 0 1 {name=lpo3b sig_type=std_logic lab=AVSS}
-C {capa.sym} 2700 -280 0 0 {name=Cw_po4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -310 0 1 {name=lpo4a sig_type=std_logic lab=PO4}
-C {lab_pin.sym} 2700 -250 0 1 {name=lpo4b sig_type=std_logic lab=AVSS}
-T {wire load estimate} 2760 -1340 0 0 0.25 0.25 {}

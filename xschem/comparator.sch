@@ -18,7 +18,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1400 0 0 {name=MB1
 l=4u
 w=1u
 ng=1
-m=5
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -26,12 +26,64 @@ C {lab_pin.sym} 120 -1430 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -1370 0 1 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 80 -1400 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -1400 0 1 {name=l5 sig_type=std_logic lab=AVSS}
-T {five 1 uA units drawn with m, whose one mismatch draw moves only the tail current; long L, 0.8 V at 5 uA} 250 -1460 0 0 0.25 0.25 {}
+T {diode unit, 1 uA; long for matching, 0.8 V at 5 uA} 250 -1460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1230 0 0 {name=MB2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -1260 0 1 {name=l7 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -1200 0 1 {name=l8 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -1230 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -1230 0 1 {name=l10 sig_type=std_logic lab=AVSS}
+T {as MB1} 250 -1290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -1060 0 0 {name=MB3
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -1090 0 1 {name=l12 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -1030 0 1 {name=l13 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -1060 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -1060 0 1 {name=l15 sig_type=std_logic lab=AVSS}
+T {as MB1} 250 -1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -890 0 0 {name=MB4
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -920 0 1 {name=l17 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -860 0 1 {name=l18 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -890 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -890 0 1 {name=l20 sig_type=std_logic lab=AVSS}
+T {as MB1} 250 -950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -720 0 0 {name=MB5
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -750 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -690 0 1 {name=l23 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -720 0 0 {name=l24 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -720 0 1 {name=l25 sig_type=std_logic lab=AVSS}
+T {as MB1} 250 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -550 0 0 {name=MT1
 l=4u
 w=1u
 ng=1
-m=3
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -39,7 +91,33 @@ C {lab_pin.sym} 120 -580 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -520 0 1 {name=l28 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 80 -550 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 120 -550 0 1 {name=l30 sig_type=std_logic lab=AVSS}
-T {three units of MB1, 3 uA} 250 -610 0 0 0.25 0.25 {}
+T {tail unit; 3 uA with three units} 250 -610 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -380 0 0 {name=MT2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -410 0 1 {name=l32 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 120 -350 0 1 {name=l33 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -380 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -380 0 1 {name=l35 sig_type=std_logic lab=AVSS}
+T {as MT1} 250 -440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -210 0 0 {name=MT3
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -240 0 1 {name=l37 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 120 -180 0 1 {name=l38 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 80 -210 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 -210 0 1 {name=l40 sig_type=std_logic lab=AVSS}
+T {as MT1} 250 -270 0 0 0.25 0.25 {}
 T {preamplifier} 580 -1490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -1400 0 0 {name=M1
 l=2u
@@ -267,7 +345,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1660 -1090 0 1 {name=l122 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 1660 -1030 0 1 {name=l123 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 1810 -1120 0 0 0.25 0.25 {}
-T {SR latch, whose nodes are the outputs} 2140 -1490 0 0 0.4 0.4 {}
+T {SR latch and drivers} 2140 -1490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -1400 0 0 {name=MI1
 l=0.45u
 w=1u
@@ -341,9 +419,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -520 0 1 {name=l150 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2200 -520 0 1 {name=l150 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2200 -580 0 1 {name=l151 sig_type=std_logic lab=PQB}
-C {lab_pin.sym} 2160 -550 0 0 {name=l152 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2160 -550 0 0 {name=l152 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2200 -550 0 1 {name=l153 sig_type=std_logic lab=AVDD}
 T {series pair, twice the NMOS} 2330 -610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -380 0 0 {name=MQ3
@@ -354,7 +432,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -410 0 1 {name=l155 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2200 -410 0 1 {name=l155 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2200 -350 0 1 {name=l156 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2160 -380 0 0 {name=l157 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2200 -380 0 1 {name=l158 sig_type=std_logic lab=AVSS}
@@ -367,9 +445,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -240 0 1 {name=l160 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2200 -240 0 1 {name=l160 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2200 -180 0 1 {name=l161 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2160 -210 0 0 {name=l162 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2160 -210 0 0 {name=l162 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2200 -210 0 1 {name=l163 sig_type=std_logic lab=AVSS}
 T {holds} 2330 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -40 0 0 {name=MQ5
@@ -393,9 +471,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 160 0 1 {name=l170 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2200 160 0 1 {name=l170 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2200 100 0 1 {name=l171 sig_type=std_logic lab=PQ}
-C {lab_pin.sym} 2160 130 0 0 {name=l172 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2160 130 0 0 {name=l172 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2200 130 0 1 {name=l173 sig_type=std_logic lab=AVDD}
 T {as MQ2} 2330 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1400 0 0 {name=MQ7
@@ -406,7 +484,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -1430 0 1 {name=l175 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2720 -1430 0 1 {name=l175 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2720 -1370 0 1 {name=l176 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2680 -1400 0 0 {name=l177 sig_type=std_logic lab=R}
 C {lab_pin.sym} 2720 -1400 0 1 {name=l178 sig_type=std_logic lab=AVSS}
@@ -419,11 +497,63 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -1260 0 1 {name=l180 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2720 -1260 0 1 {name=l180 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2720 -1200 0 1 {name=l181 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2680 -1230 0 0 {name=l182 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2680 -1230 0 0 {name=l182 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2720 -1230 0 1 {name=l183 sig_type=std_logic lab=AVSS}
 T {as MQ4} 2850 -1290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1060 0 0 {name=MO1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -1030 0 1 {name=l185 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2720 -1090 0 1 {name=l186 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2680 -1060 0 0 {name=l187 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2720 -1060 0 1 {name=l188 sig_type=std_logic lab=AVDD}
+T {drives a level_down and wire} 2850 -1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -890 0 0 {name=MO2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -920 0 1 {name=l190 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2720 -860 0 1 {name=l191 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 2680 -890 0 0 {name=l192 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2720 -890 0 1 {name=l193 sig_type=std_logic lab=AVSS}
+T {half of MO1} 2850 -950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -720 0 0 {name=MO3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -690 0 1 {name=l195 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2720 -750 0 1 {name=l196 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2680 -720 0 0 {name=l197 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2720 -720 0 1 {name=l198 sig_type=std_logic lab=AVDD}
+T {loads Q like MO1 loads QB} 2850 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -550 0 0 {name=MO4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -580 0 1 {name=l200 sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 2720 -520 0 1 {name=l201 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 2680 -550 0 0 {name=l202 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2720 -550 0 1 {name=l203 sig_type=std_logic lab=AVSS}
+T {half of MO3} 2850 -610 0 0 0.25 0.25 {}
 C {capa.sym} 2700 -380 0 0 {name=Cw5
 m=1
 value=10f
@@ -487,7 +617,7 @@ m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3100 -1030 0 1 {name=lw6a sig_type=std_logic lab=OUT_B}
+C {lab_pin.sym} 3100 -1030 0 1 {name=lw6a sig_type=std_logic lab=QB}
 C {lab_pin.sym} 3100 -970 0 1 {name=lw6b sig_type=std_logic lab=AVSS}
 C {capa.sym} 3300 -1000 0 0 {name=Cw14
 m=1
@@ -501,6 +631,6 @@ m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 3500 -1030 0 1 {name=lw8a sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3500 -1030 0 1 {name=lw8a sig_type=std_logic lab=Q}
 C {lab_pin.sym} 3500 -970 0 1 {name=lw8b sig_type=std_logic lab=AVSS}
 T {wire load estimate on the latch and SR nodes} 3100 -1520 0 0 0.25 0.25 {}

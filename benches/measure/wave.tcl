@@ -211,10 +211,6 @@ proc wave::shifters {waves} {
     foreach {input_edge output output_edge} {rise v(out) rise fall v(out) fall rise v(out_b) fall fall v(out_b) rise} {
         lappend up [delay $waves v(in) $half_d $input_edge $output $half_a $output_edge]
     }
-    set clock {}
-    foreach {input_edge output_edge} {rise fall fall rise} {
-        lappend clock [delay $waves v(in_clock) $half_d $input_edge v(clock_b) $half_a $output_edge]
-    }
     set down {}
     foreach {input_edge output_edge} {rise fall fall rise} {
         lappend down [delay $waves v(out) $half_a $input_edge v(dout) $half_d $output_edge]
@@ -233,7 +229,6 @@ proc wave::shifters {waves} {
     }
     return [dict create up_delay_ns [expr {[largest $up] * 1e9}] \
         down_delay_ns [expr {[largest $down] * 1e9}] \
-        clock_delay_ns [expr {[largest $clock] * 1e9}] \
         up_edge_ns [expr {[largest $edges] * 1e9}] \
         static_na [expr {[largest $static] * 1e9}]]
 }

@@ -170,7 +170,7 @@ slow-corner runs at clock edges, so the channel keeps the 14-MOS cell. The whole
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_up_clock, level_down, clock_gate |
+| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_down, clock_gate |
 | `spice/kobalt_span_analog.spice` | the level above the leaves, with the level shifters and estimated wiring |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |

@@ -483,6 +483,11 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   had no wiring capacitance in the schematic, only the devices' own. Copies of the run at slow with 2.592 and
   5.184 pC ran through with each of: the former comparator (with its output inverters), the flash comparators on
   the ungated clock, and a 5 fF wire-load estimate on PO1 to PO4 (569 and 571 CPU s, with ten runs on eight
-  cores). The channel keeps the new comparator, the gated flash clock and the level_up_clock, and its bias
-  cell has the 5 fF estimates. These runs show that each change moved the stop away from that frame, not that
-  any of them removes its cause.
+  cores). A clean-clone CI run with the estimates on PO1 to PO4 then stopped swing at slow in its second frame, at
+  43.126 us, once more 1.4 ns after a falling clock edge ("cause unrecorded"), while the other runs that had ended
+  by then ran through. So each change only moved the stop from one frame to another. Every stop of the cheaper
+  circuits came at the comparators' clock edge at the slow corner (1.4 ns after CLK falls with level_up_clock,
+  whose delay there is 1.47 ns, and 2.8 ns with the 14-MOS clock shifter before), and the cause was not found in
+  the time we had. The channel went back to the shifters, clock shifter and comparators of commit 4908122, with
+  which the clean-clone CI run of commit 286dd67 ran through every frame, and the frame's cost stays open
+  (`signoff/pending`, ci_time).
