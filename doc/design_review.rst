@@ -258,9 +258,11 @@ findings of both, with the fixes that were built and what is still open.
      - CI did not fit the rest of the specification: a frame cost 11 CPU minutes, and the agreement runs alone
        would have added nine frames.
      - blocks every later landing
-     - agree is printed by the autorange runs, and the frame is cut through the device count and the clock path.
-     - the demo frame's CPU time before and after, side by side (doc/failures.md); README, section Simulation
-       time, from the clean-clone CI run
+     - agree is printed by the autorange runs. Cheaper level shifters, a clock shifter of 4 MOS and smaller
+       comparators cut the demo frame to 58.5 % side by side, but every such variant stopped a frame at the slow
+       corner at the comparators' clock edge, so the frame keeps its cost and the item stays open.
+     - ``signoff/pending`` item ci_time; the attempts in doc/failures.md; README, section Simulation time, from
+       the clean-clone CI run
    * - 26
      - Trimming on steady light left light timed by LED 0.7 to 0.9 % apart across the 3/4 boundary.
      - breaks the trim row in the application
@@ -272,8 +274,9 @@ findings of both, with the fixes that were built and what is still open.
      - The CI table assumed perfect packing and a halving of the frame that real level shifters cannot give
        alone, and the project's own two-frame overrange run ran alone for the last 20 minutes of CI.
      - blocks later landings
-     - The frame's target is 60 % of its former cost first. The overrange frames run one a run.
-     - the demo frame side by side (doc/failures.md); rows overrange_codes and overrange_clip at frame 0 and 1
+     - The frame's target is 60 % of its former cost first, which is not reached (finding 25). The overrange
+       frames run one a run.
+     - rows overrange_codes and overrange_clip at frame 0 and 1; ``signoff/pending`` item ci_time
    * - 28
      - The model's weight of cycle 8 was the ideal 1/8, against the circuit's 0.3.
      - costs agree margin
