@@ -121,7 +121,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make demo` prints the range code, the held output and the charge it stands for. It takes about 11 minutes, one
 ngspice thread for about 640 CPU seconds (the demo frame of commit 4908122 with seven other runs beside it), on the
-8-core machine on which the times below were measured. `make test` takes about CI_WALL minutes of wall time on the
+8-core machine on which the times below were measured. `make test` takes about 95 minutes of wall time on the
 same machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
 `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits of known answer, the finger merge of
 `scripts/merge_fingers.py`, the sequencer's frame order, back-to-back frames and LED window in Icarus, and the

@@ -491,3 +491,10 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   the time we had. The channel went back to the shifters, clock shifter and comparators of commit 4908122, with
   which the clean-clone CI run of commit 286dd67 ran through every frame, and the frame's cost stays open
   (`signoff/pending`, ci_time).
+- **frames8 frame 7 stopped at tt with the former shifters and comparators.** The clean-clone CI run of commit
+  5aaf5dc (the float before the first CDS sample, the gated flash clock, the LED output and the shifters and
+  comparators of commit 4908122) stopped frames8 frame 7 at tt with "timestep too small" at 14.250 us, 0.4 ns
+  after a rising clock edge ("cause unrecorded"). Every other run of that CI ran through, swing at slow among
+  them, and crossings and the integrator passed. The run took 95 minutes and 40,760 CPU s (user plus system).
+  So the stops at clock edges are not the cheaper cells' alone; any change to the channel moves them from one
+  frame to another, and the channel cannot land until the whole-circuit frames run through robustly.
