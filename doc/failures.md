@@ -308,3 +308,15 @@ showed them.
   step or reltol 1e-4 each got past the ramp. The supplies and VREF now ramp in 200 ns (benches/channel.inc). With
   that and the merged extraction in the benches, `signoff sim` of autorange at tt and 0.162 pC ran all five samples
   through their frames (69.15 to 69.44 % FS, 3.56 to 3.96 % error, 57 CPU minutes for the six runs).
+
+## Whole-channel frames at clock edges
+
+- **Frames stop at clock edges once the channel changes.** A channel with the integrator units floating just
+  before the first CDS sample, the flash clock gated to cycle 108, an LED output and back-to-back STARTs (commit
+  5aaf5dc) stopped frames8 frame 7 at tt with "timestep too small" 0.4 ns after a rising clock edge in its
+  clean-clone CI run (95 minutes, 40,760 CPU s), while every other run ran through. Cheaper level shifters and
+  comparators (demo frame 58.5 % of the former cost, side by side) stopped autorange at slow and 2.592 or
+  5.184 pC, or swing's second frame at slow, 1.4 ns after a falling clock edge, and a 5 fF wire-load estimate on
+  the bias cascode nodes only moved the stop to another frame. The cause was not found. The tree stays at the
+  circuit of commit 4908122, whose frames ran through in CI, and those changes, with their notes and figures,
+  are kept in the history up to commit 5ccbb9b until the frames run through robustly.
