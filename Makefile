@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias ladder integrator comparator pga sh_buffer level_up level_down
+CELLS := bias ladder integrator comparator pga sh_buffer level_up level_down clock_gate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
@@ -56,6 +56,7 @@ layout-plot: build/gds/integrator.gds
 check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
+	tclsh tests/supply.test
 	tclsh tests/loop.test
 	tclsh tests/wave.test
 	python3 tests/merge_fingers_test.py

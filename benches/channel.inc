@@ -8,12 +8,20 @@
 * reltol 1e-4 and the default abstol and chgtol.
 * The decks keep the largest time step at 5 ns, which stopped fewer runs at clock events than 10 ns or more.
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
+* XSPICE limits each step of a bridge's analog input between Newton iterations to 25 % or 0.1 V and counts it as
+* non-convergence. The bridges only sense their inputs, so the limit is set out of reach. With it, frames8 frame 7
+* at tt no longer stopped at 14.25 us; the cause of such stops is a failed Newton attempt at a latch's flip that
+* leaves NaN behind (doc/failures.md), which this setting does not remove.
+.options convstep=1000 convabsstep=1000
 .include $ROOT/spice/kobalt_span_analog.spice
 
 * Supplies and reference, ramped up in 200 ns
 * The run starts from all nodes at 0 V (tran uic), because the whole circuit has no reliable operating point.
 * One mismatch draw stopped with "timestep too small" at 37.6 ns in a 100 ns ramp, and got past a 200 ns one.
-vavdd avdd 0 pwl(0 0 200n {vdd})
+vavdd avdd_source 0 pwl(0 0 200n {vdd})
+* A deck may pull AVDD down by the voltage it puts on avdd_droop, which otherwise rests at 0 V.
+eavdd_droop avdd_source avdd avdd_droop 0 1
+ravdd_droop avdd_droop 0 1k
 vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 vref_source vref_bench 0 pwl(0 0 200n 2.0)
 rref vref_bench vref 50
@@ -56,12 +64,12 @@ alogic_in [rst_n start force frange2 frange1 frange0 range_hit flash2 flash1 fla
 .model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 asequencer [d_clk d_rst_n d_start d_force d_frange2 d_frange1 d_frange0 d_range_hit d_flash2 d_flash1 d_flash0]
 + [d_int_reset d_cmi_track d_int_float d_pga_reset d_cc_connect d_uo3 d_uo2 d_uo1 d_uo0 d_ur3 d_ur2 d_ur1 d_ur0
-+ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr] sequencer
++ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr d_led] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 alogic_out [d_int_reset d_cmi_track d_int_float d_pga_reset d_cc_connect d_uo3 d_uo2 d_uo1 d_uo0 d_ur3 d_ur2 d_ur1 d_ur0
-+ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr]
++ d_sh_track d_range2 d_range1 d_range0 d_valid d_ovr d_led]
 + [g_int_reset g_cmi_track g_int_float g_pga_reset g_cc_connect g_uo3 g_uo2 g_uo1 g_uo0 g_ur3 g_ur2 g_ur1 g_ur0
-+ g_sh_track range2 range1 range0 valid ovr] logic_out
++ g_sh_track range2 range1 range0 valid ovr led] logic_out
 * The sequencer's outputs are unknown until the first clock edge in reset, so they are driven low until then.
 .model logic_out dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=200p t_fall=200p
 

@@ -17,6 +17,8 @@ vq q_param 0 {q}
 
 .save v(q_param) v(cmim_param) v(dvdd) v(out) v(sar) v(vref) v(range2) v(range1) v(range0) v(valid) v(ovr)
 .save v(xchannel.int_out) v(xchannel.pga_out)
+.save v(clk) v(xchannel.clk_a_b) v(xchannel.sw_cc_b) v(xchannel.sw_int_reset_b) v(xchannel.clk_flash)
+.save v(flash2) v(flash1) v(flash0)
 
 .control
 let tclk = 250n
@@ -25,6 +27,8 @@ let tfirst = 4u
 let tend = tfirst + 119*tclk + 1.2u
 tran 1n $&tend 0 5n uic
 wrdata frame_waves.txt v(xchannel.int_out) v(xchannel.pga_out) v(out) v(sar)
+wrdata flash_clock_waves.txt v(clk) v(xchannel.clk_a_b) v(xchannel.sw_cc_b) v(xchannel.sw_int_reset_b)
++ v(xchannel.clk_flash) v(flash2) v(flash1) v(flash0)
 * A vector needs two values, so the one frame's entries are given twice.
 let nframes = 1
 let qv = v(q_param)[0]

@@ -145,11 +145,16 @@ proc frames::figures {mode frames_path {extra_path {}}} {
         if {[dict get $row q_pc] <= 0 || [dict get $row clip_expected] != 0} continue
         set row
     }]
+    # A run of one clipped overrange frame has no reading, and no row reads its error.
     if {$mode ne "swing"} {
-        if {[llength $read] == 0} {
+        if {[llength $read] > 0} {
+            dict set figures max_err_pct [tcl::mathfunc::max {*}[lmap row $read {charge_error_pct $row}]]
+        } elseif {$mode ne "frames" || [llength [lmap row $rows {
+                if {[dict get $row clip_expected] != 0} continue
+                set row
+            }]] > 0} {
             fail "no frame with a charge to read"
         }
-        dict set figures max_err_pct [tcl::mathfunc::max {*}[lmap row $read {charge_error_pct $row}]]
     }
 
     switch -- $mode {

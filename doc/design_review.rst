@@ -28,12 +28,12 @@ First review
      - After a range switch, charge held at the first CDS sample counted -7 times (9.6 pC read 8.93 pC with
        the current starting 1 us early).
      - blocks function, frames8, trim, agree
-     - The integrator reset is released with all eight units in feedback. Seven units float one cycle after the
-       first CDS sample (cycle 9), once the integrator output has settled from the PGA's release, and reconnect
-       on a decision. Charge of that cycle counts at gain 1, a gain error of 0.9 % at gain 8 that trim removes.
+     - The integrator reset is released with all eight units in feedback. Seven units float on the edge of the
+       first CDS sample, about 3 ns ahead of the PGA's release (finding 19), and reconnect on a decision. Only
+       charge in those 3 ns counts -7 times, in frames that switch to gain 1.
      - autorange and frames8 feed the photocurrent from 1 us before each window; frames8 frame 8 (range 4 after a
-       switch near cycle 99); checks "integrator released at 7 with all units" and "units float at 9 only at
-       gain 8"
+       switch near cycle 99); checks "integrator released at 7 with all units" and "units float on the edge of
+       the first CDS sample, only at gain 8"; row cycle8_order
    * - 3
      - Cc opening and the integrator reset on the same edge: 1 ns of overlap moves a 12 pC reading by 11 %.
      - blocks swing, autorange, agree
@@ -120,8 +120,9 @@ Review of the model, trim and CI plan
        steady light of 0.162 pC at tt, one cycle of difference puts 1 % of the charge on 12 pF instead of
        1.5 pF, which is 7.6 mV at OUT or 0.63 % FS against the 0.3 % agreement row.
      - blocks agree
-     - The model is driven by the sequencer's own outputs and floats the units on its float edge (cycle 9).
-     - check "units float at 9 only at gain 8"; agree at 0.162 pC and the logic bench once the model is built
+     - The model is driven by the sequencer's own outputs and floats the units on its float edge (cycle 8 since
+       finding 19).
+     - check "units float on the edge of the first CDS sample, only at gain 8"; agree at 0.162 pC and the logic bench once the model is built
        (both listed in ``signoff/pending``)
    * - 13
      - The CI table did not close: 60 whole-circuit frame runs at 3.1 to 3.5 CPU minutes each.
@@ -187,3 +188,108 @@ Findings of the runs
      - the float_step bench's test step against the schematic's (within 0.41 % at tt, slow and fast, printed as
        test_step_mv, no row); row function_error, autorange at 0.162 pC with the merged extraction (clean-clone CI
        run of commit 286dd67: 0.68, 1.43 and 0.34 % at tt, slow and fast)
+
+Third review
+------------
+
+After the integrator was drawn, the netlists, benches, sequencer and one frame's waveforms were read, and short
+block decks were run. The changed plan was then reviewed once more by reading and hand arithmetic. These are the
+findings of both, with the fixes that were built and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Light in cycle 8, between the first CDS sample and the float at cycle 9, was counted at gain 1 on the units
+       that then floated, so at gain 8 it weighed about 0.3 (0.311 at tt in the cycle8 deck). A 3 us LED pulse at
+       the start of the window read 5.8 % low in ranges 0 to 3.
+     - breaks the trim row in pulsed use
+     - The seven units float on the edge of the first CDS sample, and the PGA cell delays its reset release by
+       about 3 ns behind the float, so light in cycle 8 weighs 1.000 at gain 8 (cycle8 at tt, slow and fast).
+       The sequencer's LED output is high in cycles 10 to 95, and the datasheet states that pulsed light must
+       fall inside it.
+     - rows cycle8_weight and cycle8_order; check "units float on the edge of the first CDS sample, only at
+       gain 8" and the LED window checks in ``tests/sequencer_tb.sv``; pulsed bench, rows pulsed_codes and pulsed_error
+   * - 20
+     - The noise bench took both CDS samples at gain 8 and left out that the integrator is at gain 1, with
+       about three times the bandwidth, when the units float.
+     - the stretch row and the datasheet's noise table were wrong
+     - The bench runs .noise at gain 8 and at gain 1 and combines each device's two densities through the CDS
+       weight, and prints the float's share. With the float just before the first sample the share is 0.51 to
+       0.68 fC and the estimate 0.63 to 0.83 fC, so the 0.6 fC stretch is missed and listed in
+       ``signoff/pending``; the 1.0 fC row is met.
+     - rows noise and noise_stretch, integrator_noise and integrator_noise_stretch; ``tests/noise.test``
+       (two-instant RC cases with closed forms, a flipped cross term, garbled inputs)
+   * - 21
+     - The integrator rejects AVDD by about 60 dB (21.6 fC/V at tt), and nothing checked it.
+     - risk in pulsed use
+     - LED ends at the start of cycle 96, so an LED's droop has 2.5 us to recover before the second sample. The
+       datasheet gives the rejection at each corner and the rule that AVDD must be the same at both samples.
+     - supply bench (21.6, 20.1 and 21.1 fC/V, ``tests/supply.test``); the pulsed frame carries a 100 mV droop
+       while the light is on
+   * - 22
+     - STARTs every 120 cycles started only every second frame, since the sequencer ignored START on the edge
+       that ends cycle 119.
+     - broke the datasheet's frame time
+     - A START seen on the edge that ends cycle 119 begins the next frame at once.
+     - check "ten back-to-back STARTs gave 10 frames" and the 120-cycle spacing of the holds (the previous RTL
+       gives 5 frames)
+   * - 23
+     - The three flash comparators latched on every falling edge, also while the PGA amplified, and kicked its
+       output by about 2 mV each time.
+     - costs agree and trim margin
+     - The flash clock is gated in the AVDD domain from the shifted Cc and integrator-reset controls, so that
+       the flash latches only in cycle 108. The 2.592 pC demo frame at tt read OUT 1.21 mV higher (0.10 % FS).
+     - the demo frame before and after, side by side (doc/failures.md); autorange and frames8
+   * - 24
+     - The float step is an offset in every gain-8 frame, largest in relative terms where the light is least
+       (0.02 pC read 12.7 % high untrimmed at the fast corner).
+     - costs accuracy at the bottom of range 0
+     - Trim's offset per range removes it, and the datasheet gives the dark offset at each corner.
+     - row integrator_float_step; the trim tests with a known offset per range come with the trim procedure
+       (``signoff/pending``)
+   * - 25
+     - CI did not fit the rest of the specification: a frame cost 11 CPU minutes, and the agreement runs alone
+       would have added nine frames.
+     - blocks every later landing
+     - agree is printed by the autorange runs. Cheaper level shifters, a clock shifter of 4 MOS and smaller
+       comparators cut the demo frame to 58.5 % side by side, but every such variant stopped a frame at the slow
+       corner at the comparators' clock edge, so the frame keeps its cost and the item stays open.
+     - ``signoff/pending`` item ci_time; the attempts in doc/failures.md; README, section Simulation time, from
+       the clean-clone CI run
+   * - 26
+     - Trimming on steady light left light timed by LED 0.7 to 0.9 % apart across the 3/4 boundary.
+     - breaks the trim row in the application
+     - The float before the first sample removes the cycle-8 part. What is left, 0.55 to 0.63 %, is the gain-8
+       loop's lag at the second sample, where steady light still flows and LED light has ended; float timing
+       cannot remove it, and the row stays listed in ``signoff/pending``.
+     - row cycle8_split; the trim row with both kinds of light comes with the model
+   * - 27
+     - The CI table assumed perfect packing and a halving of the frame that real level shifters cannot give
+       alone, and the project's own two-frame overrange run ran alone for the last 20 minutes of CI.
+     - blocks later landings
+     - The frame's target is 60 % of its former cost first, which is not reached (finding 25). The overrange
+       frames run one a run.
+     - rows overrange_codes and overrange_clip at frame 0 and 1; ``signoff/pending`` item ci_time
+   * - 28
+     - The model's weight of cycle 8 was the ideal 1/8, against the circuit's 0.3.
+     - costs agree margin
+     - The circuit now counts cycle 8 at 1.000, and the model carries the weight as a parameter.
+     - cycle8 rows; agree comes with the model (``signoff/pending``)
+   * - 29
+     - The noise budget missed its own stretch unless the float's share came to 0.35 fC or less.
+     - goal set wrong
+     - The float before the first sample was the first attempt, and it moved the share into the first sample
+       rather than removing it (0.51 to 0.68 fC).
+     - rows noise_stretch and integrator_noise_stretch, listed in ``signoff/pending``
+   * - 30
+     - An LED driver that turns off late puts light past the last decision.
+     - special case
+     - LED ends at the start of cycle 96, and the datasheet allows 500 ns from LED to light.
+     - pulsed bench, whose light follows LED 500 ns late

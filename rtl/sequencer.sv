@@ -3,6 +3,8 @@
 // integration window during which the range comparator may switch the integrator to gain 1, the flash
 // decision, PGA amplify and the S/H hold. RANGE and OVR are updated at cycle 119, and VALID then stays
 // high for a fixed read window or until the S/H tracks again in the next frame, whichever comes first.
+// A START seen on the edge that ends cycle 119 begins the next frame at once, and LED marks the cycles in
+// which a pulsed light source may be on.
 
 module sequencer #(
     parameter int READ_CYCLES = 40
@@ -24,14 +26,16 @@ module sequencer #(
     output logic       sh_track,
     output logic [2:0] range_code,
     output logic       valid,
-    output logic       overrange
+    output logic       overrange,
+    output logic       led
 );
 
   // Frame cycles
   localparam int CMI_HOLD = 6;
   localparam int INT_RELEASE = 7;
   localparam int WINDOW_START = 8;
-  localparam int UNITS_FLOAT = 9;
+  localparam int LED_ON = 10;
+  localparam int LED_OFF = 96;
   localparam int LAST_DECISION = 99;
   localparam int LAST_FLAG = 107;
   localparam int WINDOW_END = 108;
@@ -84,7 +88,13 @@ module sequencer #(
         forced_range <= frange;
       end
     end else if (cycle == 7'(HOLD)) begin
-      running <= 1'b0;
+      if (start) begin
+        cycle <= '0;
+        forced <= force_range;
+        forced_range <= frange;
+      end else begin
+        running <= 1'b0;
+      end
     end else begin
       cycle <= cycle + 7'd1;
     end
@@ -140,20 +150,20 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       controls <= RESET_CONTROLS;
-    end else if (!running) begin
+    end else if (!running || cycle == 7'(HOLD)) begin
       if (start) controls <= RESET_CONTROLS;
     end else begin
       case (cycle + 7'd1)
         7'(CMI_HOLD): controls.cmi_track <= 1'b0;
         7'(INT_RELEASE): controls.int_reset <= 1'b0;
+        // The units float on the edge of the first CDS sample. The PGA delays its release by a few ns
+        // more than the integrator's float driver, so the float comes first and is common to both samples.
         7'(WINDOW_START): begin
           controls.pga_reset <= 1'b0;
           controls.unit_ref <= 4'b0000;
           controls.unit_out <= 4'b1111;
+          controls.int_float <= !gain_one;
         end
-        // The units float one cycle after the first CDS sample, once the integrator output has
-        // settled from the PGA's release; a float within it left up to 10 mV on the floating plates.
-        7'(UNITS_FLOAT): controls.int_float <= !gain_one;
         7'(WINDOW_END): controls.cc_connect <= 1'b0;
         7'(FLASH_LATCH): begin
           controls.int_reset <= 1'b1;
@@ -172,6 +182,19 @@ module sequencer #(
       if (hit_sampled && !forced && !gain_one && hit_cycle >= 7'(WINDOW_START)
           && hit_cycle <= 7'(LAST_DECISION))
         controls.int_float <= 1'b0;
+    end
+  end
+
+  // Light window
+  // LED ends three cycles before the last decision, so that light from a driver up to 500 ns late is
+  // still seen by it and an LED's supply droop recovers before the second CDS sample.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      led <= 1'b0;
+    end else if (running && cycle + 7'd1 == 7'(LED_ON)) begin
+      led <= 1'b1;
+    end else if (!running || cycle + 7'd1 == 7'(LED_OFF)) begin
+      led <= 1'b0;
     end
   end
 

@@ -3,7 +3,7 @@
 
 module sequencer_cosim (
     input  logic [10:0] pins_in,
-    output logic [18:0] pins_out
+    output logic [19:0] pins_out
 );
 
   logic       clk, rst_n, start, force_range, range_hit;
@@ -19,17 +19,18 @@ module sequencer_cosim (
       .frange(frange),
       .range_hit(range_hit),
       .flash(flash),
-      .int_reset(pins_out[18]),
-      .cmi_track(pins_out[17]),
-      .int_float(pins_out[16]),
-      .pga_reset(pins_out[15]),
-      .cc_connect(pins_out[14]),
-      .unit_out(pins_out[13:10]),
-      .unit_ref(pins_out[9:6]),
-      .sh_track(pins_out[5]),
-      .range_code(pins_out[4:2]),
-      .valid(pins_out[1]),
-      .overrange(pins_out[0])
+      .int_reset(pins_out[19]),
+      .cmi_track(pins_out[18]),
+      .int_float(pins_out[17]),
+      .pga_reset(pins_out[16]),
+      .cc_connect(pins_out[15]),
+      .unit_out(pins_out[14:11]),
+      .unit_ref(pins_out[10:7]),
+      .sh_track(pins_out[6]),
+      .range_code(pins_out[5:3]),
+      .valid(pins_out[2]),
+      .overrange(pins_out[1]),
+      .led(pins_out[0])
   );
 
 endmodule

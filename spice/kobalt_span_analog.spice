@@ -39,9 +39,12 @@ xsh AVDD AVSS ib_sh vcms pga_out OUT sw_sh_track sw_sh_track_b sh_buffer
 * Range comparator and flash
 * The comparators decide on the falling edge of CLK, so the sequencer takes each decision half a cycle later.
 xcmp_range AVDD AVSS ib_cmp0 int_out vrc clk_a_b hit hit_b comparator
-xcmp_t1 AVDD AVSS ib_cmp1 t1 pga_out clk_a_b flash0_a flash0_a_b comparator
-xcmp_t2 AVDD AVSS ib_cmp2 t2 pga_out clk_a_b flash1_a flash1_a_b comparator
-xcmp_t3 AVDD AVSS ib_cmp3 t3 pga_out clk_a_b flash2_a flash2_a_b comparator
+* The flash latches only on the falling edge in cycle 108, the one cycle with Cc open and the integrator reset
+* off. Its clock is gated from the shifted controls, since a shifter of its own costs more than it saves.
+xflash_clock AVDD AVSS clk_a_b sw_cc_b sw_int_reset_b clk_flash clock_gate
+xcmp_t1 AVDD AVSS ib_cmp1 t1 pga_out clk_flash flash0_a flash0_a_b comparator
+xcmp_t2 AVDD AVSS ib_cmp2 t2 pga_out clk_flash flash1_a flash1_a_b comparator
+xcmp_t3 AVDD AVSS ib_cmp3 t3 pga_out clk_flash flash2_a flash2_a_b comparator
 
 * Decisions back to the logic domain
 xld_hit AVDD AVSS DVDD DVSS hit_b RANGE_HIT level_down
@@ -62,6 +65,7 @@ cw_t1 t1 AVSS 30f
 cw_t2 t2 AVSS 30f
 cw_t3 t3 AVSS 30f
 cw_clk clk_a_b AVSS 60f
+cw_clk_flash clk_flash AVSS 40f
 cw_hit hit_b AVSS 20f
 cw_flash0 flash0_a_b AVSS 20f
 cw_flash1 flash1_a_b AVSS 20f

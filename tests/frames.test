@@ -65,6 +65,20 @@ test overrange {a missing OVR is a code error; clip classification against 0.9 F
         [near [dict get $figures max_err_pct] 0.0434783 1e-5]
 } -result {1 1 1}
 
+test clipped-alone {a lone clipped overrange frame gives OVR figures and no charge error} -body {
+    set figures [frames::figures frames [case clipped_only]]
+    list [dict get $figures code_errors] [dict get $figures ovr_clip_errors] [dict exists $figures max_err_pct]
+} -result {0 0 0}
+
+test clipped-alone-not-past {a lone clipped frame that stays within 0.9 FS is a clip error} -body {
+    set figures [frames::figures frames [case clipped_within]]
+    dict get $figures ovr_clip_errors
+} -result 1
+
+test dark-alone {a run whose only frame has no charge has nothing to read} -body {
+    frames::figures frames [case dark_only]
+} -returnCodes error -result {no frame with a charge to read}
+
 test gain64-alone {a lone gain-64 frame gives no lowest output below gain 64} -body {
     set figures [frames::figures autorange [case gain64_only] [case power]]
     list [dict exists $figures min_out_pct] [near [dict get $figures max_out_pct] 67.5 1e-6]

@@ -40,9 +40,13 @@ cd $work
 catch {exec ngspice -b [file join $cases rc.sp] >$rc_log 2>@1}
 cd $previous
 
-proc rc_rms {name} {
+proc rc_columns {name} {
     set plot [raw::open_file [file join $::work $name.raw]]
-    set columns [raw::columns $plot {frequency onoise_spectrum}]
+    raw::columns $plot {frequency onoise_spectrum}
+}
+
+proc rc_rms {name} {
+    set columns [rc_columns $name]
     noise::cds_rms [dict get $columns frequency] [dict get $columns onoise_spectrum]
 }
 
@@ -53,6 +57,35 @@ test rc-slow {RC equal to the CDS period: 2 kT/C (1 - 1/e)} -body {
 test rc-fast {RC far below the CDS period: 2 kT/C} -body {
     near [rc_rms rc_fast] [expr {sqrt(2 * $kt / 1e-12)}] 0.01
 } -result 1
+
+# Two samples with different transfers. rc_small has a quarter of rc_fast's capacitance, and both settle
+# far within T, so the samples are independent: kT/C for each.
+test rc-two-instants {different transfers at the two samples add: kT/1p + kT/0.25p} -body {
+    set fast [rc_columns rc_fast]
+    set small [rc_columns rc_small]
+    near [noise::sampled_rms [dict get $fast frequency] [dict get $fast onoise_spectrum] \
+        [dict get $small onoise_spectrum]] [expr {sqrt(5 * $kt / 1e-12)}] 0.01
+} -result 1
+
+# The same transfer scaled by 2 at the second sample, with RC equal to T: the samples are correlated by
+# exp(-T/RC), so the variance is kT/C (4 + 1 - 4/e).
+test rc-scaled-slow {a correlated pair with unequal gains: kT/C (5 - 4/e)} -body {
+    set slow [rc_columns rc_slow]
+    set doubled {}
+    foreach value [dict get $slow onoise_spectrum] {
+        lappend doubled [expr {2 * $value}]
+    }
+    near [noise::sampled_rms [dict get $slow frequency] $doubled [dict get $slow onoise_spectrum]] \
+        [expr {sqrt($kt / 1e-12 * (5 - 4 * exp(-1)))}] 0.01
+} -result 1
+
+test fails-first-length {a first-sample spectrum of another length fails} -body {
+    noise::sampled_rms {1 2 3} {1 1 1} {1 1}
+} -returnCodes error -match glob -result "*one density per frequency*"
+
+test fails-first-negative {a negative first-sample density fails} -body {
+    noise::sampled_rms {1 2 3} {1 1 1} {1 -1 1}
+} -returnCodes error -match glob -result "*negative*"
 
 test flat-density {a flat density of 1 up to 100 kHz gives sqrt(2 x 100 kHz) on any grid} -body {
     list [near [noise::cds_rms {0 33333.3 1e5} {1 1 1}] [expr {sqrt(2e5)}] 1e-9] \
@@ -117,8 +150,8 @@ set unit [expr {1 / sqrt(2e5)}]
 set names {frequency onoise_spectrum onoise_n.xint.xmp1.nsg13_hv_pmos
     onoise_n.xint.xmp1.nsg13_hv_pmos_idid onoise_n.xint.xrn1.nr1 {onoise_n.xint.xrn1.nr1_body thermal noise}
     onoise_n.xpga.xmscn.nsg13_hv_nmos onoise_n.xbias.xmn1.nsg13_hv_nmos}
-proc spectrum {path total {extra {}} {flags real}} {
-    set row [list [expr {13 * $::unit}] [expr {3 * $::unit}] [expr {3 * $::unit}] \
+proc spectrum {path total {extra {}} {flags real} {input_pair 3}} {
+    set row [list [expr {13 * $::unit}] [expr {$input_pair * $::unit}] [expr {$input_pair * $::unit}] \
         [expr {4 * $::unit}] [expr {4 * $::unit}] [expr {12 * $::unit}] 0.0]
     set names $::names
     if {$extra ne ""} {
@@ -135,29 +168,60 @@ set cells [file join $cases cells.spice]
 
 test figures-known {total, groups and the two plausibility prints} -body {
     spectrum [file join $work good.raw] 13
-    set figures [noise::figures [file join $work good.raw] $cells]
+    set figures [noise::figures [file join $work good.raw] [file join $work good.raw] $cells]
     set result {}
-    foreach {name value} {qn_fc 13 qn_input_pair_fc 3 qn_sinks_fc 4 qn_switches_fc 12
+    foreach {name value} {qn_fc 13 qn_stationary_fc 13 qn_input_pair_fc 3 qn_sinks_fc 4 qn_switches_fc 12
             qn_sink_resistor_fc 4 qn_switch_cc_fc 12} {
         lappend result [near [dict get $figures $name] $value 1e-9]
     }
-    lappend result [dict get $figures qn_bias_fc] [dict get $figures qn_pga_fc]
-} -result {1 1 1 1 1 1 0.0 0.0}
+    lappend result [dict get $figures qn_bias_fc] [dict get $figures qn_pga_fc] [dict get $figures float_share_fc]
+} -result {1 1 1 1 1 1 1 0.0 0.0 0.0}
+
+# The input pair reaches the first sample with twice its density at the second: 3 and 6 on a flat band
+# that ends on a whole number of 1/T give (9 + 36) / 2, so the total is sqrt(22.5 + 16 + 144) and the
+# float's share sqrt(22.5 - 9). The PGA's device keeps its gain-8 density at both samples.
+test figures-first-sample {a first sample with another transfer moves the total and the share} -body {
+    spectrum [file join $work good.raw] 13
+    spectrum [file join $work first.raw] 14 {} real 6
+    set figures [noise::figures [file join $work good.raw] [file join $work first.raw] $cells]
+    list [near [dict get $figures qn_fc] [expr {sqrt(182.5)}] 1e-9] \
+        [near [dict get $figures qn_stationary_fc] 13 1e-9] \
+        [near [dict get $figures float_share_fc] [expr {sqrt(13.5)}] 1e-9] \
+        [near [dict get $figures qn_input_pair_fc] [expr {sqrt(22.5)}] 1e-9] \
+        [near [dict get $figures qn_switches_fc] 12 1e-9]
+} -result {1 1 1 1 1}
+
+test fails-first-devices {a first-sample spectrum with other devices fails} -body {
+    spectrum [file join $work good.raw] 13
+    spectrum [file join $work first_extra.raw] 13 onoise_n.xint.xmp9.nsg13_hv_pmos
+    noise::figures [file join $work good.raw] [file join $work first_extra.raw] $cells
+} -returnCodes error -match glob -result "*different devices*"
+
+test fails-first-sum {a first-sample spectrum whose devices do not add up to its total fails} -body {
+    spectrum [file join $work good.raw] 13
+    spectrum [file join $work first_sum.raw] 20
+    noise::figures [file join $work good.raw] [file join $work first_sum.raw] $cells
+} -returnCodes error -match glob -result "*add up*"
+
+test fails-missing-first {a missing first-sample spectrum fails} -body {
+    spectrum [file join $work good.raw] 13
+    noise::figures [file join $work good.raw] [file join $work none_first.raw] $cells
+} -returnCodes error -match glob -result "missing*"
 
 # Garbled and missing inputs
 test fails-sum {groups that do not add up to the total fail} -body {
     spectrum [file join $work sum.raw] 20
-    noise::figures [file join $work sum.raw] $cells
+    noise::figures [file join $work sum.raw] [file join $work sum.raw] $cells
 } -returnCodes error -match glob -result "*add up*"
 
 test fails-unknown-device {a contribution of a device that the netlist lacks fails} -body {
     spectrum [file join $work unknown.raw] 13 onoise_n.xint.xmp9.nsg13_hv_pmos
-    noise::figures [file join $work unknown.raw] $cells
+    noise::figures [file join $work unknown.raw] [file join $work unknown.raw] $cells
 } -returnCodes error -match glob -result "*belongs to no device*"
 
 test fails-complex {an AC plot is not a noise spectrum} -body {
     spectrum [file join $work complex.raw] 13 {} complex
-    noise::figures [file join $work complex.raw] $cells
+    noise::figures [file join $work complex.raw] [file join $work complex.raw] $cells
 } -returnCodes error -match glob -result "*"
 
 test fails-truncated {a truncated raw file fails} -body {
@@ -167,18 +231,18 @@ test fails-truncated {a truncated raw file fails} -body {
     set handle [open [file join $work truncated.raw] wb]
     puts -nonewline $handle [string range $data 0 end-8]
     close $handle
-    noise::figures [file join $work truncated.raw] $cells
+    noise::figures [file join $work truncated.raw] [file join $work truncated.raw] $cells
 } -returnCodes error -match glob -result "*truncated or garbled*"
 
 test fails-missing-raw {a missing spectrum fails} -body {
-    noise::figures [file join $work none.raw] $cells
+    noise::figures [file join $work none.raw] [file join $work good.raw] $cells
 } -returnCodes error -match glob -result "missing*"
 
 test fails-missing-cell {a netlist without the PGA fails} -body {
     set handle [open [file join $work no_pga.spice] w]
     puts $handle ".subckt integrator a\n.ends\n.subckt bias a\n.ends"
     close $handle
-    noise::figures [file join $work good.raw] [file join $work no_pga.spice]
+    noise::figures [file join $work good.raw] [file join $work good.raw] [file join $work no_pga.spice]
 } -returnCodes error -match glob -result "*no subcircuit pga*"
 
 proc split_cells {} {
@@ -198,7 +262,7 @@ proc split_cells {} {
 
 test figures-extra {the PGA from a second netlist, the run's own integrator kept} -body {
     split_cells
-    set figures [noise::figures [file join $work good.raw] [file join $work extracted.spice] \
+    set figures [noise::figures [file join $work good.raw] [file join $work good.raw] [file join $work extracted.spice] \
         [list [file join $work pga.spice]]]
     list [near [dict get $figures qn_fc] 13 1e-9] [near [dict get $figures qn_input_pair_fc] 3 1e-9] \
         [near [dict get $figures qn_sinks_fc] 4 1e-9]
@@ -206,7 +270,7 @@ test figures-extra {the PGA from a second netlist, the run's own integrator kept
 
 test fails-missing-extra {a second netlist that is missing fails} -body {
     split_cells
-    noise::figures [file join $work good.raw] [file join $work extracted.spice] [list [file join $work none.spice]]
+    noise::figures [file join $work good.raw] [file join $work good.raw] [file join $work extracted.spice] [list [file join $work none.spice]]
 } -returnCodes error -match glob -result "missing*none.spice"
 
 test fails-nan {a density that is not a number fails} -body {

@@ -11,7 +11,7 @@ module reset_tb;
   logic range_hit = 1'bx;
   logic [2:0] flash = 3'bxxx;
 
-  logic int_reset, cmi_track, int_float, pga_reset, cc_connect, sh_track, valid, overrange;
+  logic int_reset, cmi_track, int_float, pga_reset, cc_connect, sh_track, valid, overrange, led;
   logic [3:0] unit_out, unit_ref;
   logic [2:0] range_code;
 
@@ -20,10 +20,10 @@ module reset_tb;
   always #125 clk = ~clk;
 
   function automatic int unknown_bits();
-    logic [18:0] outputs;
+    logic [19:0] outputs;
     int count = 0;
     outputs = {int_reset, cmi_track, int_float, pga_reset, cc_connect, unit_out, unit_ref, sh_track,
-               range_code, valid, overrange};
+               range_code, valid, overrange, led};
     foreach (outputs[i]) if ($isunknown(outputs[i])) count++;
     return count;
   endfunction

@@ -11,7 +11,7 @@ module sequencer_tb;
   logic range_hit = 1'b0;
   logic [2:0] flash = 3'b000;
 
-  logic int_reset, cmi_track, int_float, pga_reset, cc_connect, sh_track, valid, overrange;
+  logic int_reset, cmi_track, int_float, pga_reset, cc_connect, sh_track, valid, overrange, led;
   logic [3:0] unit_out, unit_ref;
   logic [2:0] range_code;
 
@@ -24,6 +24,14 @@ module sequencer_tb;
 
   always #125 clk = ~clk;
   always @(posedge clk) now_cycle <= now_cycle + 1;
+
+  // Holds and the clock cycle of each, for frames that follow each other
+  int holds = 0;
+  int hold_cycle[$];
+  always @(negedge sh_track) begin
+    holds++;
+    hold_cycle.push_back(now_cycle);
+  end
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -78,9 +86,35 @@ module sequencer_tb;
     check(!int_reset && pga_reset && !int_float, "integrator released at 7 with all units");
     to_cycle(8);
     check(!pga_reset && unit_out == 4'b1111 && unit_ref == 4'b0000, "first CDS sample at 8");
-    check(!int_float, "units still in feedback at the first CDS sample");
+    check(int_float == gain_eight, "units float on the edge of the first CDS sample, only at gain 8");
     to_cycle(9);
-    check(int_float == gain_eight, "units float at 9 only at gain 8");
+    check(int_float == gain_eight, "units still floating at 9 only at gain 8");
+  endtask
+
+  task automatic led_window();
+    to_cycle(9);
+    check(!led, "LED low up to cycle 9");
+    to_cycle(10);
+    check(led, "LED high from the start of cycle 10");
+    to_cycle(95);
+    check(led, "LED high through cycle 95");
+    to_cycle(96);
+    check(!led, "LED low from the start of cycle 96");
+    to_cycle(119);
+    check(!led, "LED low at the hold");
+  endtask
+
+  // START pulses, each seen on the edge that ends cycle 119 of the frame before
+  task automatic back_to_back(input int frames);
+    begin_frame(1'b0, 3'd0);
+    for (int k = 1; k < frames; k++) begin
+      to_cycle(119);
+      @(negedge clk) start = 1'b1;
+      @(posedge clk);
+      cycle_of_start = now_cycle + 1;
+      #1 start = 1'b0;
+    end
+    to_cycle(119);
   endtask
 
   initial begin
@@ -143,6 +177,21 @@ module sequencer_tb;
     to_cycle(119);
     check(range_code == 3'd3 && overrange, "late decision raises OVR at range 3");
 
+    // LED window, edge by edge
+    begin_frame(1'b0, 3'd0);
+    led_window();
+
+    // Ten STARTs 120 cycles apart give ten frames
+    holds = 0;
+    hold_cycle.delete();
+    back_to_back(10);
+    #10;
+    check(holds == 10, $sformatf("ten back-to-back STARTs gave %0d frames", holds));
+    for (int k = 1; k < hold_cycle.size(); k++)
+      check(hold_cycle[k] - hold_cycle[k - 1] == 120,
+            $sformatf("hold %0d came %0d cycles after the one before", k, hold_cycle[k] - hold_cycle[k - 1]));
+    check(valid && !sh_track, "last back-to-back frame held and valid");
+
     // START ignored while a frame runs
     begin_frame(1'b0, 3'd0);
     to_cycle(60);
@@ -173,10 +222,11 @@ module sequencer_tb;
     // Reset during a frame
     begin_frame(1'b0, 3'd0);
     to_cycle(40);
+    check(led, "LED high at cycle 40");
     #3 rst_n = 1'b0;
     #20;
-    check(int_reset && pga_reset && !int_float && cc_connect && !valid && !sh_track,
-          "reset returns every switch to its reset state");
+    check(int_reset && pga_reset && !int_float && cc_connect && !valid && !sh_track && !led,
+          "reset returns every switch to its reset state and LED low");
     #200 rst_n = 1'b1;
     begin_frame(1'b0, 3'd0);
     frame_phases(1'b1);
@@ -188,7 +238,7 @@ module sequencer_tb;
   end
 
   initial begin
-    #2_000_000;
+    #4_000_000;
     $display("sequencer: time-out");
     $display("0 passed, 1 failed");
     $fatal(1, "sequencer: time-out");

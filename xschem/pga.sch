@@ -704,7 +704,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 2050 0 0 {name=l299 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2320 1990 0 0 {name=l300 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2280 2020 0 0 {name=l301 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 2280 2020 0 0 {name=l301 sig_type=std_logic lab=release}
 C {lab_pin.sym} 2320 2020 0 0 {name=l302 sig_type=std_logic lab=VREF}
 T {PMOS only, S sits at VREF in reset} 2340 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 2020 0 0 {name=MRDP
@@ -717,7 +717,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2740 2050 0 0 {name=l305 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2740 1990 0 0 {name=l306 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2700 2020 0 0 {name=l307 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2700 2020 0 0 {name=l307 sig_type=std_logic lab=rst_late}
 C {lab_pin.sym} 2740 2020 0 0 {name=l308 sig_type=std_logic lab=VREF}
 T {dummy takes the channel charge, sized on the settle bench offset} 2760 2060 0 0 0.2 0.2 {}
 C {capa.sym} 3140 2020 0 0 {name=Cw1
@@ -738,7 +738,7 @@ value=10f}
 C {lab_pin.sym} 620 2250 0 0 {name=l319 sig_type=std_logic lab=A}
 C {lab_pin.sym} 620 2310 0 0 {name=l320 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 650 2320 0 0 0.2 0.2 {}
-T {Unit switch drivers. One long inverter on every control, so that the reset switch opens about 3 ns before any unit plate moves; with all three on one edge the output at gain 8 moved by 8 mV.} 4200 100 0 0 0.3 0.3 {}
+T {Unit switch drivers. One long inverter on every control, so that the reset switch opens about 3 ns before any unit plate moves; with all three on one edge the output at gain 8 moved by 8 mV. The edges that move the units at the release draw from drive_up and drive_down, which the delayed release turns on.} 4200 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 200 0 0 {name=MDP0O
 l=3u
 w=1u
@@ -747,7 +747,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 170 0 1 {name=ldp1s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 170 0 1 {name=ldp1s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 4180 200 0 0 {name=ldp1g sig_type=std_logic lab=U0_OUT_B}
 C {lab_pin.sym} 4220 230 0 1 {name=ldp1d sig_type=std_logic lab=u0_out_d}
 C {lab_pin.sym} 4220 200 0 1 {name=ldp1b sig_type=std_logic lab=AVDD}
@@ -786,7 +786,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4640 290 0 1 {name=ldn2d sig_type=std_logic lab=u0_out_b_d}
 C {lab_pin.sym} 4600 320 0 0 {name=ldn2g sig_type=std_logic lab=U0_OUT}
-C {lab_pin.sym} 4640 350 0 1 {name=ldn2s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 350 0 1 {name=ldn2s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 4640 320 0 1 {name=ldn2b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U0_OUT} 4560 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5040 200 0 0 {name=MDP0R
@@ -811,7 +811,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5060 290 0 1 {name=ldn3d sig_type=std_logic lab=u0_ref_d}
 C {lab_pin.sym} 5020 320 0 0 {name=ldn3g sig_type=std_logic lab=U0_REF_B}
-C {lab_pin.sym} 5060 350 0 1 {name=ldn3s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 350 0 1 {name=ldn3s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 5060 320 0 1 {name=ldn3b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U0_REF_B} 4980 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 200 0 0 {name=MDP0RB
@@ -822,7 +822,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5480 170 0 1 {name=ldp4s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5480 170 0 1 {name=ldp4s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 5440 200 0 0 {name=ldp4g sig_type=std_logic lab=U0_REF}
 C {lab_pin.sym} 5480 230 0 1 {name=ldp4d sig_type=std_logic lab=u0_ref_b_d}
 C {lab_pin.sym} 5480 200 0 1 {name=ldp4b sig_type=std_logic lab=AVDD}
@@ -847,7 +847,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 470 0 1 {name=ldp5s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 470 0 1 {name=ldp5s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 4180 500 0 0 {name=ldp5g sig_type=std_logic lab=U1_OUT_B}
 C {lab_pin.sym} 4220 530 0 1 {name=ldp5d sig_type=std_logic lab=u1_out_d}
 C {lab_pin.sym} 4220 500 0 1 {name=ldp5b sig_type=std_logic lab=AVDD}
@@ -886,7 +886,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4640 590 0 1 {name=ldn6d sig_type=std_logic lab=u1_out_b_d}
 C {lab_pin.sym} 4600 620 0 0 {name=ldn6g sig_type=std_logic lab=U1_OUT}
-C {lab_pin.sym} 4640 650 0 1 {name=ldn6s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 650 0 1 {name=ldn6s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 4640 620 0 1 {name=ldn6b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U1_OUT} 4560 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5040 500 0 0 {name=MDP1R
@@ -911,7 +911,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5060 590 0 1 {name=ldn7d sig_type=std_logic lab=u1_ref_d}
 C {lab_pin.sym} 5020 620 0 0 {name=ldn7g sig_type=std_logic lab=U1_REF_B}
-C {lab_pin.sym} 5060 650 0 1 {name=ldn7s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 650 0 1 {name=ldn7s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 5060 620 0 1 {name=ldn7b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U1_REF_B} 4980 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 500 0 0 {name=MDP1RB
@@ -922,7 +922,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5480 470 0 1 {name=ldp8s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5480 470 0 1 {name=ldp8s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 5440 500 0 0 {name=ldp8g sig_type=std_logic lab=U1_REF}
 C {lab_pin.sym} 5480 530 0 1 {name=ldp8d sig_type=std_logic lab=u1_ref_b_d}
 C {lab_pin.sym} 5480 500 0 1 {name=ldp8b sig_type=std_logic lab=AVDD}
@@ -947,7 +947,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 770 0 1 {name=ldp9s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 770 0 1 {name=ldp9s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 4180 800 0 0 {name=ldp9g sig_type=std_logic lab=U2_OUT_B}
 C {lab_pin.sym} 4220 830 0 1 {name=ldp9d sig_type=std_logic lab=u2_out_d}
 C {lab_pin.sym} 4220 800 0 1 {name=ldp9b sig_type=std_logic lab=AVDD}
@@ -986,7 +986,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4640 890 0 1 {name=ldn10d sig_type=std_logic lab=u2_out_b_d}
 C {lab_pin.sym} 4600 920 0 0 {name=ldn10g sig_type=std_logic lab=U2_OUT}
-C {lab_pin.sym} 4640 950 0 1 {name=ldn10s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 950 0 1 {name=ldn10s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 4640 920 0 1 {name=ldn10b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U2_OUT} 4560 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5040 800 0 0 {name=MDP2R
@@ -1011,7 +1011,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5060 890 0 1 {name=ldn11d sig_type=std_logic lab=u2_ref_d}
 C {lab_pin.sym} 5020 920 0 0 {name=ldn11g sig_type=std_logic lab=U2_REF_B}
-C {lab_pin.sym} 5060 950 0 1 {name=ldn11s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 950 0 1 {name=ldn11s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 5060 920 0 1 {name=ldn11b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U2_REF_B} 4980 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 800 0 0 {name=MDP2RB
@@ -1022,7 +1022,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5480 770 0 1 {name=ldp12s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5480 770 0 1 {name=ldp12s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 5440 800 0 0 {name=ldp12g sig_type=std_logic lab=U2_REF}
 C {lab_pin.sym} 5480 830 0 1 {name=ldp12d sig_type=std_logic lab=u2_ref_b_d}
 C {lab_pin.sym} 5480 800 0 1 {name=ldp12b sig_type=std_logic lab=AVDD}
@@ -1047,7 +1047,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 1070 0 1 {name=ldp13s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 1070 0 1 {name=ldp13s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 4180 1100 0 0 {name=ldp13g sig_type=std_logic lab=U3_OUT_B}
 C {lab_pin.sym} 4220 1130 0 1 {name=ldp13d sig_type=std_logic lab=u3_out_d}
 C {lab_pin.sym} 4220 1100 0 1 {name=ldp13b sig_type=std_logic lab=AVDD}
@@ -1086,7 +1086,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4640 1190 0 1 {name=ldn14d sig_type=std_logic lab=u3_out_b_d}
 C {lab_pin.sym} 4600 1220 0 0 {name=ldn14g sig_type=std_logic lab=U3_OUT}
-C {lab_pin.sym} 4640 1250 0 1 {name=ldn14s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 1250 0 1 {name=ldn14s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 4640 1220 0 1 {name=ldn14b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U3_OUT} 4560 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5040 1100 0 0 {name=MDP3R
@@ -1111,7 +1111,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5060 1190 0 1 {name=ldn15d sig_type=std_logic lab=u3_ref_d}
 C {lab_pin.sym} 5020 1220 0 0 {name=ldn15g sig_type=std_logic lab=U3_REF_B}
-C {lab_pin.sym} 5060 1250 0 1 {name=ldn15s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5060 1250 0 1 {name=ldn15s sig_type=std_logic lab=drive_down}
 C {lab_pin.sym} 5060 1220 0 1 {name=ldn15b sig_type=std_logic lab=AVSS}
 T {3 ns, inverts U3_REF_B} 4980 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 1100 0 0 {name=MDP3RB
@@ -1122,7 +1122,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5480 1070 0 1 {name=ldp16s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5480 1070 0 1 {name=ldp16s sig_type=std_logic lab=drive_up}
 C {lab_pin.sym} 5440 1100 0 0 {name=ldp16g sig_type=std_logic lab=U3_REF}
 C {lab_pin.sym} 5480 1130 0 1 {name=ldp16d sig_type=std_logic lab=u3_ref_b_d}
 C {lab_pin.sym} 5480 1100 0 1 {name=ldp16b sig_type=std_logic lab=AVDD}
@@ -1165,3 +1165,130 @@ C {lab_pin.sym} 1480 2310 0 0 {name=l326 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1440 2280 0 0 {name=l327 sig_type=std_logic lab=CC}
 C {lab_pin.sym} 1480 2280 0 0 {name=l328 sig_type=std_logic lab=VREF}
 T {half-size dummy of MSCP, whose charge grows with the level above its threshold} 1500 2320 0 0 0.2 0.2 {}
+T {Reset release delay. The reset switch opens and the units move a few ns after the integrator's units float, which leave the sequencer on the same edge. The delay copies the float driver's with more resistance, so that the two track.} 4200 1450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1600 0 0 {name=MDLP1
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1630 0 1 {name=lrd1d sig_type=std_logic lab=rel_fast}
+C {lab_pin.sym} 4180 1600 0 0 {name=lrd1g sig_type=std_logic lab=RST}
+C {lab_pin.sym} 4220 1570 0 1 {name=lrd1s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 1600 0 1 {name=lrd1b sig_type=std_logic lab=AVDD}
+T {inverter, sized as in the float driver} 4140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 1600 0 0 {name=MDLN1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 1570 0 1 {name=lrd2d sig_type=std_logic lab=rel_fast}
+C {lab_pin.sym} 4600 1600 0 0 {name=lrd2g sig_type=std_logic lab=RST}
+C {lab_pin.sym} 4640 1630 0 1 {name=lrd2s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 1600 0 1 {name=lrd2b sig_type=std_logic lab=AVSS}
+T {inverter} 4560 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5040 1600 0 0 {name=RDL
+w=0.5u
+l=84.7u
+model=rppd
+body=AVSS
+spiceprefix=X
+b=0
+m=1
+value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"
+}
+C {lab_pin.sym} 5040 1570 0 0 {name=lrd3a sig_type=std_logic lab=rel_fast}
+C {lab_pin.sym} 5040 1630 0 0 {name=lrd3b sig_type=std_logic lab=rel_rc}
+T {44 kohm, 2.2 times the float driver's 20 kohm} 4980 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5460 1600 0 0 {name=CDL
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5460 1570 0 0 {name=lrd4a sig_type=std_logic lab=rel_rc}
+C {lab_pin.sym} 5460 1630 0 0 {name=lrd4b sig_type=std_logic lab=AVSS}
+T {0.3 pF, as in the float driver} 5400 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1860 0 0 {name=MDLP2
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1890 0 1 {name=lrd5d sig_type=std_logic lab=rst_late}
+C {lab_pin.sym} 4180 1860 0 0 {name=lrd5g sig_type=std_logic lab=rel_rc}
+C {lab_pin.sym} 4220 1830 0 1 {name=lrd5s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 1860 0 1 {name=lrd5b sig_type=std_logic lab=AVDD}
+T {inverter} 4140 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 1860 0 0 {name=MDLN2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 1830 0 1 {name=lrd6d sig_type=std_logic lab=rst_late}
+C {lab_pin.sym} 4600 1860 0 0 {name=lrd6g sig_type=std_logic lab=rel_rc}
+C {lab_pin.sym} 4640 1890 0 1 {name=lrd6s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 1860 0 1 {name=lrd6b sig_type=std_logic lab=AVSS}
+T {inverter} 4560 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 1860 0 0 {name=MDLP3
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5060 1890 0 1 {name=lrd7d sig_type=std_logic lab=release}
+C {lab_pin.sym} 5020 1860 0 0 {name=lrd7g sig_type=std_logic lab=rst_late}
+C {lab_pin.sym} 5060 1830 0 1 {name=lrd7s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 5060 1860 0 1 {name=lrd7b sig_type=std_logic lab=AVDD}
+T {inverter, drives the reset switch} 4980 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 1860 0 0 {name=MDLN3
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 1830 0 1 {name=lrd8d sig_type=std_logic lab=release}
+C {lab_pin.sym} 5440 1860 0 0 {name=lrd8g sig_type=std_logic lab=rst_late}
+C {lab_pin.sym} 5480 1890 0 1 {name=lrd8s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 5480 1860 0 1 {name=lrd8b sig_type=std_logic lab=AVSS}
+T {inverter, drives the reset switch} 5400 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 2120 0 0 {name=MHEAD
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 2150 0 1 {name=lrd9d sig_type=std_logic lab=drive_up}
+C {lab_pin.sym} 4180 2120 0 0 {name=lrd9g sig_type=std_logic lab=rst_late}
+C {lab_pin.sym} 4220 2090 0 1 {name=lrd9s sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4220 2120 0 1 {name=lrd9b sig_type=std_logic lab=AVDD}
+T {header of eight long inverters} 4140 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 2120 0 0 {name=MFOOT
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4640 2090 0 1 {name=lrd10d sig_type=std_logic lab=drive_down}
+C {lab_pin.sym} 4600 2120 0 0 {name=lrd10g sig_type=std_logic lab=release}
+C {lab_pin.sym} 4640 2150 0 1 {name=lrd10s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 4640 2120 0 1 {name=lrd10b sig_type=std_logic lab=AVSS}
+T {footer of eight long inverters} 4560 2170 0 0 0.2 0.2 {}

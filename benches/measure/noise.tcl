@@ -1,5 +1,6 @@
 # Input-referred charge noise through the CDS transfer, and its contributions by circuit group
-# Usage: tclsh benches/measure/noise.tcl DIR [NETLIST ...] (reads DIR/noise.raw, DIR/cells.spice and the NETLISTs)
+# Usage: tclsh benches/measure/noise.tcl DIR [NETLIST ...] (reads DIR/noise.raw, DIR/noise_first.raw, DIR/cells.spice
+# and the NETLISTs)
 
 source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
@@ -20,39 +21,55 @@ proc noise::finite {value where} {
     measure::finite $value $where
 }
 
-# Integral of a noise density (per root hertz) times |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T).
-# The weight is integrated exactly over each interval and the density squared is taken as the mean
-# of its ends, so the weight's fast oscillation needs no dense grid. Returns the rms value.
-proc noise::cds_rms {frequencies densities {period ""}} {
+# Noise of the difference of two samples T apart, x2(t + T) - x1(t), where each source reaches the
+# second sample with density d2 and the first with d1. The weight is
+# d1^2 + d2^2 - 2 d1 d2 cos(2 pi f T), which takes the two transfers to be in phase; they are where the
+# cosine matters, far below both loops' bandwidths. With d1 = d2 it is |1 - exp(-j 2 pi f T)|^2 d^2.
+# The cosine is integrated exactly over each interval and each product is taken as the mean of its ends,
+# so the weight's fast oscillation needs no dense grid. Returns the rms value.
+proc noise::sampled_rms {frequencies second first {period ""}} {
     variable pi
     if {$period eq ""} {
         set period $noise::cds_period
     }
-    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
-        fail "a spectrum needs at least two points and one density per frequency"
+    if {[llength $frequencies] != [llength $second] || [llength $frequencies] != [llength $first]
+            || [llength $frequencies] < 2} {
+        fail "a spectrum needs at least two points and one density per frequency at each sample"
     }
     set total 0.0
     set f0 [finite [lindex $frequencies 0] "frequency"]
-    set d0 [finite [lindex $densities 0] "density"]
-    if {$f0 < 0 || $d0 < 0} {
+    set a0 [finite [lindex $second 0] "density"]
+    set b0 [finite [lindex $first 0] "density"]
+    if {$f0 < 0 || $a0 < 0 || $b0 < 0} {
         fail "negative frequency or density"
     }
-    foreach f1 [lrange $frequencies 1 end] d1 [lrange $densities 1 end] {
+    foreach f1 [lrange $frequencies 1 end] a1 [lrange $second 1 end] b1 [lrange $first 1 end] {
         finite $f1 "frequency"
-        finite $d1 "density"
+        finite $a1 "density"
+        finite $b1 "density"
         if {$f1 <= $f0} {
             fail "frequencies do not rise ($f0 then $f1)"
         }
-        if {$d1 < 0} {
-            fail "negative density $d1"
+        if {$a1 < 0 || $b1 < 0} {
+            fail "negative density"
         }
-        set weight [expr {2.0 * ($f1 - $f0)
-            - (sin(2.0 * $pi * $f1 * $period) - sin(2.0 * $pi * $f0 * $period)) / ($pi * $period)}]
-        set total [expr {$total + 0.5 * ($d0 * $d0 + $d1 * $d1) * $weight}]
+        set own [expr {0.5 * ($a0 * $a0 + $a1 * $a1 + $b0 * $b0 + $b1 * $b1) * ($f1 - $f0)}]
+        set cross [expr {0.5 * ($a0 * $b0 + $a1 * $b1)
+            * (sin(2.0 * $pi * $f1 * $period) - sin(2.0 * $pi * $f0 * $period)) / ($pi * $period)}]
+        set total [expr {$total + $own - $cross}]
         set f0 $f1
-        set d0 $d1
+        set a0 $a1
+        set b0 $b1
+    }
+    if {$total < 0} {
+        fail "the sampled noise power is negative ($total)"
     }
     return [expr {sqrt($total)}]
+}
+
+# Both samples with the same transfer: the plain CDS weight
+proc noise::cds_rms {frequencies densities {period ""}} {
+    sampled_rms $frequencies $densities $densities $period
 }
 
 # Netlist: devices of each subcircuit as {name model nets}
@@ -263,8 +280,27 @@ proc noise::device_totals {names} {
     return $totals
 }
 
+# One spectrum: its frequencies, total and device totals
+proc noise::spectrum {raw_path} {
+    set plot [raw::open_file $raw_path]
+    set names [dict get $plot names]
+    if {[dict get $plot complex] || [lindex $names 0] ne "frequency"} {
+        fail "$raw_path is not a noise spectrum"
+    }
+    set totals [device_totals $names]
+    if {[llength $totals] == 0} {
+        fail "$raw_path holds no device contributions"
+    }
+    return [list $totals [raw::columns $plot [concat frequency onoise_spectrum $totals]]]
+}
+
+# The units float a few ns before the first CDS sample, so the charge they hold is common to both samples
+# and cancels. The first sample then takes the summing node as the gain-1 loop left it, times the gain-8
+# noise gain, and the second the gain-8 loop at the end of the window. raw_path holds the held charge at
+# gain 8, first_path the first sample's quantity at gain 1 in the same units. The PGA's own devices keep
+# the gain-8 transfer at both samples, since its sampling instants are its reset release and Cc opening.
 # Subcircuits come from the run's netlist first, then from schematics of cells that the run did not supply
-proc noise::figures {raw_path netlist_path {extra_paths {}}} {
+proc noise::figures {raw_path first_path netlist_path {extra_paths {}}} {
     variable blocks
     variable groups
     set subcircuits [dict create]
@@ -287,29 +323,47 @@ proc noise::figures {raw_path netlist_path {extra_paths {}}} {
     set classes [dict create xint [integrator_groups $integrator] xpga [pga_groups $pga]]
     set probes [probes $integrator $pga]
 
-    set plot [raw::open_file $raw_path]
-    set names [dict get $plot names]
-    if {[dict get $plot complex] || [lindex $names 0] ne "frequency"} {
-        fail "$raw_path is not a noise spectrum"
-    }
-    set totals [device_totals $names]
-    if {[llength $totals] == 0} {
-        fail "$raw_path holds no device contributions"
-    }
-    set columns [raw::columns $plot [concat frequency onoise_spectrum $totals]]
+    lassign [spectrum $raw_path] totals columns
+    lassign [spectrum $first_path] first_totals first_columns
     set frequencies [dict get $columns frequency]
+    if {[lsort $first_totals] ne [lsort $totals]} {
+        fail "$first_path and $raw_path hold different devices"
+    }
+    set first_frequencies [dict get $first_columns frequency]
+    if {[llength $first_frequencies] != [llength $frequencies]} {
+        fail "$first_path and $raw_path have different frequencies"
+    }
+    foreach f $frequencies g $first_frequencies {
+        if {abs($f - $g) > 1e-6 * $f} {
+            fail "$first_path and $raw_path have different frequencies ($f and $g)"
+        }
+    }
 
-    set figures [dict create qn_fc [cds_rms $frequencies [dict get $columns onoise_spectrum]]]
+    set stationary [cds_rms $frequencies [dict get $columns onoise_spectrum]]
+    set first_total [cds_rms $frequencies [dict get $first_columns onoise_spectrum]]
+    set first_sum 0.0
+    foreach name $first_totals {
+        set rms [cds_rms $frequencies [dict get $first_columns $name]]
+        set first_sum [expr {$first_sum + $rms * $rms}]
+    }
+    if {abs($first_sum - $first_total * $first_total) > 0.01 * $first_total * $first_total} {
+        fail "the devices of $first_path add up to [expr {sqrt($first_sum)}] against a total of $first_total"
+    }
     set power [dict create]
     foreach group $groups {
         dict set power $group 0.0
     }
     set device_rms [dict create]
+    set stationary_sum 0.0
     foreach name $totals {
         set path [split [string range $name [string length onoise_] end] .]
         set instance [lindex $path 1]
         set device [lindex $path 2]
-        set rms [cds_rms $frequencies [dict get $columns $name]]
+        set second [dict get $columns $name]
+        set first [expr {$instance eq "xpga" ? $second : [dict get $first_columns $name]}]
+        set own [cds_rms $frequencies $second]
+        set stationary_sum [expr {$stationary_sum + $own * $own}]
+        set rms [sampled_rms $frequencies $second $first]
         dict set device_rms [list $instance $device] $rms
         if {$instance eq "xbias"} {
             set group bias
@@ -323,15 +377,20 @@ proc noise::figures {raw_path netlist_path {extra_paths {}}} {
         }
         dict set power $group [expr {[dict get $power $group] + $rms * $rms}]
     }
+    if {abs($stationary_sum - $stationary * $stationary) > 0.01 * $stationary * $stationary} {
+        fail "the devices add up to [expr {sqrt($stationary_sum)}] against a total of $stationary"
+    }
     set sum 0.0
     foreach group $groups {
-        set value [dict get $power $group]
-        set sum [expr {$sum + $value}]
-        dict set figures qn_${group}_fc [expr {sqrt($value)}]
+        set sum [expr {$sum + [dict get $power $group]}]
     }
-    set total [dict get $figures qn_fc]
-    if {abs($sum - $total * $total) > 0.01 * $total * $total} {
-        fail "the groups add up to [expr {sqrt($sum)}] against a total of $total"
+    set total [expr {sqrt($sum)}]
+    # A negative share means that the gain-1 state at the first sample holds less noise than the gain-8 one.
+    set share [expr {$sum - $stationary_sum}]
+    set figures [dict create qn_fc $total qn_stationary_fc $stationary \
+        float_share_fc [expr {$share < 0 ? -sqrt(-$share) : sqrt($share)}]]
+    foreach group $groups {
+        dict set figures qn_${group}_fc [expr {sqrt([dict get $power $group])}]
     }
     foreach {probe key} $probes {
         if {![dict exists $device_rms $key]} {
@@ -353,7 +412,8 @@ proc noise::main {arguments} {
     }
     set directory [lindex $arguments 0]
     set extra [lrange $arguments 1 end]
-    measure::report noise {figures [file join $directory noise.raw] [file join $directory cells.spice] $extra}
+    measure::report noise {figures [file join $directory noise.raw] [file join $directory noise_first.raw] \
+        [file join $directory cells.spice] $extra}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -15,7 +15,7 @@ x4, x2 or x1. A SystemVerilog sequencer runs the frame. `doc/frame.png`, made by
        |        ^ gain 1/8      |                |          ^ gain 1/2/4/8      |
   25 pF PD      |               +-[range comp]   |          |                   +-[flash x3 on rppd ladder]
                 |                      |         |          |                           |
-             [level shifters] <---- [sequencer, DVDD 1.2 V] ----> RANGE[2:0], VALID, OVR
+             [level shifters] <---- [sequencer, DVDD 1.2 V] ----> RANGE[2:0], VALID, OVR, LED
                                      CLK 4 MHz, START, FORCE, FRANGE[2:0]
 ```
 
@@ -119,11 +119,12 @@ Two commands do all the set-up and the work on a fresh machine:
     make demo          # one auto-ranged frame at the typical corner, Q=2.592 pC unless given (make demo Q=0.3)
     make test          # what CI runs: netlists, RTL, layout, the own tests, and signoff run on every configuration
 
-`make demo` prints the range code, the held output and the charge it stands for. It takes about 10 minutes, one
-ngspice thread for about 600 CPU seconds, on the 8-core machine on which the times below were measured. `make test`
-takes about 83 minutes of wall time on the same machine. `make check` runs only the own tests in a few
-seconds: the frame-record figures of `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits
-of known answer, the finger merge of `scripts/merge_fingers.py`, the sequencer's frame order in Icarus, and the
+`make demo` prints the range code, the held output and the charge it stands for. It takes about 11 minutes, one
+ngspice thread for about 640 CPU seconds (the demo frame of commit 4908122 with seven other runs beside it), on the
+8-core machine on which the times below were measured. `make test` takes about 95 minutes of wall time on the
+same machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
+`benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits of known answer, the finger merge of
+`scripts/merge_fingers.py`, the sequencer's frame order, back-to-back frames and LED window in Icarus, and the
 reset test against a planted missing reset. `make extraction` writes the integrator's extraction with the parallel
 fingers of each device merged, the netlist that the whole-channel benches simulate.
 `make plot` draws the demo frame into `doc/frame.png` and installs matplotlib from PyPI when it is missing.
@@ -170,7 +171,7 @@ slow-corner runs at clock edges, so the channel keeps the 14-MOS cell. The whole
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_down |
+| `xschem/` | leaf cells: bias, ladder, integrator, comparator, pga, sh_buffer, level_up, level_down, clock_gate |
 | `spice/kobalt_span_analog.spice` | the level above the leaves, with the level shifters and estimated wiring |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |

@@ -17,23 +17,26 @@ the window has closed. The eight ranges run from gain 1 (up to 12 pC) to gain 64
 | OUT | output | analog | held output, VREF at zero charge, falling by 1.2 V at full scale |
 | CLK | input | DVDD | 4 MHz |
 | RST_N | input | DVDD | asynchronous reset, low active; the frame restarts from reset |
-| START | input | DVDD | starts a frame when seen on a rising CLK edge; ignored while a frame runs |
+| START | input | DVDD | starts a frame when seen on a rising CLK edge; ignored while a frame runs, except on the edge that ends its last cycle, which starts the next frame at once |
 | FORCE, FRANGE[2:0] | input | DVDD | forced range for test, sampled with START |
 | RANGE[2:0] | output | DVDD | range of the held output |
 | VALID | output | DVDD | high while OUT holds a finished frame that may be read |
 | OVR | output | DVDD | a range decision came too late to be acted on |
+| LED | output | DVDD | high in cycles 10 to 95 of each frame, when a pulsed light source may be on |
 
 ## Normal operation
 
 A frame takes 120 cycles of CLK (30 us) from the edge on which START is seen. The window of integration runs from
 cycle 8 to cycle 108 (25.0 us) and is set by the two correlated double samples: the release of the PGA reset and the
 opening of the PGA's input capacitor. The integrator starts each frame with all eight feedback units and floats
-seven of them one cycle after the window opens, which puts it at gain 8; the charge of that first cycle is
-therefore counted at gain 1, which reads 0.9 % low at gain 8 until trim. While it integrates, the range
+seven of them on the edge that opens the window, about 3 ns before the PGA releases its reset, which puts it at
+gain 8 for the whole window. While it integrates, the range
 comparator compares its output with V_RC on every falling CLK edge, and a crossing reconnects the integrator's
 remaining feedback units within two cycles, which puts the integrator at gain 1 with every charge since its reset
 counted once. After the window the flash counts how many of its three thresholds the acquired PGA output has passed,
-the PGA amplifies by 8, 4, 2 or 1 in cycles 110 to 118, and the S/H holds from cycle 119.
+latching once, on the falling edge in cycle 108. The PGA amplifies by 8, 4, 2 or 1 in cycles 110 to 118, and the
+S/H holds from cycle 119. A START seen on the edge that ends cycle 119 starts the next frame at once, so frames
+can follow each other every 120 cycles.
 
 RANGE = {integrator at gain 1, PGA code}. The output stands for the charge
 
@@ -83,24 +86,94 @@ the float step of the drawn integrator (3.1 fC at tt) adds to its reading.
 ## Noise
 
 The input-referred noise at gain 64 is an estimate from .noise through the CDS transfer, since ngspice has no
-periodic noise analysis. The noise bench reads the charge that the PGA units hold when Cc opens at the second CDS
-sample, which is the charge that the amplify phase moves to the output, and sorts the contributions by the nets
-of each device. The figures below come from the noise bench of `signoff/kobalt_span.toml` in the clean-clone CI
-run of commit 286dd67, with the integrator extracted and the PGA and bias cell as schematics.
+periodic noise analysis. The integrator's seven units float a few ns before the first CDS sample, so the charge
+they freeze is common to both samples and cancels. The first sample then takes the summing node as the gain-1
+loop left it, and the second the gain-8 loop at the end of the window. The noise bench therefore runs .noise
+twice: at gain 8 for the charge that the PGA units hold when Cc opens, and at gain 1 for the first sample's
+quantity in the same units. Each device's two densities are combined with the weight
+d1^2 + d2^2 - 2 d1 d2 cos(2 pi f T), T = 25 us, and the contributions are sorted by the nets of each device. The
+first sample takes each floating plate at the integrator output, which reads high above some 50 MHz, where the
+unit switches no longer let the plates follow it. The figures below come from the noise bench of
+`signoff/kobalt_span.toml` (`signoff sim`, one corner a run, branch float), with the integrator extracted and the
+PGA and bias cell as schematics.
 
 | Contribution, fC rms | tt | slow | fast |
 |---|---|---|---|
-| input pair | 0.32 | 0.28 | 0.35 |
-| folding sinks and their resistors | 0.25 | 0.22 | 0.28 |
-| bias cell and the integrator's bias branches | 0.08 | 0.08 | 0.09 |
+| input pair | 0.45 | 0.40 | 0.51 |
+| folding sinks and their resistors | 0.38 | 0.33 | 0.43 |
+| bias cell and the integrator's bias branches | 0.13 | 0.12 | 0.15 |
 | PGA amplifier | 0.07 | 0.06 | 0.08 |
 | switches of the integrator and PGA | 0.03 | 0.02 | 0.03 |
-| tail, cascodes and mirror | 0.10 | 0.09 | 0.11 |
-| total | 0.43 | 0.38 | 0.48 |
+| tail, cascodes and mirror | 0.40 | 0.33 | 0.47 |
+| total | 0.73 | 0.63 | 0.83 |
+| both samples at gain 8, as before the float moved | 0.43 | 0.38 | 0.48 |
+| the float's share (power between the two) | 0.59 | 0.51 | 0.68 |
+| total with the first sample cut at 30 MHz | 0.63 | 0.55 | 0.70 |
 
-The sink resistors alone give 0.15, 0.13 and 0.17 fC of the sinks' share. The contributions add in power, and
-a 1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
+The integrator's own configuration (`signoff/integrator.toml`) reads 0.72, 0.62 and 0.82 fC. The float's
+share is the noise of the gain-1 loop's wider band, taken at the first sample with the gain-8 noise gain; moving
+the float before the first sample moved it from the frozen charge into the first sample rather than removing
+it, so the 0.6 fC stretch is missed at every corner. Between 100 kHz and 10 MHz the combination holds about twice
+the power of the gain-8 estimate. The sink resistors alone give 0.23, 0.20 and 0.26 fC of the sinks' share, and a
+1 pF capacitor on the integrator output sets the noise band at gain 8 (doc/failures.md gives the trade against
 settling after late light).
+
+### Light in the first cycle of the window
+
+The units float on the edge of the first CDS sample, and the PGA delays its release so that it comes 2.9 to
+3.1 ns after the float, so light in cycle 8 is counted in full at gain 8. The cycle8 bench of
+`signoff/kobalt_span.toml` measures, on the integrator and PGA with their level shifters, the weight of 0.162 pC
+delivered in the last 230 ns of cycle 8 against the same charge after the float, and the reading of steady light
+against the window from the PGA's release, referred to a 25 us window (`signoff sim`, one corner a run).
+The figures before the change come from scratch runs of the same deck on the PGA and sequencer of
+commit 4908122, with the units floating at cycle 9.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Weight of light in cycle 8 at gain 8, float at cycle 9 (before) | 0.311 | 0.325 | 0.293 |
+| Weight of light in cycle 8 at gain 8, float before the first sample | 1.0002 | 0.9999 | 1.0000 |
+| Float to PGA release, at the switches' gates | 2.88 ns | 2.92 ns | 3.06 ns |
+| Steady light against light timed by LED, frames at gain 8 | -0.57 % | -0.61 % | -0.53 % |
+| Steady light against light timed by LED, frames that switch to gain 1 | +0.02 % | +0.02 % | +0.02 % |
+| Difference across the 3/4 boundary (before: 1.50, 1.54 and 1.46 %) | 0.60 % | 0.63 % | 0.55 % |
+
+What steady light still loses at gain 8 is the gain-8 loop's lag at the second sample: light that still flows
+then has some 140 ns' worth of its charge on the photodiode, not yet integrated, against much less at the first
+sample, where the loop still has its gain-1 bandwidth. Light timed by LED has ended and settled by then. A trim
+on steady light therefore leaves light timed by LED about 0.6 % high in ranges 0 to 3.
+
+The float, 3 ns before the first sample, also puts an offset of about 1 mV on the PGA units, since the
+integrator has not settled from its edge when the PGA samples (scratch dark runs of the cycle8 deck at tt).
+With the change the auto-ranged frames at tt read 0.162 pC 0.33 % low (0.68 % before) and 2.592 pC 0.27 % low
+(0.06 % high before); trim's offset per range removes the difference.
+
+## Pulsed light and the supply
+
+The LED output is high from the start of cycle 10 to the start of cycle 96 of each frame. A pulsed light source
+must be on only while LED is high, and its light may follow LED by up to 500 ns. Light before the window is not
+counted, and light after cycle 98 comes after the last range decision.
+
+AVDD must be the same at both CDS samples (cycles 8 and 108), since the integrator passes a part of it to the
+output. A step of AVDD between the two samples moves the held charge by the figures below, at gain 64 and referred
+to the input. A droop that has recovered before the second sample cancels. LED falls 3 us before the second
+sample, so the droop of an LED driver that turns its light off up to 500 ns later has 2.5 us to recover.
+A ripple on AVDD is weighted by the CDS transfer |2 sin(pi f T)| with T = 25 us, which reaches 2 from 20 kHz up.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Held charge per volt of AVDD step between the CDS samples | 21.6 fC/V | 20.1 fC/V | 21.1 fC/V |
+| Held charge per volt of AVDD ripple, worst from 10 Hz to 10 MHz | 102 fC/V at 6.3 MHz | 107 fC/V at 5.6 MHz | 100 fC/V at 6.3 MHz |
+
+These come from the AC transfer of the noise bench's circuit with the source on AVDD (`signoff sim
+signoff/kobalt_span.toml supply` at each corner, integrator extracted). The step figure is the transfer between
+300 Hz and 1 kHz, where it is flat. A 10 mV difference between the samples is thus about 0.2 fC, 0.13 % of a
+0.162 pC reading.
+
+One frame of 0.162 pC that follows LED 500 ns late with 30 ns edges, while AVDD is 100 mV lower during the light,
+read range 0 and 0.98 % high untrimmed at tt (`signoff sim signoff/kobalt_span.toml pulsed --corner tt`, the rows
+pulsed_codes and pulsed_error). Its droop ends 2.45 us before the second sample, and a copy of the run without
+the droop read OUT 0.095 mV lower, 0.018 fC at the input, so the droop cancelled. The same frame at slow, outside
+the rows, read range 0 and 0.28 % high.
 
 ## Reading the output
 

@@ -49,6 +49,84 @@ showed them.
   gives 1.87 % and OVR on frame 9, for 0.44 fC of noise at tt and 0.49 fC at the fast corner instead of 0.33 and
   0.36 fC.
 
+- **Light in cycle 8 weighed 0.31 at gain 8, and steady light read 1.48 % low against light timed by LED**
+  (cycle8, tt, the sequencer and PGA before the change below). The units floated at cycle 9, one cycle after the
+  first CDS sample, so charge that arrived between the two stayed on the floating units at gain 1. In the cycle8
+  deck 0.162 pC delivered in the last 230 ns of cycle 8 moved the PGA units' charge by 0.311, 0.325 and 0.293 of
+  what the same charge moved after the float, at tt, slow and fast. Steady light read 370, 379 and 359 ns short
+  of its window at gain 8 and 5.7 to 5.9 ns long in frames that end at gain 1, so over a 25 us window the two
+  kinds of frame were 1.50, 1.54 and 1.46 % apart, where the plan had estimated 0.7 to 0.9 %. These are
+  scratch runs of benches/cycle8.sp with float_cycle = 9 on a copy of the previous commit's PGA and sequencer.
+- **The units now float on the edge of the first CDS sample, and the PGA delays its release** (first attempt,
+  cycle8, tt). The sequencer sets int_float on the edge into cycle 8 with the PGA reset and the unit controls. In
+  the PGA cell an inverter, 32 kohm of rppd, a 0.3 pF MIM and two inverters, sized as the integrator's float
+  driver, delay the reset switch and its dummy, and a header and a footer (4 and 2 um) hold the unit switch
+  drivers' release edges until the delayed release, so the units still move about 3 ns after the reset switch
+  opens. Ten MOS were added to the PGA, none to the drawn integrator. With 32 kohm the release came only 0.49 ns
+  after the float (8.82 against 8.33 ns after the bench edge, each where its switch's gate crosses 1.3 V), which
+  left no margin for the shifters. Weight 1.000 (200 CPU s).
+- **The cycle8 deck's first readings were wrong** (cycle8, tt, scratch). It first read the voltage across Cc,
+  which also counts light from before the PGA's release, so frames that end at gain 1 read steady light 200 ns
+  long; it now reads the PGA units' charge, which starts at the release. Its gain-1 runs also ramped FLOAT down
+  over 1 us instead of 1 ns, from a missing point in the source.
+- **Second attempt, 44 kohm** (cycle8 at tt, slow and fast). The release comes 2.88, 2.92 and 3.06 ns after the
+  float (11.21, 11.75 and 11.09 ns after the bench edge), since both delays are an rppd into a MIM through the same
+  kind of inverters and follow each other across the corners. The weight of cycle 8 at gain 8 is 1.0002, 0.99993
+  and 0.99995. Frames that end at gain 1 read steady light 5.8, 6.0 and 5.6 ns long, within 0.03 % of a 25 us
+  window, so the gap's charge, counted -7 times there, is too small to see beside the other terms. Frames that
+  stay at gain 8 still read steady light 144, 153 and 133 ns short (0.57, 0.61 and 0.53 % of a window), and the
+  split across the 3/4 boundary is 0.60, 0.63 and 0.55 % against the 0.2 % aimed at. That part is not the float
+  timing but the gain-8 loop's lag: light still flowing at the second sample has part of its charge on the
+  photodiode not yet integrated, about tau times the current, and the gain-8 loop's tau is several times the
+  gain-1 loop's that the first sample sees. Light timed by LED has settled by then. The earlier note that steady
+  light hides the lag holds only where both samples see the same loop, which at gain 8 they do not. The row
+  cycle8_split stays pending with this reason. A longer gap lets the lag at the first sample grow towards the
+  gain-8 one but multiplies the gap's charge by -7 in switching frames (about 0.03 % a ns of gap), so it does not
+  help; the lag falls only with a faster gain-8 loop. The deck's seven runs of 3.7 us took 200 and 229 CPU s at
+  tt in two runs (`signoff sim` under `/usr/bin/time`), on 252 MOS, 54 of them in the extracted integrator and 84
+  in six level shifters; its iterations were not counted. The channel has 559 MOS now against 549.
+- **Auto-ranged frames with the change** (autorange at tt, `signoff sim --at charge_pc=...`, one frame a run,
+  against the same runs on a copy of commit 4908122). 0.162 pC read OUT 1.1378 V against 1.1409 V, a charge error
+  of 0.33 % low against 0.68 % low (729 CPU s, 77,438 iterations). 2.592 pC, which switches to gain 1, read OUT
+  1.1373 V against 1.1345 V, 0.27 % low against 0.06 % high (663 CPU s, 78,474 iterations). No range code
+  changed. Of the 0.33 % that the switching frame moved, the float's 3 ns lead explains about 0.08 % (charge in
+  the gap counted -7 times) and the release 9 ns later than before, which shortens the window, about 0.04 %; the
+  rest, about 0.2 % or 1.8 mV at OUT, is an offset that the float brings into the first sample. In scratch dark
+  runs of the cycle8 deck at tt the PGA units held -2.617 mV with the previous PGA and no float, -2.549 mV with
+  the new PGA and no float, -2.565 mV with the float at cycle 9 and -1.544 mV with the float 3 ns before the
+  release. So the PGA's own change moves its offset by 0.07 mV, while the float, 3 ns before the first sample,
+  moves it by 1.0 mV; the integrator has had no time to settle from the float's edge when the PGA samples, so
+  the switch charge does not cancel as the plan expected. A faster release inverter (8 um) and driving the
+  reset dummy one inverter after the reset switch changed it by 0.001 and 0.2 mV. It is the same in every frame
+  of a range, so trim's offset removes it; it was not traced further.
+- **The noise bench took both CDS samples at gain 8** (noise, every corner). With the units floating just before
+  the first sample, the charge they freeze is common to both samples and cancels, but the first sample then takes
+  the summing node as the gain-1 loop left it, with several times the gain-8 loop's bandwidth, times the gain-8
+  noise gain. The bench now runs .noise twice, at gain 8 for the held charge at the second sample and at gain 1
+  for the first sample's quantity, and benches/measure/noise.tcl combines each device's two densities with the
+  weight d1^2 + d2^2 - 2 d1 d2 cos(2 pi f T); the PGA's devices keep their gain-8 density at both samples. It
+  prints the combined qn_fc, the old stationary estimate as qn_stationary_fc, and float_share_fc, the power
+  between them. At tt the noise rose from 0.429 to 0.732 fC (kobalt_span) and from 0.421 to 0.722 fC (integrator
+  configuration), a float share of 0.59 fC against the 0.35 fC aimed at; at slow 0.63 and 0.62 fC (share
+  0.51), at fast 0.83 and 0.82 fC (share 0.68).
+  The first-sample quantity takes each floating plate at OUT, 8 v(out) - 7 v(in). Above some 50 MHz the unit
+  switches' resistance keeps the plates from following OUT, so it reads high there: at tt 0.14 of the 0.54 fC^2
+  lie above 30 MHz, and without them the noise would be 0.63 fC and the share 0.48 fC. Between 100 kHz and
+  10 MHz alone the combination holds 0.33 fC^2 against 0.15 fC^2 at gain 8, so a float just before the first
+  sample does not remove the float's share, as the plan expected; it moves it from the frozen charge into the
+  first sample.
+- **The first-sample quantity first read 10.5 fC** (noise, tt, scratch). The 1e9 H inductors that hold the
+  operating point resonated at a few Hz with the feedback units, differently at either gain, and the two
+  samples' combination does not cancel what differs below 10 Hz. They are 1e13 H now (resonance below 0.1 Hz);
+  the stationary estimate did not move (0.42937 fC at tt both ways).
+- **Taking the first sample as the summing node times a gain measured at the hold node read 0.46 fC at tt**
+  (noise, scratch, the same runs). On the extracted integrator a signal at the hold node gives v(out)/v(in) = 10.75
+  at gain 8 and 2.89 at gain 1, against 17.66 and 3.09 on the schematic, while the OTA's own noise sees about
+  the schematic's noise gain (the stationary estimates agree within 3 %). Scaled that way the first sample's
+  density was 0.65 of the held charge's at low frequency, where the two must agree, so that reading was too low
+  and was dropped. Why the hold node reaches OUT so differently on the extraction is not known (scratch AC
+  runs of the noise deck with Cpd at 25 and 50 pF and either integrator netlist).
+
 ## Integrator layout
 
 - **First DRC, 260 errors** (`signoff run signoff/integrator.toml --only drc`). The M2 to M4 via landing pads were
@@ -309,14 +387,141 @@ showed them.
   that and the merged extraction in the benches, `signoff sim` of autorange at tt and 0.162 pC ran all five samples
   through their frames (69.15 to 69.44 % FS, 3.56 to 3.96 % error, 57 CPU minutes for the six runs).
 
+## Flash clock, pulsed light and supply rejection
+
+- **The flash comparators latched on every falling edge.** Their kickback moved the PGA output by 2.05 mV at each
+  falling edge of amplify and left OUT 1.2 mV low (signoff demo at 2.592 pC, tt). They now latch once a frame, on a
+  clock that an 8-MOS gate (xschem/clock_gate.sch) makes from the shifted clock and the inverted Cc and
+  integrator-reset controls. The same demo, old and new side by side on one machine:
+
+  | Circuit | OUT | Range | MOS | Newton iterations | Time points | CPU s |
+  |---|---|---|---|---|---|---|
+  | flash on every falling edge | 1.134457 V | 5 | 549 | 78,168 | 22,157 | 522.1 |
+  | flash gated to cycle 108 | 1.135671 V | 5 | 557 | 78,346 | 22,317 | 523.4 |
+
+  OUT rose by 1.21 mV (0.10 % FS), and the kick in amplify fell to 0.01 mV. In the demo's waveforms at tt, slow and
+  fast (flash_clock_waves.txt) the gated clock rises once in the run, in cycle 108. At the edge that starts cycle
+  108 the shifted clock falls through AVDD/2 1.38 ns (tt), 1.87 ns (slow) and 1.31 ns (fast) before the inverted Cc
+  control rises, and the gated clock stays under 1 mV. About 1 ns of that lead is the bench's, whose sequencer
+  clock follows the CLK pin by 1 ns, and the rest is the shifter's, whose OUT_B rises later than it falls. At the edge that starts cycle 109 the clock and the inverted reset control both
+  fall, and the gated clock falls once. The flash outputs change 4 ns after the falling edge in cycle 108, 121 ns
+  before the sequencer samples them, and at slow two of them changed from the state they held before. The frame got no cheaper: the range
+  comparator still latches on every falling edge of the shifted clock, and that clock's shifter sets most of the
+  points at each edge.
+- **A lossless line for the LED's 500 ns stopped the pulsed frame in the power-up** (pulsed, tt). ngspice stopped
+  with "timestep too small" at 71.6 ns, while the supplies ramped and LED was still low, after 81 time points. A copy
+  of the run with the line replaced by a resistor got past 1 us. The bench now delays the LED pin as logic, through a
+  bridge and a 499 ns buffer, and brings it back through bridges with 30 ns and 100 ns edges. That frame ran
+  through: range 0, 0.98 % high, 557 MOS, 77,152 Newton iterations, 22,148 time points and 723 CPU s with other
+  runs on the machine.
+- **The first low band of the supply measurement was too wide** (supply, tt and slow). From 300 Hz to 3 kHz the
+  transfer's imaginary part reached 1.05 % of its real part at 2.8 kHz at tt and 1.09 % at slow, from the
+  integrator's finite bandwidth, and the measurement refused it as not flat. The band is now 300 Hz to 1 kHz, where
+  the imaginary part stays under 0.5 % and the real part within 0.03 % at the three corners.
+
+## Level shifters and clock path
+
+The frame's cost was cut through its device count and the points at each clock edge. All figures of this
+section come from the demo frame at 2.592 pC and tt. Copies of the demo deck cut at 6.5 us hold the power-up and
+the first ten cycles of the frame, 40 clock edges. The current circuit gave 14,120 Newton iterations and 3,878
+points there with 549 MOS, and one with an ideal clock shifter (a B source behind 500 ohm) gave 11,673 and 3,396
+with 535 MOS. The CPU times of these copies moved by up to 30 % with the other runs on the machine, so they
+are compared by iterations and devices, and only the whole frames by CPU time.
+
+- **The 8-MOS level_up on the clock still costs points.** In the cut copy it gave 12,888 iterations against
+  14,120, but with the 8-MOS cell on all fifteen shifters and the comparator change below, a copy of the same
+  deck at the slow corner and 9.6 pC, cut at 11 us, took 43,920 iterations against 23,603 for the current
+  circuit (7.2 a point against 3.6). The channel therefore keeps level_up off the clock.
+- **Each buffer stage on the clock shifter adds points.** With the 8-MOS cell on the fourteen controls, the
+  comparator's bias units drawn with m (MB1 with m=5, MT1 with m=3, 31 MOS a comparator) and the 14-MOS cell on
+  the clock, the cut copy took 13,781 iterations and 3,832 points with 441 MOS. A clock cell of the 8-MOS kind
+  with a 3 and 1.5 um OUT_B inverter took 12,048 and 3,666 (435 MOS), and one whose latch node drives the
+  comparator clocks without a buffer took 11,022 and 3,301 (20 and 3 um latch devices) or 11,449 and 3,498
+  (50 and 4 um, as in level_up, so that the NMOS wins at every corner). Wider input inverters (6 and 3 um) or a
+  stronger X latch side (8 and 0.6 um) each added 2 to 3 %.
+- **Attempt 1: 8-MOS level_up on the controls, a 6-MOS clock shifter, comparator bias units with m.** 433 MOS,
+  61,974 iterations and 19,960 points against 549, 78,168 and 22,157. The frame took 428.6 CPU s against 651.6 s
+  for the current circuit, side by side (user plus system time of `signoff sim`), 65.8 %. OUT read 1.13207 V
+  against 1.13446 V, 2.39 mV lower, the shift that the 8-MOS cell gave before, range 5 in both.
+- **Attempt 2: the clock shifter's input inverter removed.** The X side of the clock latch is pulled down by an
+  NMOS with its gate on DVDD and its source on IN, so that X falls with the clock edge itself. IN then sinks the
+  charge of X, about 15 fF, and the CLK pin carries the 50 um gate of the OUT_B side. 431 MOS, 60,389 iterations
+  and 19,528 points. The frame took 386.1 CPU s against 638.3 s, side by side, 60.5 %. OUT read 1.13215 V, 2.31 mV
+  below the current circuit's 1.13446 V, range 5. The copy cut at 11 us at the slow corner took 19,824
+  iterations against 23,603.
+- **A level_up with its strong side driven from IN did not switch back.** The same trick on the OUT side of the
+  8-MOS cell (6 MOS) would have saved 28 MOS, but there the NMOS must win against the fully-on 4 um PMOS. Its
+  current flowed into IN through the sequencer's 1 kohm, held IN at 0.34 V, and OUT stayed at 2.8 V after the
+  control fell. The frame read OUT 2.046 V (copy of the demo deck, 62,176 iterations, 403 MOS). With the latch
+  node on OUT_B instead, OUT_B would lead OUT on every edge, the order that moved OUT by 8 mV before. Not used.
+- **Attempt 3: the comparator's outputs taken from its SR latch nodes.** Only OUT_B leaves the channel's
+  comparators, through a level_down, and the two output inverters only buffered the latch. Without them a
+  comparator has 27 MOS, and the comparator bench read no wrong decision at tt, slow and fast, with delays of
+  0.83, 1.01 and 0.79 ns against 0.77, 0.93 and 0.74 ns with the inverters in attempt 2. 415 MOS, 60,207 iterations and
+  19,448 points. The frame took 364.1 CPU s against 622.8 s for the current circuit, side by side, 58.5 %, and
+  OUT read 1.13208 V, 2.38 mV below the current circuit's 1.13446 V, range 5. This is the channel's circuit.
+  With it, `signoff sim` of autorange ran through at slow and 9.6 pC (range 7, 74.30 % FS, 60,855 iterations),
+  at fast and 0.162 pC (range 0, 65.62 % FS, 58,992 iterations) and in mismatch samples 1 to 4 at tt and
+  2.592 pC (range 5, 72.22 to 72.25 % FS, sample 4 past the supply ramp), and float_step of the integrator
+  configuration read 3.09, 1.69 and 3.52 fC at tt, slow and fast against 3.09, 1.69 and 3.52 fC before.
+  Half of the frame, the goal, is not reached. In one printed cycle of a cut copy, about 30 points remain at
+  each clock edge, from the bench's 1 ns clock ramp, the comparators' precharge and decision and the step
+  growing back to 5 ns, and about 25 points of 5 ns between the edges.
+
+- **The 8-MOS level_up on the controls stopped a slow-corner frame again.** With the flash clock gate and the
+  float before the first CDS sample merged in, autorange at slow and 5.184 pC stopped with "timestep too small"
+  at 21.376 us, 1.4 ns after a falling clock edge, with trouble at the bias cell's node po1, the failure that the
+  8-MOS cell gave before. swing at slow ran through (0.0096 %, 170,150 iterations). The demo frame of that
+  circuit (433 MOS) took 408.3 CPU s against 640.6 s for the circuit of commit 4908122, side by side, 63.7 %.
+  The controls went back to the 14-MOS level_up, and the clock keeps level_up_clock and the comparators their
+  27 MOS. With that, autorange at slow ran through at 9.6 and 5.184 pC (437 and 439 CPU s) and the demo frame took
+  433.8 CPU s, in a batch with five other runs, not side by side with the old circuit.
+- **The 14-MOS controls stopped a slow-corner frame as well.** The same circuit with the controls back on the
+  14-MOS level_up stopped autorange at slow and 2.592 pC with "timestep too small" at 9.876 us, again 1.4 ns
+  after a falling clock edge and again at the bias cell's node PO1, while 0.162, 5.184 and 9.6 pC ran through. So
+  the control shifters were not the cause. PO1 to PO4, the nodes between each bias output mirror and its cascode,
+  had no wiring capacitance in the schematic, only the devices' own. Copies of the run at slow with 2.592 and
+  5.184 pC ran through with each of: the former comparator (with its output inverters), the flash comparators on
+  the ungated clock, and a 5 fF wire-load estimate on PO1 to PO4 (569 and 571 CPU s, with ten runs on eight
+  cores). A clean-clone CI run with the estimates on PO1 to PO4 then stopped swing at slow in its second frame, at
+  43.126 us, once more 1.4 ns after a falling clock edge ("cause unrecorded"), while the other runs that had ended
+  by then ran through. So each change only moved the stop from one frame to another. Every stop of the cheaper
+  circuits came at the comparators' clock edge at the slow corner (1.4 ns after CLK falls with level_up_clock,
+  whose delay there is 1.47 ns, and 2.8 ns with the 14-MOS clock shifter before), and the cause was not found in
+  the time we had. The channel went back to the shifters, clock shifter and comparators of commit 4908122, with
+  which the clean-clone CI run of commit 286dd67 ran through every frame, and the frame's cost stays open
+  (`signoff/pending`, ci_time).
+- **frames8 frame 7 stopped at tt with the former shifters and comparators.** The clean-clone CI run of commit
+  5aaf5dc (the float before the first CDS sample, the gated flash clock, the LED output and the shifters and
+  comparators of commit 4908122) stopped frames8 frame 7 at tt with "timestep too small" at 14.250 us, 0.4 ns
+  after a rising clock edge ("cause unrecorded"). Every other run of that CI ran through, swing at slow among
+  them, and crossings and the integrator passed. The run took 95 minutes and 40,760 CPU s (user plus system).
+  So the stops at clock edges are not the cheaper cells' alone; any change to the channel moves them from one
+  frame to another, and the channel cannot land until the whole-circuit frames run through robustly.
+
 ## Whole-channel frames at clock edges
 
-- **Frames stop at clock edges once the channel changes.** A channel with the integrator units floating just
-  before the first CDS sample, the flash clock gated to cycle 108, an LED output and back-to-back STARTs (commit
-  5aaf5dc) stopped frames8 frame 7 at tt with "timestep too small" 0.4 ns after a rising clock edge in its
-  clean-clone CI run (95 minutes, 40,760 CPU s), while every other run ran through. Cheaper level shifters and
-  comparators (demo frame 58.5 % of the former cost, side by side) stopped autorange at slow and 2.592 or
-  5.184 pC, or swing's second frame at slow, 1.4 ns after a falling clock edge, and a 5 fF wire-load estimate on
-  the bias cascode nodes only moved the stop to another frame. The cause was not found. The tree stays at the
-  circuit of commit 4908122, whose frames ran through in CI, and those changes, with their notes and figures,
-  are kept in the history up to commit 5ccbb9b until the frames run through robustly.
+- **A stopped frame leaves NaN behind after one failed Newton attempt.** frames8 frame 7 at tt (commit 5ccbb9b)
+  stops at the same point on every run: the last point is accepted at 14.2504158 us, 0.42 ns into a rising clock
+  edge, with CLK at 0.497 V where the clock's level shifter flips. The next step, 0.554 ns, fails, and every retry
+  at an eighth of the step fails too, down to 5e-20 s ("cause unrecorded"). We followed the steps through
+  ngspice's shared library with its synchronisation callback: the cuts are exact factors of 8, so each retry is a
+  Newton failure, not a truncation-error rejection. A `show` of the circuit at the first retry gave NaN currents in
+  every capacitor connected to the channel and finite ones only in the floating integrator units. ngspice starts
+  each retry from the last iterate, and the kit's compact models (PSP and the rppd model, loaded through OSDI)
+  have no limiting and no predictor of their own, so once a failed attempt has left NaN in the solution, no
+  smaller step recovers. Options changed in the run after the first failure (itl4 up to 500, reltol 1e-2, vntol
+  1e-4, abstol 1e-6, the XSPICE input limit) left the stop unchanged; a check with itl4 at 2 showed that such
+  changes do not reach a running transient, so these runs tell nothing either way. What puts the NaN into the
+  first failed attempt was not found.
+- **Runs that changed the setting from the start** (same deck, 14.26 us): method=trap, maxord=1 (887 CPU s against
+  about 290 s) and reltol 1e-4 (625 CPU s) ran past the stop, and so did the XSPICE input limit set out of reach
+  (convstep and convabsstep at 1000), whose trajectory departs from the plain run's at the reset release at 1.5 us,
+  where the limit was in use. itl4 at 30 or 100 and newtrunc ran the plain trajectory to the same stop. Since every
+  change moves every later step, a run that passes only shows that the stop moved.
+- **The input limit out of reach did not save the cheaper cells.** With the same setting, the circuit of commit
+  c781b89 (8-MOS level_up on the controls, level_up_clock, 27-MOS comparators) stopped autorange at slow and
+  5.184 pC at 21.3764 us as before, now with trouble at node VREF. The channel therefore keeps the shifters and
+  comparators of commit 4908122. With the setting in benches/channel.inc, `signoff sim` of the channel with the
+  float before the first CDS sample and the gated flash clock ran through frames8 frames 3 and 7 at tt, autorange
+  at slow (2.592 and 9.6 pC) and at fast (0.162 pC), and pulsed at tt.
