@@ -51,8 +51,8 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice script
 layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-# Own tests: frame-record figures, the deck measurements, the finger merge, the sequencer's frame
-# order, and the reset test against a planted bug
+# Own tests: frame-record figures, the deck measurements, the finger merge, the results table, the
+# sequencer's frame order, and the reset test against a planted bug
 check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
@@ -60,6 +60,7 @@ check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/loop.test
 	tclsh tests/wave.test
 	python3 tests/merge_fingers_test.py
+	python3 tests/results_table_test.py
 	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/sequencer.log
 	rm -rf build/tests/no_reset && mkdir -p build/tests/no_reset/rtl

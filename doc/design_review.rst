@@ -293,3 +293,11 @@ findings of both, with the fixes that were built and what is still open.
      - special case
      - LED ends at the start of cycle 96, and the datasheet allows 500 ns from LED to light.
      - pulsed bench, whose light follows LED 500 ns late
+   * - 31
+     - A whole-circuit frame stops with "timestep too small" at a clock edge: one failed Newton attempt at a
+       latch's flip leaves NaN in the solution, and ngspice starts every retry from it.
+     - blocks landings, since any change of the channel moves the stop to another frame
+     - The bridges' input limit is set out of reach, which moved the stop of frames8 frame 7 at tt; what puts the
+       NaN into the failed attempt was not found, and the cheaper shifters and comparators still stop a slow frame.
+     - every whole-circuit run of the clean-clone CI run of commit adeb575 ran through; doc/failures.md, section
+       Whole-channel frames at clock edges

@@ -58,30 +58,41 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 
 ## Performance
 
-Figures from the clean-clone CI run of commit 286dd67 (`signoff run signoff/kobalt_span.toml`). The whole-channel
+Figures from the clean-clone CI run of commit adeb575 (`signoff run signoff/kobalt_span.toml`). The whole-channel
 benches simulate the integrator's merged extraction and every other cell as a schematic. The corners are tt (3.3 V,
 25 C), slow (ss, 2.7 V, -40 C, smallest MIM) and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the
 worst of the four charges. Supply power is judged at tt only.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Input-referred noise at gain 64, integrator extracted (estimate) | 0.43 fC | 0.38 fC | 0.48 fC | 1.0 fC (0.6 fC stretch) |
-| Gain at 12 pC against 3 pC, forced range 7 | 0.102 % | 0.076 % | 0.081 % | 0.5 % |
-| PGA settling 2 us after the amplify edge, gain 8 | 0.0014 % | 0.0016 % | 0.0119 % | 0.02 % |
-| Untrimmed charge error, auto-ranged, four charges | 0.68 % | 1.43 % | 0.34 % | 5 % |
-| Lowest output below gain 64 | 66.9 % FS | 74.3 % FS | 60.8 % FS | at least 40 % FS |
-| Highest output | 72.1 % FS | 80.2 % FS | 65.5 % FS | at most 100 % FS |
-| Supply power (AVDD, DVDD and VREF) | 1.56 mW |  |  | 2.1 mW at tt |
+| Input-referred noise at gain 64, integrator extracted (estimate) | 0.73 fC | 0.63 fC | 0.83 fC | 1.0 fC (0.6 fC stretch) |
+| Gain at 12 pC against 3 pC, forced range 7 | 0.095 % | 0.045 % | 0.096 % | 0.5 % |
+| PGA settling 2 us after the amplify edge, gain 8 | 0.0014 % | 0.0017 % | 0.0119 % | 0.02 % |
+| Untrimmed charge error, auto-ranged, four charges | 0.44 % | 1.26 % | 0.58 % | 5 % |
+| Lowest output below gain 64 | 66.8 % FS | 74.2 % FS | 60.7 % FS | at least 40 % FS |
+| Highest output | 71.9 % FS | 80.0 % FS | 65.5 % FS | at most 100 % FS |
+| Supply power (AVDD, DVDD and VREF) | 1.55 mW |  |  | 2.1 mW at tt |
 | Phase margin, integrator | 72.1 deg | 72.1 deg | 71.5 deg | 60 deg |
 | Phase margin, PGA | 80.1 deg | 79.4 deg | 80.1 deg | 60 deg |
 | Phase margin, S/H | 84.3 deg | 84.0 deg | 84.5 deg | 60 deg |
 | Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
 
 The PGA carries a 2 pF output capacitor, since the S/H input resistor hides the S/H's own load from it. Over the
-ten frames of frames8 at tt the untrimmed error is 0.05 to 2.39 %, the largest for the late pulse of frame 9. In
-the five fixed-seed mismatch samples at tt the outputs stay between 66.8 and 72.1 % FS with no range-code error.
-A frame that stays at integrator gain 8 counts the charge of cycle 8 at gain 1 and reads 0.9 % low for that, while
-the float step of the drawn integrator (3.1 fC at tt) adds to its reading.
+ten frames of frames8 at tt the untrimmed error is 0.11 to 2.44 %, the largest for the late pulse of frame 9. In
+the five fixed-seed mismatch samples at tt the outputs stay between 66.7 and 72.0 % FS with no range-code error.
+The pulsed frame at tt, 0.162 pC following LED 500 ns late with AVDD drooping 100 mV, reads range 0 with an
+untrimmed error of 0.39 %.
+
+### Dark offset
+
+When the seven units float, their switches' control edges put a fixed charge on the summing node: 3.09, 1.69 and
+3.52 fC referred to the input at tt, slow and fast on the drawn integrator (row integrator_float_step of
+`signoff/integrator.toml`, same CI run). With the units floating before the first CDS sample most of it is in
+both samples and cancels, and what is left is the offset of about 1 mV that the PGA units take while the
+integrator settles from the edge (section Light in the first cycle of the window). The dark offset of a range is
+therefore not the float step itself, and it was not measured at each corner as a dark frame of its own. Trim's
+offset per range removes whatever is left, so a system that trims each range on two charges sees no dark offset
+beyond the noise.
 
 ## Noise
 

@@ -525,3 +525,7 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   comparators of commit 4908122. With the setting in benches/channel.inc, `signoff sim` of the channel with the
   float before the first CDS sample and the gated flash clock ran through frames8 frames 3 and 7 at tt, autorange
   at slow (2.592 and 9.6 pC) and at fast (0.162 pC), and pulsed at tt.
+- **The clean-clone CI run of commit adeb575 ran every frame through.** With the setting in the harness, all 48
+  whole-circuit runs (autorange at three corners and in five mismatch samples, frames8, swing, overrange and pulsed)
+  ran through, in 96 minutes and 700.6 CPU minutes. That shows that these decks run, not that the stop is gone: a
+  later change of the channel moves every step again.
