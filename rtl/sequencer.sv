@@ -80,20 +80,12 @@ module sequencer #(
       cycle <= '0;
       forced <= 1'b0;
       forced_range <= '0;
-    end else if (!running) begin
-      if (start) begin
-        running <= 1'b1;
-        cycle <= '0;
-        forced <= force_range;
-        forced_range <= frange;
-      end
-    end else if (cycle == 7'(HOLD)) begin
+    end else if (!running || cycle == 7'(HOLD)) begin
+      running <= start;
       if (start) begin
         cycle <= '0;
         forced <= force_range;
         forced_range <= frange;
-      end else begin
-        running <= 1'b0;
       end
     end else begin
       cycle <= cycle + 7'd1;
