@@ -124,9 +124,10 @@ Two commands do all the set-up and the work on a fresh machine:
     make test          # what CI runs: netlists, RTL, layout, the own tests, and signoff run on every configuration
 
 `make demo` prints the range code, the held output and the charge it stands for. It runs one ngspice thread for
-one whole-circuit frame, which took 665 to 763 CPU seconds in the autorange runs of the CI run below, with seven
-other runs beside each; the demo itself was not timed on this circuit. `make test` took 96 minutes of wall time on
-the same 8-core machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
+one whole-circuit frame: 468 CPU seconds (user plus system, `/usr/bin/time` around `signoff sim` of the demo
+bench at tt on commit d776d37, alone on the 8-core machine), which read range 5 and 2.581 pC for 2.592 pC. The
+same frame took 665 to 763 CPU seconds in the autorange runs of the CI run below, with seven other runs beside
+each. `make test` took 96 minutes of wall time on the same machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
 `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits of known answer, the finger merge of
 `scripts/merge_fingers.py`, the margin column of `scripts/results_table.py`, the sequencer's frame order,
 back-to-back frames and LED window in Icarus, and the reset test against a planted missing reset. `make extraction` writes the integrator's extraction with the parallel
@@ -161,6 +162,8 @@ then runs its frames of 30.5 us.
 | comparator, startup, shifters | comparator decisions; bias ramp; shifter edges | 3 each | 22 to 25 s; 2 to 3 s; 1 to 2 s |
 | integrator configuration | DRC, LVS, extraction, gain, float_step, noise and the open-unit fault | | 838 s of wall time in all, 688 s of it for the benches on two cores |
 | crossings configuration | startup, shifters, noise, settle and comparator at four crossed corners | 20 | 544 s of wall time on two cores |
+| supply (outside CI, no row uses it) | AC transfer from AVDD to the held charge, three corners | 3 | 24 s for the three, `/usr/bin/time` around `signoff sim` on commit d776d37 |
+| demo (outside CI) | one frame of 2.592 pC, tt | 1 | 468 s, `/usr/bin/time` around `signoff sim` on commit d776d37, alone on the machine |
 
 The whole `make test` used 42,037 CPU seconds (700.6 CPU minutes, 41,870 s user and 167 s system) in 96 minutes
 of wall time, against the plan of about 470 CPU minutes and 75 minutes. The ngspice processes that were read add
