@@ -61,6 +61,7 @@ check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/wave.test
 	python3 tests/merge_fingers_test.py
 	python3 tests/results_table_test.py
+	python3 tests/trim_test.py
 	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/sequencer.log
 	rm -rf build/tests/no_reset && mkdir -p build/tests/no_reset/rtl
