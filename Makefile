@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 Q_FIRST ?= 0.162
 
-.PHONY: all netlists rtl layout layout-plot extraction check reset-bench demo first-frame plot test clean
+.PHONY: all netlists rtl layout layout-plot extraction check reset-bench demo first-frame plot transfer test clean
 
 all: netlists rtl
 
@@ -51,14 +51,17 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice script
 layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-# Own tests: frame-record figures, the deck measurements, the finger merge, the results table, the
-# sequencer's frame order, and the reset test against a planted bug
+# Own tests: frame-record figures, the deck measurements, the model's agreement, the command benches' decks and
+# model frames, the finger merge, the results table, the trim procedure, the sequencer's frame order, and the
+# reset test against a planted bug
 check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
 	tclsh tests/supply.test
 	tclsh tests/loop.test
 	tclsh tests/wave.test
+	tclsh tests/agree.test
+	tclsh tests/benches.test
 	python3 tests/merge_fingers_test.py
 	python3 tests/results_table_test.py
 	python3 tests/trim_test.py
@@ -94,6 +97,15 @@ plot: demo
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_frame.py build/signoff/kobalt_span.sim.demo/spec/demo/tt_q_$(Q)/frame_waves.txt \
 		doc/frame.png "One auto-ranged frame of $(Q) pC at tt, integrator extracted, make plot"
+
+# Transfer of the model with each corner's trim at tt, slow and fast into doc/transfer.png; outside CI
+transfer: netlists extraction model
+	for corner in tt slow fast; do \
+		signoff sim signoff/kobalt_span.toml transfer --corner $$corner --out build/transfer/$$corner || exit 1; \
+	done
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/plot_transfer.py build/transfer doc/transfer.png \
+		"Model transfer with the trim of each corner's process, make transfer"
 
 # What CI runs
 # The short configurations run on two cores each beside the whole-channel one, whose last frames

@@ -1,0 +1,2 @@
+Test deck
+r1 a 0 1k

@@ -1,0 +1,2 @@
+* Part of the test deck
+r1 a 0 1k

@@ -1,0 +1,3 @@
+Test deck
+r1 a 0 $ROOT/x
+.end
