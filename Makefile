@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 Q_FIRST ?= 0.162
 
-.PHONY: all netlists rtl layout layout-plot extraction check reset-bench demo first-frame plot test clean
+.PHONY: all netlists rtl model layout layout-plot extraction check reset-bench demo first-frame plot test clean
 
 all: netlists rtl
 
@@ -28,6 +28,15 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Real-number model of the channel with the sequencer RTL, in Verilator
+MODEL_SOURCES := model/kobalt_span_params.sv rtl/sequencer.sv model/kobalt_span_model.sv model/model_bench.sv
+model: build/model/kobalt_span_model
+
+build/model/kobalt_span_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -j 2 --timescale 1ns/1ps --top-module model_bench -Mdir build/model/obj -o ../kobalt_span_model \
+		$(MODEL_SOURCES) >build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # Integrator layout from its KLayout script; PCells come from the kit's SG13_dev library
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
