@@ -37,12 +37,21 @@ proc model::log_spaced {low high count} {
     return $charges
 }
 
-# Runs scripts/characterise.tcl into DIRECTORY; its output goes to DIRECTORY/characterise.log
+# A program's own message in LOG, or else its last line, for a failure
+proc model::message {log prefix} {
+    set handle [open $log r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set index [lsearch -glob $lines "$prefix:*"]
+    return "[lindex $lines [expr {$index < 0 ? "end" : $index}]] (see $log)"
+}
+
+# Runs scripts/characterise.tcl into DIRECTORY; what it prints goes to DIRECTORY/output.log
 proc model::characterise {directory args} {
     file mkdir $directory
-    set log [file join $directory characterise.log]
-    if {[catch {exec tclsh scripts/characterise.tcl $directory {*}$args >& $log} message]} {
-        fail "characterisation into $directory failed ($message); see $log"
+    set log [file join $directory output.log]
+    if {[catch {exec tclsh scripts/characterise.tcl $directory {*}$args >& $log}]} {
+        fail "characterisation into $directory failed: [message $log characterise]"
     }
     set params [file join $directory model.params]
     if {![file readable $params]} {
@@ -78,8 +87,8 @@ proc model::run {directory name params frames} {
     set log [file join $directory $name.model.log]
     write_frames $frames_path $frames
     file delete $records_path
-    if {[catch {exec $program +params=$params +frames=$frames_path +records=$records_path >& $log} message]} {
-        fail "the model failed on $frames_path ($message); see $log"
+    if {[catch {exec $program +params=$params +frames=$frames_path +records=$records_path >& $log}]} {
+        fail "the model failed on $frames_path: [message $log kobalt_span_model]"
     }
     return [read_records $records_path $frames]
 }
