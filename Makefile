@@ -60,14 +60,15 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice script
 layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-# Own tests: frame-record figures, the deck measurements, the finger merge, the results table, the
-# sequencer's frame order, and the reset test against a planted bug
-check: netlists build/tests/sequencer_tb.vvp
+# Own tests: frame-record figures, the deck measurements, the finger merge, the results table, the model's
+# readers, known answers and fits, the sequencer's frame order, and the reset test against a planted bug
+check: netlists model build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
 	tclsh tests/supply.test
 	tclsh tests/loop.test
 	tclsh tests/wave.test
+	tclsh tests/model.test
 	python3 tests/merge_fingers_test.py
 	python3 tests/results_table_test.py
 	vvp -n build/tests/sequencer_tb.vvp | tee build/tests/sequencer.log
