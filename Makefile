@@ -61,9 +61,9 @@ layout-plot: build/gds/integrator.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
 # Own tests: frame-record figures, the deck measurements, the model's agreement, the command benches' decks and
-# model frames, the finger merge, the results table, the trim procedure, the sequencer's frame order, and the
-# reset test against a planted bug
-check: netlists build/tests/sequencer_tb.vvp
+# model frames, the finger merge, the results table, the trim procedure, the model's readers, known answers and
+# fits, the sequencer's frame order, and the reset test against a planted bug
+check: netlists model build/tests/sequencer_tb.vvp
 	tclsh tests/frames.test
 	tclsh tests/noise.test
 	tclsh tests/supply.test
@@ -71,6 +71,7 @@ check: netlists build/tests/sequencer_tb.vvp
 	tclsh tests/wave.test
 	tclsh tests/agree.test
 	tclsh tests/benches.test
+	tclsh tests/model.test
 	python3 tests/merge_fingers_test.py
 	python3 tests/results_table_test.py
 	python3 tests/trim_test.py
