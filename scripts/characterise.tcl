@@ -125,7 +125,9 @@ proc deck_text {code} {
     set tstop [expr {$tpower + $count * $tframe}]
     set text "* Channel blocks for the model at PGA code $code, written by scripts/characterise.tcl\n"
     append text ".include [file join $outdir header.spice]\n.include $env(SIGNOFF_NETLIST)\n"
-    append text ".param code = $code\n.param float_on = $float_on\n.param reconnect = $reconnect\n"
+    set kept [dict get {0 {1 0 0 0} 1 {1 1 0 0} 2 {0 0 0 1} 3 {1 1 1 1}} $code]
+    foreach unit {0 1 2 3} { append text ".param kept$unit = [lindex $kept $unit]\n" }
+    append text ".param float_on = $float_on\n.param reconnect = $reconnect\n"
     append text ".include [file join $root benches characterise chain.sp]\n"
     append text [light_source $code]
     append text ".control\ntran 1n $tstop 0 20n uic\nlet sim_end = time\[length(time) - 1\]\n"

@@ -1,6 +1,6 @@
-* Integrator, PGA and S/H with the SAR load over shortened frames, one PGA code a run (.param code)
-* scripts/characterise.tcl includes this after the corner's header and netlist, sets code, float_on and reconnect,
-* and adds the light of each frame.
+* Integrator, PGA and S/H with the SAR load over shortened frames, one PGA code a run
+* scripts/characterise.tcl includes this after the corner's header and netlist, sets the kept units kept0 to kept3,
+* float_on and reconnect, and adds the light of each frame.
 
 .param tclk = 250n
 * The supplies start at 0 V (tran uic), since the blocks together have no reliable operating point; the first
@@ -19,11 +19,13 @@
 
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 
-* Supplies, reference and ladder, ramped up in 500 ns
-* The run at PGA code 0 stopped with "timestep too small" at 0.71 us, at node vref, with the channel's 200 ns ramp.
+* Supplies ramped up in 500 ns, then the reference in the next 500 ns
+* Runs stopped with "timestep too small" at node vref in the supplies' ramp when VREF rose with them (tt, 200 and
+* 500 ns ramps), and 200 ns after the controls took the reset state at 1.5 us (slow). The controls therefore stay
+* low until 2 us, as the sequencer's outputs stay low in the channel until its first clock edge in reset.
 vavdd avdd 0 pwl(0 0 500n {vdd})
 vdvdd dvdd 0 pwl(0 0 500n {dvdd})
-vref_source vref_bench 0 pwl(0 0 500n 2.0)
+vref_source vref_bench 0 pwl(0 0 500n 0 1u 2.0)
 rref vref_bench vref 50
 xladder vref 0 vcmi vcms vrc t1 t2 t3 ladder
 
@@ -36,68 +38,79 @@ xd_c3 ib_c3 ib_c3 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 
 * Sequencer controls through the channel's level shifters, repeated every frame
 * Each logic level follows DVDD, so that no input rises above its shifter's supply during the power-up.
-* The kept PGA units share one pair of shifters and the switched-out units another.
+venable enable 0 pwl(0 0 2u 0 2.001u 1)
+* Each PGA unit has its own pair of shifters, as in the channel, since their loads set the edges at the release.
 vtrack track_logic 0 pulse(1 0 {tpower + 3*tclk} 1n 1n {thold - 3*tclk - 1n} {tframe})
 vreset reset_logic 0 pulse(1 0 {tpower + 4*tclk} 1n 1n {treset - 4*tclk - 1n} {tframe})
 vfloat float_logic 0 pulse(0 {float_on} {tpower + tsample} 1n 1n
 + {reconnect ? tclk - 1n : treset - tsample - 1n} {tframe})
 vpga_reset pga_reset_logic 0 pulse(1 0 {tpower + tsample} 1n 1n {tframe - tsample - 2n} {tframe})
 vcc cc_logic 0 pulse(1 0 {tpower + tcc} 1n 1n {tframe - tcc - 2n} {tframe})
-vkept_out kept_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n {tframe - tsample - 2n} {tframe})
-vkept_ref kept_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n {tframe - tsample - 2n} {tframe})
-vleft_out left_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n {tleave - tsample - 1n} {tframe})
-vleft_ref left_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n {tref - tsample - 1n} {tframe})
+vu0_out u0_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
++ {kept0 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
+vu0_ref u0_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
++ {kept0 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
+vu1_out u1_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
++ {kept1 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
+vu1_ref u1_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
++ {kept1 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
+vu2_out u2_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
++ {kept2 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
+vu2_ref u2_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
++ {kept2 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
+vu3_out u3_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
++ {kept3 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
+vu3_ref u3_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
++ {kept3 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
 vsh sh_logic 0 pulse(0 1 {tpower + tref} 1n 1n {thold - tref - 1n} {tframe})
-btrack track_bench 0 v = v(dvdd)*v(track_logic)
-breset reset_bench 0 v = v(dvdd)*v(reset_logic)
-bfloat float_bench 0 v = v(dvdd)*v(float_logic)
-bpga_reset pga_reset_bench 0 v = v(dvdd)*v(pga_reset_logic)
-bcc cc_bench 0 v = v(dvdd)*v(cc_logic)
-bkept_out kept_out_bench 0 v = v(dvdd)*v(kept_out_logic)
-bkept_ref kept_ref_bench 0 v = v(dvdd)*v(kept_ref_logic)
-bleft_out left_out_bench 0 v = v(dvdd)*v(left_out_logic)
-bleft_ref left_ref_bench 0 v = v(dvdd)*v(left_ref_logic)
-bsh sh_bench 0 v = v(dvdd)*v(sh_logic)
+btrack track_bench 0 v = v(dvdd)*v(track_logic)*v(enable)
+breset reset_bench 0 v = v(dvdd)*v(reset_logic)*v(enable)
+bfloat float_bench 0 v = v(dvdd)*v(float_logic)*v(enable)
+bpga_reset pga_reset_bench 0 v = v(dvdd)*v(pga_reset_logic)*v(enable)
+bcc cc_bench 0 v = v(dvdd)*v(cc_logic)*v(enable)
+bu0_out u0_out_bench 0 v = v(dvdd)*v(u0_out_logic)*v(enable)
+bu0_ref u0_ref_bench 0 v = v(dvdd)*v(u0_ref_logic)*v(enable)
+bu1_out u1_out_bench 0 v = v(dvdd)*v(u1_out_logic)*v(enable)
+bu1_ref u1_ref_bench 0 v = v(dvdd)*v(u1_ref_logic)*v(enable)
+bu2_out u2_out_bench 0 v = v(dvdd)*v(u2_out_logic)*v(enable)
+bu2_ref u2_ref_bench 0 v = v(dvdd)*v(u2_ref_logic)*v(enable)
+bu3_out u3_out_bench 0 v = v(dvdd)*v(u3_out_logic)*v(enable)
+bu3_ref u3_ref_bench 0 v = v(dvdd)*v(u3_ref_logic)*v(enable)
+bsh sh_bench 0 v = v(dvdd)*v(sh_logic)*v(enable)
 rtrack track_bench track 1k
 rreset reset_bench reset 1k
 rfloat float_bench float 1k
 rpga_reset pga_reset_bench pga_reset 1k
 rcc cc_bench cc 1k
-rkept_out kept_out_bench kept_out 1k
-rkept_ref kept_ref_bench kept_ref 1k
-rleft_out left_out_bench left_out 1k
-rleft_ref left_ref_bench left_ref 1k
+ru0_out u0_out_bench u0_out 1k
+ru0_ref u0_ref_bench u0_ref 1k
+ru1_out u1_out_bench u1_out 1k
+ru1_ref u1_ref_bench u1_ref 1k
+ru2_out u2_out_bench u2_out 1k
+ru2_ref u2_ref_bench u2_ref 1k
+ru3_out u3_out_bench u3_out 1k
+ru3_ref u3_ref_bench u3_ref 1k
 rsh sh_bench sh 1k
 xlu_track dvdd 0 avdd 0 track sw_track sw_track_b level_up
 xlu_reset dvdd 0 avdd 0 reset sw_reset sw_reset_b level_up
 xlu_float dvdd 0 avdd 0 float sw_float sw_float_b level_up
 xlu_pga_reset dvdd 0 avdd 0 pga_reset sw_pga_reset sw_pga_reset_b level_up
 xlu_cc dvdd 0 avdd 0 cc sw_cc sw_cc_b level_up
-xlu_kept_out dvdd 0 avdd 0 kept_out sw_kept_out sw_kept_out_b level_up
-xlu_kept_ref dvdd 0 avdd 0 kept_ref sw_kept_ref sw_kept_ref_b level_up
-xlu_left_out dvdd 0 avdd 0 left_out sw_left_out sw_left_out_b level_up
-xlu_left_ref dvdd 0 avdd 0 left_ref sw_left_ref sw_left_ref_b level_up
+xlu_u0_out dvdd 0 avdd 0 u0_out sw_u0_out sw_u0_out_b level_up
+xlu_u0_ref dvdd 0 avdd 0 u0_ref sw_u0_ref sw_u0_ref_b level_up
+xlu_u1_out dvdd 0 avdd 0 u1_out sw_u1_out sw_u1_out_b level_up
+xlu_u1_ref dvdd 0 avdd 0 u1_ref sw_u1_ref sw_u1_ref_b level_up
+xlu_u2_out dvdd 0 avdd 0 u2_out sw_u2_out sw_u2_out_b level_up
+xlu_u2_ref dvdd 0 avdd 0 u2_ref sw_u2_ref sw_u2_ref_b level_up
+xlu_u3_out dvdd 0 avdd 0 u3_out sw_u3_out sw_u3_out_b level_up
+xlu_u3_ref dvdd 0 avdd 0 u3_ref sw_u3_ref sw_u3_ref_b level_up
 xlu_sh dvdd 0 avdd 0 sh sw_sh sw_sh_b level_up
 
 * Signal path with the channel's wire loads
 xint avdd 0 ib_int vcmi in int_out sw_reset sw_reset_b sw_track sw_track_b sw_float integrator
-.if (code == 0)
 xpga avdd 0 ib_pga vref int_out pga_out sw_pga_reset sw_pga_reset_b sw_cc sw_cc_b
-+ sw_kept_out sw_kept_out_b sw_left_out sw_left_out_b sw_left_out sw_left_out_b sw_left_out sw_left_out_b
-+ sw_kept_ref sw_kept_ref_b sw_left_ref sw_left_ref_b sw_left_ref sw_left_ref_b sw_left_ref sw_left_ref_b pga
-.elseif (code == 1)
-xpga avdd 0 ib_pga vref int_out pga_out sw_pga_reset sw_pga_reset_b sw_cc sw_cc_b
-+ sw_kept_out sw_kept_out_b sw_kept_out sw_kept_out_b sw_left_out sw_left_out_b sw_left_out sw_left_out_b
-+ sw_kept_ref sw_kept_ref_b sw_kept_ref sw_kept_ref_b sw_left_ref sw_left_ref_b sw_left_ref sw_left_ref_b pga
-.elseif (code == 2)
-xpga avdd 0 ib_pga vref int_out pga_out sw_pga_reset sw_pga_reset_b sw_cc sw_cc_b
-+ sw_left_out sw_left_out_b sw_left_out sw_left_out_b sw_left_out sw_left_out_b sw_kept_out sw_kept_out_b
-+ sw_left_ref sw_left_ref_b sw_left_ref sw_left_ref_b sw_left_ref sw_left_ref_b sw_kept_ref sw_kept_ref_b pga
-.else
-xpga avdd 0 ib_pga vref int_out pga_out sw_pga_reset sw_pga_reset_b sw_cc sw_cc_b
-+ sw_kept_out sw_kept_out_b sw_kept_out sw_kept_out_b sw_kept_out sw_kept_out_b sw_kept_out sw_kept_out_b
-+ sw_kept_ref sw_kept_ref_b sw_kept_ref sw_kept_ref_b sw_kept_ref sw_kept_ref_b sw_kept_ref sw_kept_ref_b pga
-.endif
++ sw_u0_out sw_u0_out_b sw_u1_out sw_u1_out_b sw_u2_out sw_u2_out_b sw_u3_out sw_u3_out_b
++ sw_u0_ref sw_u0_ref_b sw_u1_ref sw_u1_ref_b sw_u2_ref sw_u2_ref_b sw_u3_ref sw_u3_ref_b pga
 xsh avdd 0 ib_sh vcms pga_out out sw_sh sw_sh_b sh_buffer
 cw_in in 0 100f
 cw_int_out int_out 0 60f

@@ -1,0 +1,203 @@
+# Channel model
+
+The model is a real-number SystemVerilog description of `kobalt_span_analog` (`model/kobalt_span_model.sv`), run
+with the sequencer RTL unchanged in Verilator. It has the macro's control inputs and decisions, takes the
+photodiode charge of each half cycle of CLK, and gives the held output OUT as a real. Its parameters come from
+transistor decks of the blocks at each corner (`scripts/characterise.tcl`), so that the autorange, sweep16 and
+trim benches can run many frames at the cost of one.
+
+## Running it
+
+`make model` builds `build/model/kobalt_span_model` with `verilator --binary`.
+
+    build/model/kobalt_span_model +params=FILE +frames=FILE +records=FILE
+
+The frames run back to back, one START every 124 cycles, after 4 cycles of RST_N low and 4 cycles of idle. Each
+frame is one line of the frames file, and the model writes one line of the records file for it, read where
+`benches/frames_record.inc` reads a transistor frame, at the end of the SAR's 1 us after VALID rises.
+
+| Frames column | Meaning |
+|---|---|
+| charge_pc | charge of the frame in pC |
+| light | `steady`: charge_pc per 25 us from 1 us before the first CDS sample to 1 us after the window, as in `benches/autorange.sp` (27/25 of charge_pc in all); `led`: charge_pc in all at constant current from 500 ns after LED rises to 500 ns after it falls, as in `benches/pulsed.sp` |
+| force, frange | the FORCE and FRANGE pins, sampled with START |
+
+| Records column | Meaning |
+|---|---|
+| frame, charge_pc, light, force, frange | the frame as given |
+| range, ovr | RANGE and OVR of the sequencer |
+| out_v | OUT in V |
+| vref_v | VREF as the circuit sees it (parameter vref) |
+
+A params file holds one `name = value` a line in SI units, with `#` comments, and every parameter once. A missing,
+unknown, repeated or non-numeric entry, a frames file without one of the four columns, or a field that does not
+parse stops the program with exit status 1 and a message that names the entry.
+
+## Equations
+
+Every CLK edge closes a half cycle of 125 ns. The model first moves that half cycle's charge onto the integrator
+and then applies the controls that the sequencer set on the edge, so the units float and reconnect on the
+sequencer's own edges.
+
+**Integrator.** The photodiode charge reaches the feedback through a first-order loop with the lag of the gain
+in use, int_lag8 while the units float and int_lag1 otherwise. With the charge q transferred since the reset
+release and q_f the part transferred before the float, the output rise is
+
+- at gain 8: q_f / C1 + u (1 - a8 u) with u = (q - q_f) / C8,
+- at gain 1: u (1 - a1 u) with u = q / C1.
+
+The reconnect conserves charge. The CDS step is the rise at the second sample less the rise at the first, plus
+int_offset8 or int_offset1 for the gain at the second sample. Charge in the first half cycle of cycle 8, between
+the float and the first sample and just after, counts with the weight cycle8_weight8 or cycle8_weight1 of the gain
+at the second sample.
+
+**Range comparator.** At every falling edge outside the integrator reset, RANGE_HIT is high when the rise has
+passed range_trip.
+
+**PGA.** While Cc is connected the acquired level follows A = VREF - k_acq x step + pga_offset_acq and holds once
+Cc opens. When the S/H starts to track, the PGA output becomes VREF + G_c x (1 - b_c x) + pga_offset_c with
+x = A - VREF and c the code of the kept units.
+
+**Flash.** At the falling edge in cycle 108, FLASH[k] is high when A is below T(k+1).
+
+**S/H.** While the S/H tracks, OUT = VREF + g y (1 - c y) + sh_offset with y the PGA output less VREF. OUT holds
+after the S/H opens, and this is what the SAR reads.
+
+## Parameters
+
+Values are those of `model.params` from the characterisations listed under Results.
+
+| Name | Meaning | Unit | tt | slow | fast |
+|---|---|---|---|---|---|
+| vref | VREF as the circuit sees it, at the SAR's read | V | 1.99899 | 1.99908 | 1.99890 |
+| int_c8 | effective feedback at gain 8 (one unit) | pF | 1.5094 | 1.3589 | 1.6573 |
+| int_c1 | effective feedback at gain 1 (eight units) | pF | 11.9610 | 10.7730 | 13.1666 |
+| int_a8 | quadratic term at gain 8 | 1/V | -4.56e-04 | -2.82e-05 | 4.95e-04 |
+| int_a1 | quadratic term at gain 1 | 1/V | 2.84e-04 | -4.96e-04 | 1.33e-04 |
+| int_offset8 | CDS step of a dark frame at gain 8 | mV | -6.417 | -5.618 | -7.805 |
+| int_offset1 | CDS step of a dark frame that switches to gain 1 | mV | -8.964 | -7.097 | -10.081 |
+| int_lag8 | loop lag while the units float | ns | 163.5 | 175.9 | 151.6 |
+| int_lag1 | loop lag with all units connected | ns | 28.7 | 30.1 | 27.3 |
+| cycle8_weight8 | weight of the first half cycle of cycle 8, frame at gain 8 |  | 1.00117 | 0.99894 | 0.99893 |
+| cycle8_weight1 | weight of the first half cycle of cycle 8, frame switched to gain 1 |  | 1.01061 | 1.00595 | 1.01154 |
+| range_trip | integrator rise at which the range comparator trips | V | 0.71137 | 0.71291 | 0.71047 |
+| pga_k_acq | acquisition gain, acquired level against the integrator step |  | 0.99999 | 1.00004 | 1.00030 |
+| pga_offset_acq | acquisition offset | mV | -7.253 | -5.731 | -8.421 |
+| pga_g0 | amplify gain at code 0 (x8) |  | 7.99759 | 7.99662 | 7.99680 |
+| pga_g1 | amplify gain at code 1 (x4) |  | 3.99911 | 3.99937 | 3.99919 |
+| pga_g2 | amplify gain at code 2 (x2) |  | 1.99991 | 1.99989 | 1.99981 |
+| pga_g3 | amplify gain at code 3 (x1) |  | 1.00000 | 1.00000 | 0.99997 |
+| pga_b0 | quadratic term at code 0 | 1/V | 4.24e-05 | 4.99e-04 | 4.54e-04 |
+| pga_b1 | quadratic term at code 1 | 1/V | 2.62e-04 | 5.19e-05 | 1.20e-04 |
+| pga_b2 | quadratic term at code 2 | 1/V | -2.19e-06 | 2.13e-05 | 8.31e-05 |
+| pga_b3 | quadratic term at code 3 | 1/V | -6.73e-15 | -0.00e+00 | 1.76e-05 |
+| pga_offset0 | amplify offset at code 0 | mV | -0.063 | -0.011 | -0.052 |
+| pga_offset1 | amplify offset at code 1 | mV | -0.031 | -0.000 | -0.031 |
+| pga_offset2 | amplify offset at code 2 | mV | -0.011 | 0.001 | -0.019 |
+| pga_offset3 | amplify offset at code 3 | mV | 0.000 | -0.000 | -0.011 |
+| flash_t1 | flash threshold T1 on the acquired level | V | 1.45925 | 1.45936 | 1.45913 |
+| flash_t2 | flash threshold T2 | V | 1.72912 | 1.72923 | 1.72898 |
+| flash_t3 | flash threshold T3 | V | 1.86406 | 1.86415 | 1.86394 |
+| sh_g | S/H gain |  | 1.00030 | 1.00004 | 1.00029 |
+| sh_c | S/H quadratic term | 1/V | -3.15e-04 | 1.08e-04 | -3.48e-04 |
+| sh_offset | S/H offset at the SAR's read | mV | -0.766 | 0.237 | -0.831 |
+
+## Characterisation
+
+`tclsh scripts/characterise.tcl OUTDIR ?-vdd V? ?-temp T?` runs inside a signoff command bench (the bench
+`characterise` in `signoff/kobalt_span.toml`, which no row uses), with the corner's header and the nine cells, the
+integrator extracted. It writes `OUTDIR/model.params` and logs its fits to `OUTDIR/characterise.log`, and prints
+nothing on stdout, since signoff reads `name = number` lines as figures. `-vdd` and `-temp` replace the header's
+supply and temperature.
+
+The deck `benches/characterise/chain.sp` holds the bias cell, the ladder, the extracted integrator, the PGA and
+the S/H with the SAR's 4 pF through 200 ohm, the channel's wire loads, and one level shifter for each control, with
+its own pair for each PGA unit as in the channel. The supplies start from 0 V, and after 4.75 us of power-up
+shortened frames follow, each from cycle 3 to the end of the SAR's read (7.5 us) with a window of 10 cycles. Each
+of four ngspice runs holds the frames of one PGA code, two runs at a time.
+
+| Run | Frames | Used for |
+|---|---|---|
+| code 0 | dark, 0.10125 and 0.2025 pC pulses at gain 8 | integrator gain 8, PGA code 0 |
+| code 1 | dark, 0.2025 pC in the first half cycle of cycle 8, 0.405 pC pulse, at gain 8 | cycle8_weight8, integrator gain 8, PGA code 1 |
+| code 2 | dark, 0.405 and 0.81 pC pulses, 0.24 uA of steady light, at gain 8 | integrator gain 8, int_lag8 and int_lag1, PGA code 2 |
+| code 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9 | integrator gain 1, cycle8_weight1, PGA code 3 |
+
+Charges are scaled by the corner's cmim, so that each block's output sits near 0.45 and 0.9 FS of its own range
+(at gain 8 the integrator is taken up to 0.54 V, since the range comparator switches it at 0.72 V). Pulses last
+500 ns and end at least 1.625 us before the second sample, so the loop has taken them up by then. The PGA
+acquisition and the S/H are fitted over every frame, and the PGA at each code over the frames of its run. The
+comparator thresholds are the ladder taps as loaded in the deck, and range_trip is V_RC less the integrator
+output at the first sample of the dark frame.
+
+Steady light shows only the difference of the two lags, since the charge left on the photodiode at the first
+sample (gain 1 loop) comes back at the second (gain 8 loop). The script takes their ratio from the feedback
+factors, (1 + 25.1 pF / C8) / (1 + 25.1 pF / C1), and solves the lag model for int_lag8.
+
+The script stops with exit status 1 when a run's log has an error, a failed measure, "timestep too small" or an
+aborted analysis, when a run ends early, or when a fit's rms residual passes its bound (1 mV for the acquisition,
+0.5 mV for the others).
+
+## Results
+
+The characterisation ran with `signoff sim signoff/kobalt_span.toml characterise --corner C` at each corner, on
+the deck and script of this commit, with /usr/bin/time around the command, two ngspice runs at a time on the
+shared 8-core machine. Every fit stayed inside its bound; the largest residual was the acquisition's, 0.85 to
+0.92 mV.
+
+| Corner | CPU time (user and system) | Newton iterations, four runs | Wall time |
+|---|---|---|---|
+| tt | 279.8 s | 43,294 | about 4.7 min |
+| slow | 280.5 s | 41,943 | about 4.7 min |
+| fast | 293.2 s | 39,154 | about 4.7 min |
+
+We ran the model with each corner's parameters on the four steady-light charges of the autorange bench, auto-ranged,
+and compared OUT with the autorange transistor frames of the project's last clean CI run. The difference is
+model less transistor, in mV and in % of the 1.2 V full scale. Every range code agreed.
+
+| Corner | Charge (pC) | Range, transistor | Range, model | OUT, transistor (V) | OUT, model (V) | Difference (mV) | Difference (% FS) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.162 | 0 | 0 | 1.13698 | 1.13768 | +0.70 | +0.058 |
+| tt | 2.592 | 5 | 5 | 1.13877 | 1.13836 | -0.41 | -0.035 |
+| tt | 5.184 | 6 | 6 | 1.13571 | 1.13491 | -0.80 | -0.067 |
+| tt | 9.6 | 7 | 7 | 1.19787 | 1.19744 | -0.43 | -0.036 |
+| slow | 0.162 | 0 | 0 | 1.05116 | 1.05045 | -0.71 | -0.059 |
+| slow | 2.592 | 5 | 5 | 1.04176 | 1.04219 | +0.43 | +0.036 |
+| slow | 5.184 | 6 | 6 | 1.03925 | 1.03925 | -0.00 | -0.000 |
+| slow | 9.6 | 7 | 7 | 1.10866 | 1.10898 | +0.32 | +0.027 |
+| fast | 0.162 | 0 | 0 | 1.21324 | 1.21505 | +1.81 | +0.151 |
+| fast | 2.592 | 5 | 5 | 1.21799 | 1.21711 | -0.88 | -0.074 |
+| fast | 5.184 | 6 | 6 | 1.21452 | 1.21372 | -0.80 | -0.066 |
+| fast | 9.6 | 7 | 7 | 1.27078 | 1.27040 | -0.38 | -0.032 |
+
+All twelve are within 1.81 mV (0.151 % FS) of the transistor frames, against the specification's 3.6 mV. The
+gain-64 frame moves most between characterisations. Runs of the same deck with two other power-ups (VREF ramped
+with the supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast and -2.77 mV at slow for
+0.162 pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
+
+
+## Limits
+
+- The characterisation takes about 4.6 times the plan's CPU minute a corner (`signoff/pending`,
+  model_characterise_cpu). Half of the 391 MOS are the 14 level shifters. We first gave the kept PGA units one
+  pair of shifters and the switched-out units another, with 10 shifters in all, but then the same integrator step
+  read 0.8 mV apart at the integrator between runs of different codes (slow), since the shifters' loads moved the edges
+  at the PGA's release. Each unit now has its own pair, as in the channel.
+- The acquired level of two runs with the same integrator step still differs by up to 0.35 mV when they follow
+  frames of other light (fast), and a code-0 frame counts that 8 times. Every run but the first after power-up carries
+  such a history, while every frame of the autorange bench is the first after its power-up.
+- The steady-light run's acquired level sits 3.0 mV off the acquisition line of the pulsed runs at fast, because its
+  integrator output still moves where the step is read, at the midpoint crossings of the PGA's release and of the
+  Cc switch's gate. The acquisition is fitted over every run, that one included, and the lag is read from the
+  integrator's step. We also tried leaving that run out of the acquisition and reading the lag from its acquired
+  level instead, on the runs of an earlier power-up of the same deck. The lags then came to 176 and 32 ns at fast
+  and 203 and 35 ns at slow, and the gain-64 frame agreed worse (-1.34 mV at fast, -3.59 mV at slow, against
+  -0.54 and -2.77 mV the first way on the same runs), so the script keeps the first way.
+- The two lags are not measured apart; their ratio comes from the feedback factors.
+- The comparator thresholds are the ladder taps in the deck, without the comparators' own offsets, and the deck
+  has no comparators, so their kickback on the integrator and PGA outputs is not in the parameters.
+- int_offset1 is the offset of a frame that floats and reconnects at cycle 9. Forced gain-1 frames, which never
+  float, use it too; their own offset was not characterised.
+- At gain 8 the integrator is characterised up to a rise of 0.54 V, since the range comparator switches it to gain
+  1 at about 0.71 V.
+- The model's S/H holds perfectly until the next frame tracks, and it has no supply or VREF droop.
