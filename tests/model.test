@@ -116,6 +116,28 @@ test missing-table {a table that was never written fails} -body {
     model_fit::read_table [file join $cases no_such.csv] {code}
 } -returnCodes error -match glob -result {no table *}
 
+# The characterisation refuses bad arguments and a run outside signoff before it simulates anything
+proc characterise {args} {
+    set status [catch {exec tclsh [file join $::root scripts characterise.tcl] {*}$args 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+test characterise-bad-supply {a supply that is not a number fails and names the option} -body {
+    characterise [file join $work characterised] -vdd 3.3V
+} -result {1 {characterise: -vdd needs a number, not '3.3V'}}
+
+test characterise-unknown-option {an unknown option fails and names it} -body {
+    characterise [file join $work characterised] -volts 3.3
+} -result {1 {characterise: unknown option -volts}}
+
+test characterise-outside-signoff {without the corner's header the script fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set result [characterise [file join $work characterised]]
+    array set ::env $saved
+    set result
+} -result {1 {characterise: SIGNOFF_HEADER is not set; run inside a signoff command bench}}
+
 set failed [expr {$::tcltest::numTests(Failed)}]
 set passed [expr {$::tcltest::numTests(Passed)}]
 cleanupTests
