@@ -19,7 +19,7 @@ frame is one line of the frames file, and the model writes one line of the recor
 | Frames column | Meaning |
 |---|---|
 | charge_pc | charge of the frame in pC |
-| light | `steady`: charge_pc per 25 us from 1 us before the first CDS sample to 1 us after the window, as in `benches/autorange.sp` (27/25 of charge_pc in all); `led`: charge_pc in all at constant current from 500 ns after LED rises to 500 ns after it falls, as in `benches/pulsed.sp` |
+| light | `steady` gives charge_pc per 25 us from 1 us before the first CDS sample to 1 us after the window, as `benches/autorange.sp` does (27/25 of charge_pc in all). `led` gives charge_pc in all at constant current from 500 ns after LED rises to 500 ns after it falls, as `benches/pulsed.sp` does. |
 | force, frange | the FORCE and FRANGE pins, sampled with START |
 
 | Records column | Meaning |
@@ -142,7 +142,7 @@ aborted analysis, when a run ends early, or when a fit's rms residual passes its
 
 The characterisation ran with `signoff sim signoff/kobalt_span.toml characterise --corner C` at each corner, on
 the deck and script of this commit, with /usr/bin/time around the command, two ngspice runs at a time on the
-shared 8-core machine. Every fit stayed inside its bound; the largest residual was the acquisition's, 0.85 to
+shared 8-core machine. Every fit stayed inside its bound, and the largest residual was the acquisition's, 0.85 to
 0.92 mV.
 
 | Corner | CPU time (user and system) | Newton iterations, four runs | Wall time |
@@ -175,17 +175,22 @@ gain-64 frame moves most between characterisations. Runs of the same deck with t
 with the supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast and -2.77 mV at slow for
 0.162 pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
 
+One run at the slow process with `-vdd 3.3 -temp 25`, the trim point, ran through in 309.1 CPU s with every fit
+inside its bound. No transistor frame was compared with it.
+
 
 ## Limits
 
-- The characterisation takes about 4.6 times the plan's CPU minute a corner (`signoff/pending`,
-  model_characterise_cpu). Half of the 391 MOS are the 14 level shifters. We first gave the kept PGA units one
-  pair of shifters and the switched-out units another, with 10 shifters in all, but then the same integrator step
-  read 0.8 mV apart at the integrator between runs of different codes (slow), since the shifters' loads moved the edges
-  at the PGA's release. Each unit now has its own pair, as in the channel.
+- The characterisation takes 280 to 293 CPU s a corner, about five times the plan's CPU minute (`signoff/pending`,
+  model_characterise_cpu). Half of the 391 MOS are the 14 level shifters. We first gave the kept PGA units one pair
+  of shifters and the switched-out units another, with 10 shifters in all, but then the same integrator step read
+  0.8 mV apart at the integrator between runs of different codes (slow), since the shifters' loads moved the edges
+  at the PGA's release. Each unit now has its own pair, as in the channel. A copy of the script with a 50 ns largest
+  step and a power-up of 3.25 us stopped with "timestep too small" at node vref, 0.36 us into the supply ramp, in
+  all four runs at tt, so the script keeps 20 ns and 4.75 us.
 - The acquired level of two runs with the same integrator step still differs by up to 0.35 mV when they follow
-  frames of other light (fast), and a code-0 frame counts that 8 times. Every run but the first after power-up carries
-  such a history, while every frame of the autorange bench is the first after its power-up.
+  frames of other light (fast), and a code-0 frame counts that 8 times. Every run but the first after power-up
+  carries such a history, while every frame of the autorange bench is the first after its power-up.
 - The steady-light run's acquired level sits 3.0 mV off the acquisition line of the pulsed runs at fast, because its
   integrator output still moves where the step is read, at the midpoint crossings of the PGA's release and of the
   Cc switch's gate. The acquisition is fitted over every run, that one included, and the lag is read from the
@@ -193,11 +198,15 @@ with the supplies or after them, controls released at 1.5 us) read -0.54 and -0.
   level instead, on the runs of an earlier power-up of the same deck. The lags then came to 176 and 32 ns at fast
   and 203 and 35 ns at slow, and the gain-64 frame agreed worse (-1.34 mV at fast, -3.59 mV at slow, against
   -0.54 and -2.77 mV the first way on the same runs), so the script keeps the first way.
-- The two lags are not measured apart; their ratio comes from the feedback factors.
+- The two lags are not measured apart, since their ratio comes from the feedback factors. Their difference came
+  to 135, 146 and 124 ns at tt, slow and fast, where the cycle8 bench gives 133 to 153 ns.
+- cycle8_weight1 reads 1.006 to 1.012, although charge between the float and the first sample should bring it
+  below 1. Its run is the fourth after the power-up and its step only 0.0675 V, so the history described above
+  may account for it. We did not look into it further.
 - The comparator thresholds are the ladder taps in the deck, without the comparators' own offsets, and the deck
   has no comparators, so their kickback on the integrator and PGA outputs is not in the parameters.
 - int_offset1 is the offset of a frame that floats and reconnects at cycle 9. Forced gain-1 frames, which never
-  float, use it too; their own offset was not characterised.
+  float, use it too. Their own offset was not characterised.
 - At gain 8 the integrator is characterised up to a rise of 0.54 V, since the range comparator switches it to gain
   1 at about 0.71 V.
 - The model's S/H holds perfectly until the next frame tracks, and it has no supply or VREF droop.
