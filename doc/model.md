@@ -123,12 +123,12 @@ of four ngspice runs holds the frames of one PGA code, two runs at a time.
 | code 2 | dark, 0.405 and 0.81 pC pulses, 0.24 uA of steady light, at gain 8 | integrator gain 8, int_lag8 and int_lag1, PGA code 2 |
 | code 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9 | integrator gain 1, cycle8_weight1, PGA code 3 |
 
-Charges are scaled by the corner's cmim, so that each block's output sits near 0.45 and 0.9 FS of its own range
-(at gain 8 the integrator is taken up to 0.54 V, since the range comparator switches it at 0.72 V). Pulses last
+Charges are scaled by the corner's cmim, so that each block's output sits near 0.45 and 0.9 FS of its own range (at
+gain 8 the integrator is taken up to 0.54 V, since the range comparator switches it at about 0.71 V). Pulses last
 500 ns and end at least 1.625 us before the second sample, so the loop has taken them up by then. The PGA
 acquisition and the S/H are fitted over every frame, and the PGA at each code over the frames of its run. The
-comparator thresholds are the ladder taps as loaded in the deck, and range_trip is V_RC less the integrator
-output at the first sample of the dark frame.
+comparator thresholds are the ladder taps as loaded in the deck, and range_trip is V_RC less the integrator output
+at the first sample of the dark frame.
 
 Steady light shows only the difference of the two lags, since the charge left on the photodiode at the first
 sample (gain 1 loop) comes back at the second (gain 8 loop). The script takes their ratio from the feedback
@@ -141,7 +141,7 @@ aborted analysis, when a run ends early, or when a fit's rms residual passes its
 ## Results
 
 The characterisation ran with `signoff sim signoff/kobalt_span.toml characterise --corner C` at each corner, on
-the deck and script of this commit, with /usr/bin/time around the command, two ngspice runs at a time on the
+the deck and script of commit 5595621, with /usr/bin/time around the command, two ngspice runs at a time on the
 shared 8-core machine. Every fit stayed inside its bound, and the largest residual was the acquisition's, 0.85 to
 0.92 mV.
 
@@ -170,10 +170,10 @@ model less transistor, in mV and in % of the 1.2 V full scale. Every range code 
 | fast | 5.184 | 6 | 6 | 1.21452 | 1.21372 | -0.80 | -0.066 |
 | fast | 9.6 | 7 | 7 | 1.27078 | 1.27040 | -0.38 | -0.032 |
 
-All twelve are within 1.81 mV (0.151 % FS) of the transistor frames, against the specification's 3.6 mV. The
-gain-64 frame moves most between characterisations. Runs of the same deck with two other power-ups (VREF ramped
-with the supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast and -2.77 mV at slow for
-0.162 pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
+All twelve are within 1.81 mV (0.151 % FS) of the transistor frames, against the specification's 3.6 mV. The gain-64
+frame moves most between characterisations. Runs of the same deck with two other power-ups (VREF ramped with the
+supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast and -2.77 mV at slow for 0.162
+pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
 
 One run at the slow process with `-vdd 3.3 -temp 25`, the trim point, ran through in 309.1 CPU s with every fit
 inside its bound. No transistor frame was compared with it.
