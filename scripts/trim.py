@@ -56,7 +56,8 @@ def integer(path, line, row, column, allowed, what):
     try:
         value = int(text)
     except ValueError:
-        raise TrimError(f"{path} line {line}: non-numeric {column} '{text}'") from None
+        kind = "non-integer" if text.lstrip("+-").replace(".", "", 1).isdigit() else "non-numeric"
+        raise TrimError(f"{path} line {line}: {kind} {column} '{text}'") from None
     if value not in allowed:
         raise TrimError(f"{path} line {line}: unknown {what} {value} (not {allowed[0]} to {allowed[-1]})")
     return value

@@ -137,8 +137,8 @@ class FitTest(Folder):
             self.assertLessEqual(abs(table[index][1] - OFFSETS[index]), offset_tolerance, f"range {index}")
 
     def test_dark_offset(self):
-        # The dark frame reads 14.5 mV below VREF at gain 64 at the fast corner, which is 3.0 fC. Every range
-        # here carries 3.0 fC of offset at its own slope, with the range-0 slope that those two figures give.
+        # Every range carries an offset of the size of the float step's dark offset, 3.0 fC or 14.5 mV below
+        # VREF at gain 64, at its own slope. The range-0 slope is the one that those two figures give.
         range_0_slope = -0.0145 / 0.0030
         slopes = [range_0_slope * gain / 64 for gain in GAINS]
         offsets = [VREF + 0.0030 * slope for slope in slopes]
@@ -335,7 +335,7 @@ class BadInputTest(Folder):
         self.fit_fails(self.records(self.set_value(0, "range", 8)), "unknown range 8")
         self.fit_fails(self.records(self.set_value(0, "range", -1)), "unknown range -1")
         self.fit_fails(self.records(self.set_value(0, "range", "two")), "non-numeric range 'two'")
-        self.fit_fails(self.records(self.set_value(0, "range", "0.5")), "non-numeric range '0.5'")
+        self.fit_fails(self.records(self.set_value(0, "range", "0.5")), "non-integer range '0.5'")
 
     def test_missing_column(self):
         self.fit_fails(self.records(columns=["range", "charge_pc"]), "missing column out_v")
