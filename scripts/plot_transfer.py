@@ -36,9 +36,9 @@ def read(path):
     return columns
 
 
-def main(runs, png_path, title):
+def main(runs, png_path, title, corners):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 6.4), dpi=80)
-    for corner in CORNERS:
+    for corner in corners:
         data = read(os.path.join(runs, corner, "spec", "transfer", corner, "transfer.csv"))
         axes[0].plot(data["charge_pc"], data["out_pct"], linewidth=1, label=corner)
         axes[1].step(data["charge_pc"], data["range"], where="post", linewidth=1, label=corner)
@@ -57,6 +57,6 @@ def main(runs, png_path, title):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_transfer.py RUNS PNG TITLE")
-    main(*sys.argv[1:])
+    if len(sys.argv) < 4:
+        sys.exit("usage: plot_transfer.py RUNS PNG TITLE [CORNER ...]")
+    main(*sys.argv[1:4], sys.argv[4:] or CORNERS)
