@@ -1,4 +1,4 @@
-# autorange command bench: one whole-circuit frame, and at a corner the model on the same frame
+# One whole-circuit frame, and at a corner the model on the same frame
 
 source [file join [file dirname [file normalize [info script]]] measure spice.tcl]
 source [file join [file dirname [file normalize [info script]]] measure agree.tcl]

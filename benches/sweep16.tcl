@@ -1,4 +1,4 @@
-# sweep16 command bench: the model over 16 log-spaced charges from 0.05 to 12 pC at the run's corner
+# The model over 16 log-spaced charges from 0.05 to 12 pC at the run's corner
 
 source [file join [file dirname [file normalize [info script]]] measure model.tcl]
 

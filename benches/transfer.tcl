@@ -1,5 +1,4 @@
-# transfer command bench: 200 auto-ranged model frames from 0.02 to 12 pC with the trim of the run's process
-# applied, into DIR/transfer.csv; no row uses it
+# 200 auto-ranged model frames from 0.02 to 12 pC with the trim of the run's process, into transfer.csv
 
 source [file join [file dirname [file normalize [info script]]] measure model.tcl]
 

@@ -1,4 +1,4 @@
-# trim command bench: trim at 3.3 V and 25 C, then the mismatch at the boundaries at the run's supply and temperature
+# Trim at 3.3 V and 25 C, then the mismatch at the boundaries at the run's supply and temperature
 
 source [file join [file dirname [file normalize [info script]]] measure model.tcl]
 

@@ -18,7 +18,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# Known answers: 6 mV apart is 0.5 % of FS in either order
+# Known answers, 6 mV apart or 0.5 % of FS in either order
 test known {OUT 1.137 V on transistors and 1.131 V on the model} -body {
     near [agree_pct frames_gain64 records_low] 0.5 1e-9
 } -result 1

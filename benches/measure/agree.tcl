@@ -16,7 +16,7 @@ proc agree::frame {charge_pc} {
     return [list [dict create charge_pc $charge_pc light steady force 0 frange 0]]
 }
 
-# |OUT_model - OUT_transistor| of FS; a differing range code is a failure, not an error of some size
+# |OUT_model - OUT_transistor| of FS. A differing range code is a failure, not an error of some size.
 proc agree::compare {transistor_range transistor_out model_record} {
     variable full_scale
     set model_range [dict get $model_record range]

@@ -46,7 +46,7 @@ proc model::message {log prefix} {
     return "[lindex $lines [expr {$index < 0 ? "end" : $index}]] (see $log)"
 }
 
-# Runs scripts/characterise.tcl into DIRECTORY; what it prints goes to DIRECTORY/output.log
+# Characterisation into DIRECTORY, with what it prints in DIRECTORY/output.log
 proc model::characterise {directory args} {
     file mkdir $directory
     set log [file join $directory output.log]
@@ -60,7 +60,7 @@ proc model::characterise {directory args} {
     return $params
 }
 
-# Writes a frames file: each frame a dict with charge_pc, light, force and frange
+# Frames file from dicts of charge_pc, light, force and frange
 proc model::write_frames {path frames} {
     variable frame_columns
     variable lights
@@ -226,7 +226,7 @@ proc model::sweep_figures {records cmim} {
     return [dict create min_out_pct [tcl::mathfunc::min {*}$below_64] max_out_pct [tcl::mathfunc::max {*}$all]]
 }
 
-# Trim frames: forced, steady light, at 0.5 and 0.9 of each range's upper boundary
+# Forced trim frames of steady light at 0.5 and 0.9 of each range's upper boundary
 proc model::trim_frames {cmim} {
     variable forced_tops
     set frames {}
@@ -241,7 +241,7 @@ proc model::trim_frames {cmim} {
     return $frames
 }
 
-# Boundary frames: both ranges next to each of the seven boundaries, forced, with steady and with LED-timed light
+# Forced frames of both ranges at each of the seven boundaries, with steady and with LED-timed light
 proc model::boundary_frames {cmim} {
     variable forced_tops
     set frames {}

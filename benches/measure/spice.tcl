@@ -1,7 +1,7 @@
 # Decks that a command bench writes and runs itself, with the checks that signoff makes on a plain deck
 
 namespace eval spice {
-    # Log lines that end a run as failed, whatever the exit status: ngspice exits 0 after most of them.
+    # Log lines that fail a run whatever its exit status, since ngspice exits 0 after most of them
     variable failures {
         {^\s*error\M}
         {\mfailed\M}
@@ -43,9 +43,9 @@ proc spice::inline {path root} {
     return [join $lines "\n"]
 }
 
-# Writes DIR/run.sp from a deck of the project: its title, then the run's header and cells, then PARAMS, then the
-# deck's body. A d_cosim program under $ROOT is linked into DIR and named from there, as signoff does. The deck's
-# transient must end at the vector tend, which the last control block writes beside the run's end for check_end.
+# Writes DIR/run.sp from a deck of the project, with the run's header, cells and PARAMS after the deck's title.
+# A d_cosim program under $ROOT is linked into DIR and named from there, as signoff does. The deck's transient
+# must end at the vector tend, which the last control block writes beside the run's end for check_end.
 proc spice::write_deck {deck root directory header netlist params} {
     variable end_block
     set body [split [inline [file join $root $deck] $root] "\n"]
