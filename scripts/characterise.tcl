@@ -58,12 +58,13 @@ set tpower 4.75e-6
 set tsample [expr {5 * $tclk}]
 set tcc [expr {$tsample + 10 * $tclk}]
 set tleave [expr {$tcc + 2 * $tclk}]
+set tref [expr {$tcc + 3 * $tclk}]
 set thold [expr {$tcc + 11 * $tclk}]
 set tframe [expr {$thold + 1e-6}]
 set tread [expr {$thold + 1e-6 - 5e-9}]
 set window [expr {$tcc - $tsample}]
 
-# Runs: code, name, pulse charge, charge in the first half cycle of cycle 8, steady current, float, reconnect.
+# Frames: code, name, pulse charge, charge in the first half cycle of cycle 8, steady current, float, reconnect.
 # Charges put each output near 0.45 and 0.9 FS at the corner's MIM density; a reconnect ends at gain 1.
 set s $cmim
 set frames [list \
@@ -85,15 +86,14 @@ set frames [list \
 set measures {v1 t_release v2 t_cc acquired amplified out vref_out tap_vcmi tap_vrc tap_t1 tap_t2 tap_t3 sim_end}
 set half [expr {$vdd / 2.0}]
 
-# Light of one run as a current into the photodiode: a 500 ns pulse in cycle 8 and 9 at gain 8 or in
-# cycles 9 and 10 after a reconnect, charge in the first half cycle of cycle 8, or steady light all frame
-proc light_source {code} {
+# Light as a current into the photodiode: a 500 ns pulse in cycle 8 and 9 at gain 8 or in cycles 9 and 10
+# after a reconnect, charge in the first half cycle of cycle 8, or steady light all frame
+proc light_source {} {
     global frames tpower tframe tsample tclk
     set points [list 0 0]
     set start $tpower
     foreach frame $frames {
-        lassign $frame frame_code name qpulse qfirst isteady float_on reconnect
-        if {$frame_code != $code} continue
+        lassign $frame code name qpulse qfirst isteady float_on reconnect
         set pulse_start [expr {$start + $tsample + ($reconnect ? $tclk : 0.0) + 125e-9}]
         if {$qpulse > 0} {
             set current [expr {$qpulse / 500e-9}]
@@ -113,28 +113,64 @@ proc light_source {code} {
     return "ilight in 0 pwl([join $points])\n"
 }
 
-proc deck_text {code} {
-    global outdir env root frames measures tpower tframe tleave thold tread tcc half
-    set count 0
+# Controls of every frame as logic levels, each a list of edges {time level} from the frame's start.
+# Units outside the frame's code leave the output two cycles after Cc opens and join VREF a cycle later.
+proc control_sources {} {
+    global frames tpower tframe tsample tclk tcc tleave tref thold
+    set kept_units {0 {1 0 0 0} 1 {1 1 0 0} 2 {0 0 0 1} 3 {1 1 1 1}}
+    set initial {track 1 reset 1 float 0 pga_reset 1 cc 1 sh 0}
+    foreach unit {0 1 2 3} { lappend initial u${unit}_out 0 u${unit}_ref 1 }
+    foreach {control level} $initial { set points($control) [list 0 $level] }
+    set start $tpower
+    set end [expr {$tframe - 1e-9}]
     foreach frame $frames {
-        if {[lindex $frame 0] == $code} {
-            incr count
-            lassign $frame - - - - - float_on reconnect
+        lassign $frame code name - - - float_on reconnect
+        set edges [list \
+            track [list [expr {3 * $tclk}] 0 $thold 1] \
+            reset [list [expr {4 * $tclk}] 0 [expr {$tcc + $tclk}] 1] \
+            float [list $tsample $float_on [expr {$reconnect ? $tsample + $tclk : $tcc + $tclk}] 0] \
+            pga_reset [list $tsample 0 $end 1] \
+            cc [list $tcc 0 $end 1] \
+            sh [list $tref 1 $thold 0]]
+        foreach unit {0 1 2 3} kept [dict get $kept_units $code] {
+            lappend edges u${unit}_out [list $tsample 1 [expr {$kept ? $end : $tleave}] 0]
+            lappend edges u${unit}_ref [list $tsample 0 [expr {$kept ? $end : $tref}] 1]
         }
+        foreach {control list} $edges {
+            # Reset and track are driven directly and cross where a level shifter's output would, about
+            # 1.5 ns after its input.
+            if {$control in {track reset}} {
+                lassign {1e-9 2e-9} delay edge
+            } else {
+                lassign {0.0 1e-9} delay edge
+            }
+            foreach {time level} $list {
+                set previous [lindex $points($control) end]
+                set t [expr {$start + $time + $delay}]
+                lappend points($control) $t $previous [expr {$t + $edge}] $level
+            }
+        }
+        set start [expr {$start + $tframe}]
     }
-    set tstop [expr {$tpower + $count * $tframe}]
-    set text "* Channel blocks for the model at PGA code $code, written by scripts/characterise.tcl\n"
+    set text ""
+    foreach {control level} $initial {
+        append text "v${control} ${control}_logic 0 pwl([join $points($control)])\n"
+    }
+    return $text
+}
+
+proc deck_text {} {
+    global outdir env root frames measures tpower tframe tleave thold tread tcc half
+    set tstop [expr {$tpower + [llength $frames] * $tframe}]
+    set text "* Channel blocks for the model, written by scripts/characterise.tcl\n"
     append text ".include [file join $outdir header.spice]\n.include $env(SIGNOFF_NETLIST)\n"
-    set kept [dict get {0 {1 0 0 0} 1 {1 1 0 0} 2 {0 0 0 1} 3 {1 1 1 1}} $code]
-    foreach unit {0 1 2 3} { append text ".param kept$unit = [lindex $kept $unit]\n" }
-    append text ".param float_on = $float_on\n.param reconnect = $reconnect\n"
     append text ".include [file join $root benches characterise chain.sp]\n"
-    append text [light_source $code]
+    append text [light_source]
+    append text [control_sources]
     append text ".control\ntran 1n $tstop 0 20n uic\nlet sim_end = time\[length(time) - 1\]\n"
     set start $tpower
     foreach frame $frames {
-        lassign $frame frame_code name
-        if {$frame_code != $code} continue
+        lassign $frame code name
         # A measure that fails leaves its marker, which the reader rejects.
         foreach measure [lrange $measures 0 end-1] { append text "let $measure = 1e30\n" }
         append text "meas tran v1 find v(int_out) when v(xpga.release)=1.3 rise=1 td=$start\n"
@@ -150,68 +186,47 @@ proc deck_text {code} {
         }
         set fields "$code,$name"
         foreach measure $measures { append fields ",\$&$measure" }
-        append text "echo \"$fields\" >> [file join $outdir chain_$code.csv]\n"
+        append text "echo \"$fields\" >> [file join $outdir chain.csv]\n"
         set start [expr {$start + $tframe}]
     }
     append text "rusage traniter\nrusage tranpoints\n.endc\n.end\n"
     return $text
 }
 
-# Four runs, two at a time
-set running {}
-set logs {}
-foreach code {3 2 1 0} {
-    set deck [file join $outdir chain_$code.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck_text $code]
-    close $handle
-    set csv [file join $outdir chain_$code.csv]
-    set handle [open $csv w]
-    puts $handle "code,name,[join $measures ,]"
-    close $handle
-    set run_log [file join $outdir chain_$code.log]
-    lappend logs $run_log
-    if {[llength $running] == 2} {
-        catch {close [lindex $running 0]}
-        set running [lrange $running 1 end]
-    }
-    # A pipe open for writing, so that closing it waits for ngspice without cutting its output.
-    lappend running [open [list | ngspice -b -o $run_log $deck > $run_log.stdout 2> $run_log.stderr] w]
-}
-foreach pipe $running { catch {close $pipe} }
+# One run
+set deck [file join $outdir chain.sp]
+set handle [open $deck w]
+puts -nonewline $handle [deck_text]
+close $handle
+set csv [file join $outdir chain.csv]
+set handle [open $csv w]
+puts $handle "code,name,[join $measures ,]"
+close $handle
+set run_log [file join $outdir chain.log]
+catch {exec ngspice -b -o $run_log $deck > $run_log.stdout 2> $run_log.stderr}
 
-# A run fails on any error, a failed measure or an early end
-foreach run_log $logs {
-    foreach file [list $run_log $run_log.stdout $run_log.stderr] {
-        if {[catch {model_fit::check_log $file} message]} { fail $message }
-    }
+# The run fails on any error, a failed measure or an early end
+foreach file [list $run_log $run_log.stdout $run_log.stderr] {
+    if {[catch {model_fit::check_log $file} message]} { fail $message }
 }
-set rows {}
-foreach code {0 1 2 3} {
-    if {[catch {model_fit::read_table [file join $outdir chain_$code.csv] [concat code $measures]} table]} {
-        fail $table
-    }
-    set rows [concat $rows $table]
-}
-if {[llength $rows] != [llength $frames]} { fail "[llength $rows] runs recorded of [llength $frames]" }
+if {[catch {model_fit::read_table $csv [concat code $measures]} rows]} { fail $rows }
+if {[llength $rows] != [llength $frames]} { fail "[llength $rows] frames recorded of [llength $frames]" }
 foreach row $rows {
     foreach measure $measures {
         if {abs([dict get $row $measure]) >= 1e29} {
-            fail "run [dict get $row code] [dict get $row name]: measure $measure failed"
+            fail "frame [dict get $row code] [dict get $row name]: measure $measure failed"
         }
     }
-    set count 0
-    foreach frame $frames { if {[lindex $frame 0] == [dict get $row code]} { incr count } }
-    if {[dict get $row sim_end] < $tpower + $count * $tframe - 1e-12} {
-        fail "run [dict get $row code] ended early at [dict get $row sim_end] s"
+    if {[dict get $row sim_end] < $tpower + [llength $frames] * $tframe - 1e-12} {
+        fail "the run ended early at [dict get $row sim_end] s"
     }
 }
-proc run {code name} {
+proc row_of {code name} {
     global rows
     foreach row $rows {
         if {[dict get $row code] == $code && [dict get $row name] eq $name} { return $row }
     }
-    fail "no run $code $name"
+    fail "no frame $code $name"
 }
 proc frame_of {code name} {
     global frames
@@ -229,7 +244,7 @@ proc checked {what fit bound} {
     if {$residual > $bound} { fail "$what: residual $residual V over its bound of $bound V" }
     return $fit
 }
-set dark [run 0 dark8]
+set dark [row_of 0 dark8]
 set vref [dict get $dark vref_out]
 
 # Integrator at gain 8 and, after a reconnect, at gain 1
@@ -237,7 +252,7 @@ set xs {}
 set ys {}
 foreach {code name} {0 dark8 0 low8 0 high8 1 dark8 1 high8 2 dark8 2 low8 2 high8} {
     lappend xs [lindex [frame_of $code $name] 2]
-    lappend ys [step_of [run $code $name]]
+    lappend ys [step_of [row_of $code $name]]
 }
 lassign [checked "integrator gain 8" [model_fit::compression $xs $ys] 0.5e-3] gain8 square8 offset8
 set c8 [expr {1.0 / $gain8}]
@@ -246,22 +261,22 @@ set xs {}
 set ys {}
 foreach name {dark1 low1 high1} {
     lappend xs [lindex [frame_of 3 $name] 2]
-    lappend ys [step_of [run 3 $name]]
+    lappend ys [step_of [row_of 3 $name]]
 }
 lassign [checked "integrator gain 1" [model_fit::compression $xs $ys] 0.5e-3] gain1 square1 offset1
 set c1 [expr {1.0 / $gain1}]
 set a1 [expr {$square1 * $c1}]
 
 # Light in the first half cycle of cycle 8, against the same charge later
-set first8 [expr {[model_fit::invert [expr {[step_of [run 1 first8]] - $offset8}] $c8 $a8]
+set first8 [expr {[model_fit::invert [expr {[step_of [row_of 1 first8]] - $offset8}] $c8 $a8]
                   / [lindex [frame_of 1 first8] 3]}]
-set first1 [expr {[model_fit::invert [expr {[step_of [run 3 first1]] - $offset1}] $c1 $a1]
+set first1 [expr {[model_fit::invert [expr {[step_of [row_of 3 first1]] - $offset1}] $c1 $a1]
                   / [lindex [frame_of 3 first1] 3]}]
 
 # Loop lag from steady light at gain 8. Only the difference of the two lags shows in a frame, so their ratio
 # is taken from the loop's feedback factors with the photodiode's 25.1 pF at the summing node.
 set current [lindex [frame_of 2 steady8] 4]
-set apparent [model_fit::invert [expr {[step_of [run 2 steady8]] - $offset8}] $c8 $a8]
+set apparent [model_fit::invert [expr {[step_of [row_of 2 steady8]] - $offset8}] $c8 $a8]
 set input_capacitance 25.1e-12
 set ratio [expr {(1.0 + $input_capacitance / $c8) / (1.0 + $input_capacitance / $c1)}]
 proc shortfall {lag8 ratio current window first8} {

@@ -144,7 +144,8 @@ proc model_fit::check_log {file} {
     set handle [open $file r]
     set text [read $handle]
     close $handle
-    foreach pattern {{\merror\M} {timestep too small} {\mfailed\M} {out of interval} {\maborted\M}} {
+    # The cause of a stop comes first, since every measure after it fails as well.
+    foreach pattern {{timestep too small} {\maborted\M} {\merror\M} {\mfailed\M} {out of interval}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} { error "[file tail $file]: [string trim $line]" }
     }
 }

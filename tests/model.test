@@ -108,6 +108,10 @@ test timestep-log {a log of a run stopped by a too small timestep fails} -body {
     model_fit::check_log [file join $cases timestep.log]
 } -returnCodes error -match glob -result {timestep.log: doAnalyses: TRAN:  Timestep too small*}
 
+test stopped-run-log {a stopped run whose measures failed after it names the timestep} -body {
+    model_fit::check_log [file join $cases stopped_measures.log]
+} -returnCodes error -match glob -result {stopped_measures.log: doAnalyses: TRAN:  Timestep too small*}
+
 test garbled-table {a measure written as nan fails and names the field} -body {
     model_fit::read_table [file join $cases garbled.csv] {code v1 v2 acquired}
 } -returnCodes error -match glob -result {*garbled.csv line 3: v2 is not a number: '-nan'}

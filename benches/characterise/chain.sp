@@ -1,6 +1,6 @@
-* Integrator, PGA and S/H with the SAR load over shortened frames, one PGA code a run
-* scripts/characterise.tcl includes this after the corner's header and netlist, sets the kept units kept0 to kept3,
-* float_on and reconnect, and adds the light of each frame.
+* Integrator, PGA and S/H with the SAR load over shortened frames in one run
+* scripts/characterise.tcl includes this after the corner's header and netlist, and adds the light and the
+* controls of each frame as logic levels (the sources named *_logic).
 
 .param tclk = 250n
 * The supplies start at 0 V (tran uic), since the blocks together have no reliable operating point; the first
@@ -11,20 +11,17 @@
 .param tsample = {5*tclk}
 .param window = {10*tclk}
 .param tcc = {tsample + window}
-.param treset = {tcc + tclk}
-.param tleave = {tcc + 2*tclk}
-.param tref = {tcc + 3*tclk}
-.param thold = {tref + 8*tclk}
+.param thold = {tcc + 11*tclk}
 .param tframe = {thold + 1u}
 
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 
-* Supplies ramped up in 500 ns, then the reference in the next 500 ns
-* Runs stopped with "timestep too small" at node vref in the supplies' ramp when VREF rose with them (tt, 200 and
-* 500 ns ramps), and 200 ns after the controls took the reset state at 1.5 us (slow). The controls therefore stay
-* low until 2 us, as the sequencer's outputs stay low in the channel until its first clock edge in reset.
-vavdd avdd 0 pwl(0 0 500n {vdd})
-vdvdd dvdd 0 pwl(0 0 500n {dvdd})
+* Supplies ramped up in 200 ns, then the reference from 500 ns to 1 us
+* Runs stopped with "timestep too small" at node vref when VREF rose with the supplies (tt), 200 ns after the
+* controls took the reset state at 1.5 us (slow), and, over one run of all the frames, while supplies ramped in
+* 500 ns or 1 us were still rising (0.32 to 0.64 us, at each corner in some variant of the controls).
+vavdd avdd 0 pwl(0 0 200n {vdd})
+vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 vref_source vref_bench 0 pwl(0 0 500n 0 1u 2.0)
 rref vref_bench vref 50
 xladder vref 0 vcmi vcms vrc t1 t2 t3 ladder
@@ -36,38 +33,18 @@ xd_c1 ib_c1 ib_c1 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 xd_c2 ib_c2 ib_c2 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 xd_c3 ib_c3 ib_c3 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 
-* Sequencer controls through the channel's level shifters, repeated every frame
-* Each logic level follows DVDD, so that no input rises above its shifter's supply during the power-up.
+* Sequencer controls
+* The shifted controls stay low until 2 us, as the sequencer's outputs stay low in the channel until its first
+* clock edge in reset. Each level follows its supply, so that no input rises above it during the power-up.
 venable enable 0 pwl(0 0 2u 0 2.001u 1)
-* Each PGA unit has its own pair of shifters, as in the channel, since their loads set the edges at the release.
-vtrack track_logic 0 pulse(1 0 {tpower + 3*tclk} 1n 1n {thold - 3*tclk - 1n} {tframe})
-vreset reset_logic 0 pulse(1 0 {tpower + 4*tclk} 1n 1n {treset - 4*tclk - 1n} {tframe})
-vfloat float_logic 0 pulse(0 {float_on} {tpower + tsample} 1n 1n
-+ {reconnect ? tclk - 1n : treset - tsample - 1n} {tframe})
-vpga_reset pga_reset_logic 0 pulse(1 0 {tpower + tsample} 1n 1n {tframe - tsample - 2n} {tframe})
-vcc cc_logic 0 pulse(1 0 {tpower + tcc} 1n 1n {tframe - tcc - 2n} {tframe})
-vu0_out u0_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
-+ {kept0 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
-vu0_ref u0_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
-+ {kept0 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
-vu1_out u1_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
-+ {kept1 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
-vu1_ref u1_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
-+ {kept1 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
-vu2_out u2_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
-+ {kept2 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
-vu2_ref u2_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
-+ {kept2 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
-vu3_out u3_out_logic 0 pulse(0 1 {tpower + tsample} 1n 1n
-+ {kept3 ? tframe - tsample - 2n : tleave - tsample - 1n} {tframe})
-vu3_ref u3_ref_logic 0 pulse(1 0 {tpower + tsample} 1n 1n
-+ {kept3 ? tframe - tsample - 2n : tref - tsample - 1n} {tframe})
-vsh sh_logic 0 pulse(0 1 {tpower + tref} 1n 1n {thold - tref - 1n} {tframe})
-btrack track_bench 0 v = v(dvdd)*v(track_logic)*v(enable)
-breset reset_bench 0 v = v(dvdd)*v(reset_logic)*v(enable)
+
+* Controls through the channel's level shifters, each PGA unit with its own pair as in the channel. The float
+* against the PGA's release (about 3 ns) sets the weight of the first half cycle of cycle 8, and the shifters'
+* sharp and skewed edges at Cc, the units and the S/H set the charge that these switches inject.
 bfloat float_bench 0 v = v(dvdd)*v(float_logic)*v(enable)
 bpga_reset pga_reset_bench 0 v = v(dvdd)*v(pga_reset_logic)*v(enable)
 bcc cc_bench 0 v = v(dvdd)*v(cc_logic)*v(enable)
+bsh sh_bench 0 v = v(dvdd)*v(sh_logic)*v(enable)
 bu0_out u0_out_bench 0 v = v(dvdd)*v(u0_out_logic)*v(enable)
 bu0_ref u0_ref_bench 0 v = v(dvdd)*v(u0_ref_logic)*v(enable)
 bu1_out u1_out_bench 0 v = v(dvdd)*v(u1_out_logic)*v(enable)
@@ -76,12 +53,10 @@ bu2_out u2_out_bench 0 v = v(dvdd)*v(u2_out_logic)*v(enable)
 bu2_ref u2_ref_bench 0 v = v(dvdd)*v(u2_ref_logic)*v(enable)
 bu3_out u3_out_bench 0 v = v(dvdd)*v(u3_out_logic)*v(enable)
 bu3_ref u3_ref_bench 0 v = v(dvdd)*v(u3_ref_logic)*v(enable)
-bsh sh_bench 0 v = v(dvdd)*v(sh_logic)*v(enable)
-rtrack track_bench track 1k
-rreset reset_bench reset 1k
 rfloat float_bench float 1k
 rpga_reset pga_reset_bench pga_reset 1k
 rcc cc_bench cc 1k
+rsh sh_bench sh 1k
 ru0_out u0_out_bench u0_out 1k
 ru0_ref u0_ref_bench u0_ref 1k
 ru1_out u1_out_bench u1_out 1k
@@ -90,12 +65,10 @@ ru2_out u2_out_bench u2_out 1k
 ru2_ref u2_ref_bench u2_ref 1k
 ru3_out u3_out_bench u3_out 1k
 ru3_ref u3_ref_bench u3_ref 1k
-rsh sh_bench sh 1k
-xlu_track dvdd 0 avdd 0 track sw_track sw_track_b level_up
-xlu_reset dvdd 0 avdd 0 reset sw_reset sw_reset_b level_up
 xlu_float dvdd 0 avdd 0 float sw_float sw_float_b level_up
 xlu_pga_reset dvdd 0 avdd 0 pga_reset sw_pga_reset sw_pga_reset_b level_up
 xlu_cc dvdd 0 avdd 0 cc sw_cc sw_cc_b level_up
+xlu_sh dvdd 0 avdd 0 sh sw_sh sw_sh_b level_up
 xlu_u0_out dvdd 0 avdd 0 u0_out sw_u0_out sw_u0_out_b level_up
 xlu_u0_ref dvdd 0 avdd 0 u0_ref sw_u0_ref sw_u0_ref_b level_up
 xlu_u1_out dvdd 0 avdd 0 u1_out sw_u1_out sw_u1_out_b level_up
@@ -104,7 +77,18 @@ xlu_u2_out dvdd 0 avdd 0 u2_out sw_u2_out sw_u2_out_b level_up
 xlu_u2_ref dvdd 0 avdd 0 u2_ref sw_u2_ref sw_u2_ref_b level_up
 xlu_u3_out dvdd 0 avdd 0 u3_out sw_u3_out sw_u3_out_b level_up
 xlu_u3_ref dvdd 0 avdd 0 u3_ref sw_u3_ref sw_u3_ref_b level_up
-xlu_sh dvdd 0 avdd 0 sh sw_sh sw_sh_b level_up
+
+* Integrator reset and track at AVDD levels through 1 kohm, since their edges come before the first sample
+* They hold the integrator in reset from the start. Driven like this but held low until 2 us, the run stopped with
+* "timestep too small" at node vref in the supply ramp at fast (0.34 us) and just after 2 us at tt.
+.subckt switch_drive logic avdd sw sw_b
+bdrive drive 0 v = v(avdd)*v(logic)
+bdrive_b drive_b 0 v = v(avdd)*(1 - v(logic))
+rdrive drive sw 1k
+rdrive_b drive_b sw_b 1k
+.ends
+xd_track track_logic avdd sw_track sw_track_b switch_drive
+xd_reset reset_logic avdd sw_reset sw_reset_b switch_drive
 
 * Signal path with the channel's wire loads
 xint avdd 0 ib_int vcmi in int_out sw_reset sw_reset_b sw_track sw_track_b sw_float integrator
