@@ -70,37 +70,37 @@ Values are those of `model.params` from the characterisations listed under Resul
 | Name | Meaning | Unit | tt | slow | fast |
 |---|---|---|---|---|---|
 | vref | VREF as the circuit sees it, at the SAR's read | V | 1.99899 | 1.99908 | 1.99890 |
-| int_c8 | effective feedback at gain 8 (one unit) | pF | 1.5094 | 1.3589 | 1.6573 |
-| int_c1 | effective feedback at gain 1 (eight units) | pF | 11.9610 | 10.7730 | 13.1666 |
-| int_a8 | quadratic term at gain 8 | 1/V | -4.56e-04 | -2.82e-05 | 4.95e-04 |
-| int_a1 | quadratic term at gain 1 | 1/V | 2.84e-04 | -4.96e-04 | 1.33e-04 |
-| int_offset8 | CDS step of a dark frame at gain 8 | mV | -6.417 | -5.618 | -7.805 |
-| int_offset1 | CDS step of a dark frame that switches to gain 1 | mV | -8.964 | -7.097 | -10.081 |
-| int_lag8 | loop lag while the units float | ns | 163.5 | 175.9 | 151.6 |
-| int_lag1 | loop lag with all units connected | ns | 28.7 | 30.1 | 27.3 |
-| cycle8_weight8 | weight of the first half cycle of cycle 8, frame at gain 8 |  | 1.00117 | 0.99894 | 0.99893 |
-| cycle8_weight1 | weight of the first half cycle of cycle 8, frame switched to gain 1 |  | 1.01061 | 1.00595 | 1.01154 |
-| range_trip | integrator rise at which the range comparator trips | V | 0.71137 | 0.71291 | 0.71047 |
-| pga_k_acq | acquisition gain, acquired level against the integrator step |  | 0.99999 | 1.00004 | 1.00030 |
-| pga_offset_acq | acquisition offset | mV | -7.253 | -5.731 | -8.421 |
-| pga_g0 | amplify gain at code 0 (x8) |  | 7.99759 | 7.99662 | 7.99680 |
-| pga_g1 | amplify gain at code 1 (x4) |  | 3.99911 | 3.99937 | 3.99919 |
-| pga_g2 | amplify gain at code 2 (x2) |  | 1.99991 | 1.99989 | 1.99981 |
-| pga_g3 | amplify gain at code 3 (x1) |  | 1.00000 | 1.00000 | 0.99997 |
-| pga_b0 | quadratic term at code 0 | 1/V | 4.24e-05 | 4.99e-04 | 4.54e-04 |
-| pga_b1 | quadratic term at code 1 | 1/V | 2.62e-04 | 5.19e-05 | 1.20e-04 |
-| pga_b2 | quadratic term at code 2 | 1/V | -2.19e-06 | 2.13e-05 | 8.31e-05 |
-| pga_b3 | quadratic term at code 3 | 1/V | -6.73e-15 | -0.00e+00 | 1.76e-05 |
-| pga_offset0 | amplify offset at code 0 | mV | -0.063 | -0.011 | -0.052 |
-| pga_offset1 | amplify offset at code 1 | mV | -0.031 | -0.000 | -0.031 |
-| pga_offset2 | amplify offset at code 2 | mV | -0.011 | 0.001 | -0.019 |
-| pga_offset3 | amplify offset at code 3 | mV | 0.000 | -0.000 | -0.011 |
+| int_c8 | effective feedback at gain 8 (one unit) | pF | 1.5094 | 1.3598 | 1.6626 |
+| int_c1 | effective feedback at gain 1 (eight units) | pF | 11.9609 | 10.7684 | 13.1531 |
+| int_a8 | quadratic term at gain 8 | 1/V | -4.05e-04 | -1.18e-03 | -4.11e-03 |
+| int_a1 | quadratic term at gain 1 | 1/V | 2.90e-04 | -2.34e-04 | 7.22e-04 |
+| int_offset8 | CDS step of a dark frame at gain 8 | mV | -6.420 | -5.520 | -7.345 |
+| int_offset1 | CDS step of a dark frame that switches to gain 1 | mV | -8.966 | -7.250 | -10.491 |
+| int_lag8 | loop lag while the units float | ns | 163.5 | 176.2 | 151.2 |
+| int_lag1 | loop lag with all units connected | ns | 28.7 | 30.2 | 27.3 |
+| cycle8_weight8 | weight of the first half cycle of cycle 8, frame at gain 8 |  | 1.00119 | 0.99875 | 0.99811 |
+| cycle8_weight1 | weight of the first half cycle of cycle 8, frame switched to gain 1 |  | 1.00859 | 1.01506 | 1.01913 |
+| range_trip | integrator rise at which the range comparator trips | V | 0.71137 | 0.71257 | 0.71004 |
+| pga_k_acq | acquisition gain, acquired level against the integrator step |  | 0.99997 | 0.99983 | 0.99994 |
+| pga_offset_acq | acquisition offset | mV | -7.266 | -5.874 | -8.633 |
+| pga_g0 | amplify gain at code 0 (x8) |  | 7.99934 | 7.99824 | 7.99779 |
+| pga_g1 | amplify gain at code 1 (x4) |  | 3.99957 | 3.99896 | 3.99909 |
+| pga_g2 | amplify gain at code 2 (x2) |  | 1.99986 | 1.99984 | 2.00000 |
+| pga_g3 | amplify gain at code 3 (x1) |  | 1.00000 | 1.00000 | 1.00001 |
+| pga_b0 | quadratic term at code 0 | 1/V | -1.24e-03 | -6.53e-04 | -3.16e-04 |
+| pga_b1 | quadratic term at code 1 | 1/V | -2.94e-05 | 4.04e-04 | 2.97e-04 |
+| pga_b2 | quadratic term at code 2 | 1/V | 4.21e-05 | 5.14e-05 | -7.63e-05 |
+| pga_b3 | quadratic term at code 3 | 1/V | -4.49e-15 | 2.24e-15 | -1.72e-05 |
+| pga_offset0 | amplify offset at code 0 | mV | -0.011 | 0.038 | -0.044 |
+| pga_offset1 | amplify offset at code 1 | mV | -0.000 | -0.021 | -0.031 |
+| pga_offset2 | amplify offset at code 2 | mV | -0.010 | -0.011 | 0.000 |
+| pga_offset3 | amplify offset at code 3 | mV | 0.000 | -0.000 | -0.010 |
 | flash_t1 | flash threshold T1 on the acquired level | V | 1.45925 | 1.45936 | 1.45913 |
 | flash_t2 | flash threshold T2 | V | 1.72912 | 1.72923 | 1.72898 |
 | flash_t3 | flash threshold T3 | V | 1.86406 | 1.86415 | 1.86394 |
-| sh_g | S/H gain |  | 1.00030 | 1.00004 | 1.00029 |
-| sh_c | S/H quadratic term | 1/V | -3.15e-04 | 1.08e-04 | -3.48e-04 |
-| sh_offset | S/H offset at the SAR's read | mV | -0.766 | 0.237 | -0.831 |
+| sh_g | S/H gain |  | 1.00022 | 1.00015 | 1.00025 |
+| sh_c | S/H quadratic term | 1/V | -2.49e-04 | 1.70e-05 | -3.39e-04 |
+| sh_offset | S/H offset at the SAR's read | mV | -0.773 | 0.239 | -1.261 |
 
 ## Characterisation
 
@@ -111,22 +111,27 @@ nothing on stdout, since signoff reads `name = number` lines as figures. `-vdd` 
 supply and temperature.
 
 The deck `benches/characterise/chain.sp` holds the bias cell, the ladder, the extracted integrator, the PGA and
-the S/H with the SAR's 4 pF through 200 ohm, the channel's wire loads, and one level shifter for each control, with
-its own pair for each PGA unit as in the channel. The supplies start from 0 V, and after 4.75 us of power-up
-shortened frames follow, each from cycle 3 to the end of the SAR's read (7.5 us) with a window of 10 cycles. Each
-of four ngspice runs holds the frames of one PGA code, two runs at a time.
+the S/H with the SAR's 4 pF through 200 ohm, and the channel's wire loads. The supplies start from 0 V and rise in
+200 ns, and VREF follows from 500 ns to 1 us. After 4.75 us of power-up the 14 shortened frames follow in one
+ngspice run, each from cycle 3 to the end of the SAR's read (7.5 us) with a window of 10 cycles. The script writes
+every control as a logic level over all the frames, so that the kept PGA units change with each frame's code.
 
-| Run | Frames | Used for |
+FLOAT, the PGA's reset, Cc, the S/H and the two switches of each PGA unit go through the channel's level shifters,
+12 in all, with each unit's own pair as in the channel. The integrator's reset and track are driven at AVDD levels
+through 1 kohm with 2 ns edges, starting 1 ns after a shifter's input would, so that they cross where its output
+does. They hold the integrator in reset from the start of the power-up.
+
+| PGA code | Frames, in the order of the run | Used for |
 |---|---|---|
-| code 0 | dark, 0.10125 and 0.2025 pC pulses at gain 8 | integrator gain 8, PGA code 0 |
-| code 1 | dark, 0.2025 pC in the first half cycle of cycle 8, 0.405 pC pulse, at gain 8 | cycle8_weight8, integrator gain 8, PGA code 1 |
-| code 2 | dark, 0.405 and 0.81 pC pulses, 0.24 uA of steady light, at gain 8 | integrator gain 8, int_lag8 and int_lag1, PGA code 2 |
-| code 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9 | integrator gain 1, cycle8_weight1, PGA code 3 |
+| 0 | dark, 0.10125 and 0.2025 pC pulses at gain 8 | integrator gain 8, PGA code 0 |
+| 1 | dark, 0.2025 pC in the first half cycle of cycle 8, 0.405 pC pulse, at gain 8 | cycle8_weight8, integrator gain 8, PGA code 1 |
+| 2 | dark, 0.405 and 0.81 pC pulses, 0.24 uA of steady light, at gain 8 | integrator gain 8, int_lag8 and int_lag1, PGA code 2 |
+| 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9 | integrator gain 1, cycle8_weight1, PGA code 3 |
 
 Charges are scaled by the corner's cmim, so that each block's output sits near 0.45 and 0.9 FS of its own range (at
 gain 8 the integrator is taken up to 0.54 V, since the range comparator switches it at about 0.71 V). Pulses last
 500 ns and end at least 1.625 us before the second sample, so the loop has taken them up by then. The PGA
-acquisition and the S/H are fitted over every frame, and the PGA at each code over the frames of its run. The
+acquisition and the S/H are fitted over every frame, and the PGA at each code over the frames of that code. The
 comparator thresholds are the ladder taps as loaded in the deck, and range_trip is V_RC less the integrator output
 at the first sample of the dark frame.
 
@@ -134,22 +139,22 @@ Steady light shows only the difference of the two lags, since the charge left on
 sample (gain 1 loop) comes back at the second (gain 8 loop). The script takes their ratio from the feedback
 factors, (1 + 25.1 pF / C8) / (1 + 25.1 pF / C1), and solves the lag model for int_lag8.
 
-The script stops with exit status 1 when a run's log has an error, a failed measure, "timestep too small" or an
-aborted analysis, when a run ends early, or when a fit's rms residual passes its bound (1 mV for the acquisition,
+The script stops with exit status 1 when the run's log has "timestep too small", an aborted analysis, an error or
+a failed measure, when the run ends early, or when a fit's rms residual passes its bound (1 mV for the acquisition,
 0.5 mV for the others).
 
 ## Results
 
 The characterisation ran with `signoff sim signoff/kobalt_span.toml characterise --corner C` at each corner, on
-the deck and script of commit 5595621, with /usr/bin/time around the command, two ngspice runs at a time on the
-shared 8-core machine. Every fit stayed inside its bound, and the largest residual was the acquisition's, 0.85 to
-0.92 mV.
+the deck and script of commit 09e4fe1, with /usr/bin/time around the command, on the shared 8-core machine. Every
+fit stayed inside its bound. The largest residual was the acquisition's, 0.85, 0.98 and 0.90 mV at tt, slow and
+fast against its bound of 1 mV.
 
-| Corner | CPU time (user and system) | Newton iterations, four runs | Wall time |
-|---|---|---|---|
-| tt | 279.8 s | 43,294 | about 4.7 min |
-| slow | 280.5 s | 41,943 | about 4.7 min |
-| fast | 293.2 s | 39,154 | about 4.7 min |
+| Corner | CPU time (user and system) | Newton iterations | Time points | Wall time |
+|---|---|---|---|---|
+| tt | 182.3 s | 34,490 | 10,543 | about 3.1 min |
+| slow | 186.4 s | 34,563 | 10,209 | about 3.1 min |
+| fast | 194.9 s | 33,781 | 10,535 | about 3.2 min |
 
 We ran the model with each corner's parameters on the four steady-light charges of the autorange bench, auto-ranged,
 and compared OUT with the autorange transistor frames of the project's last clean CI run. The difference is
@@ -157,52 +162,64 @@ model less transistor, in mV and in % of the 1.2 V full scale. Every range code 
 
 | Corner | Charge (pC) | Range, transistor | Range, model | OUT, transistor (V) | OUT, model (V) | Difference (mV) | Difference (% FS) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.162 | 0 | 0 | 1.13698 | 1.13768 | +0.70 | +0.058 |
-| tt | 2.592 | 5 | 5 | 1.13877 | 1.13836 | -0.41 | -0.035 |
-| tt | 5.184 | 6 | 6 | 1.13571 | 1.13491 | -0.80 | -0.067 |
-| tt | 9.6 | 7 | 7 | 1.19787 | 1.19744 | -0.43 | -0.036 |
-| slow | 0.162 | 0 | 0 | 1.05116 | 1.05045 | -0.71 | -0.059 |
-| slow | 2.592 | 5 | 5 | 1.04176 | 1.04219 | +0.43 | +0.036 |
-| slow | 5.184 | 6 | 6 | 1.03925 | 1.03925 | -0.00 | -0.000 |
-| slow | 9.6 | 7 | 7 | 1.10866 | 1.10898 | +0.32 | +0.027 |
-| fast | 0.162 | 0 | 0 | 1.21324 | 1.21505 | +1.81 | +0.151 |
-| fast | 2.592 | 5 | 5 | 1.21799 | 1.21711 | -0.88 | -0.074 |
-| fast | 5.184 | 6 | 6 | 1.21452 | 1.21372 | -0.80 | -0.066 |
-| fast | 9.6 | 7 | 7 | 1.27078 | 1.27040 | -0.38 | -0.032 |
+| tt | 0.162 | 0 | 0 | 1.13698 | 1.13759 | +0.61 | +0.051 |
+| tt | 2.592 | 5 | 5 | 1.13877 | 1.13833 | -0.44 | -0.037 |
+| tt | 5.184 | 6 | 6 | 1.13571 | 1.13492 | -0.79 | -0.066 |
+| tt | 9.6 | 7 | 7 | 1.19787 | 1.19746 | -0.41 | -0.034 |
+| slow | 0.162 | 0 | 0 | 1.05116 | 1.04917 | -1.99 | -0.166 |
+| slow | 2.592 | 5 | 5 | 1.04176 | 1.04202 | +0.26 | +0.022 |
+| slow | 5.184 | 6 | 6 | 1.03925 | 1.03912 | -0.13 | -0.011 |
+| slow | 9.6 | 7 | 7 | 1.10866 | 1.10895 | +0.29 | +0.024 |
+| fast | 0.162 | 0 | 0 | 1.21324 | 1.21166 | -1.58 | -0.132 |
+| fast | 2.592 | 5 | 5 | 1.21799 | 1.21701 | -0.98 | -0.081 |
+| fast | 5.184 | 6 | 6 | 1.21452 | 1.21333 | -1.19 | -0.099 |
+| fast | 9.6 | 7 | 7 | 1.27078 | 1.26999 | -0.79 | -0.066 |
 
-All twelve are within 1.81 mV (0.151 % FS) of the transistor frames, against the specification's 3.6 mV. The gain-64
-frame moves most between characterisations. Runs of the same deck with two other power-ups (VREF ramped with the
-supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast and -2.77 mV at slow for 0.162
-pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
+All twelve are within 1.99 mV (0.166 % FS) of the transistor frames, against the specification's 3.6 mV. The gain-64
+frame moves most between characterisations. On the earlier deck of four runs, one for each PGA code, two other
+power-ups (VREF ramped with the supplies or after them, controls released at 1.5 us) read -0.54 and -0.99 mV at fast
+and -2.77 mV at slow for 0.162 pC, so we take about 2 mV at gain 64 as what this characterisation can tell apart.
 
-One run at the slow process with `-vdd 3.3 -temp 25`, the trim point, ran through in 309.1 CPU s with every fit
-inside its bound. No transistor frame was compared with it.
-
+One run at the slow process with `-vdd 3.3 -temp 25`, the trim point, ran through in 191.0 CPU s with every fit
+inside its bound. It ran with tclsh on the script directly, with the slow corner's header and cells from the run
+above, since the bench passes no options. No transistor frame was compared with it.
 
 ## Limits
 
-- The characterisation takes 280 to 293 CPU s a corner, about five times the plan's CPU minute (`signoff/pending`,
-  model_characterise_cpu). Half of the 391 MOS are the 14 level shifters. We first gave the kept PGA units one pair
-  of shifters and the switched-out units another, with 10 shifters in all, but then the same integrator step read
-  0.8 mV apart at the integrator between runs of different codes (slow), since the shifters' loads moved the edges
-  at the PGA's release. Each unit now has its own pair, as in the channel. A copy of the script with a 50 ns largest
-  step and a power-up of 3.25 us stopped with "timestep too small" at node vref, 0.36 us into the supply ramp, in
-  all four runs at tt, so the script keeps 20 ns and 4.75 us.
-- The acquired level of two runs with the same integrator step still differs by up to 0.35 mV when they follow
-  frames of other light (fast), and a code-0 frame counts that 8 times. Every run but the first after power-up
-  carries such a history, while every frame of the autorange bench is the first after its power-up.
-- The steady-light run's acquired level sits 3.0 mV off the acquisition line of the pulsed runs at fast, because its
-  integrator output still moves where the step is read, at the midpoint crossings of the PGA's release and of the
-  Cc switch's gate. The acquisition is fitted over every run, that one included, and the lag is read from the
-  integrator's step. We also tried leaving that run out of the acquisition and reading the lag from its acquired
-  level instead, on the runs of an earlier power-up of the same deck. The lags then came to 176 and 32 ns at fast
-  and 203 and 35 ns at slow, and the gain-64 frame agreed worse (-1.34 mV at fast, -3.59 mV at slow, against
-  -0.54 and -2.77 mV the first way on the same runs), so the script keeps the first way.
+- The characterisation takes 182 to 195 CPU s a corner, three times the plan's CPU minute (`signoff/pending`,
+  model_characterise_cpu). The run has 363 MOS, 168 of them in the 12 level shifters, and about 34,000 Newton
+  iterations over the power-up and 14 frames, some 2,400 a frame. One run in place of four, one for each code,
+  saved a third of the 280 to 293 s that the four took, with three power-ups and two shifters fewer and 8,800 fewer
+  Newton iterations at tt. Fewer shifters cost less but moved the gain-64 frame. With FLOAT and the PGA's reset the only controls through shifters (223 MOS) the
+  run took 125 CPU s at tt and every frame read 1.2 to 2.0 mV low there, since sh_offset moved by 1.5 mV. With Cc and
+  the S/H shifted as well (251 MOS) it took 134 s at tt, 132 s at slow and 152 s at fast, and agreed within 0.68 mV
+  at tt, but the gain-64 frame read +4.52 mV at slow and -3.85 mV at fast, because the acquired level of a dark frame
+  moved by up to 0.8 mV with the units' switches driven directly. Driving those with 0.3 ns edges read -3.79 mV at
+  slow, and driving each side with a shifter's own delay and 0.4 ns edges read +4.76 mV at slow. The units
+  therefore keep their shifters. A 50 ns largest step stopped with "timestep too small" at node vref 0.38 us into
+  the run at tt, so the script keeps 20 ns.
+- In one run, the power-up is the fragile part. With 500 ns or 1 us supply ramps, runs stopped with "timestep too
+  small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the controls
+  were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly and held
+  low). The deck now ramps the supplies in 200 ns and holds the integrator in reset from the start, which ran
+  through at all three corners and at the trim point. A change of the power-up or of the controls needs a run at
+  every corner.
+- The acquired level of two frames with the same integrator step differed by up to 0.35 mV on the earlier deck
+  when they followed frames of other light (fast), and a code-0 frame counts that 8 times. The code-0 frames come
+  first after the power-up, but every later frame carries such a history, while every frame of the autorange bench is
+  the first after its power-up.
+- The steady-light frame's acquired level sits 3.0 to 3.3 mV off the acquisition line of the pulsed frames, because
+  its integrator output still moves where the step is read, at the midpoint crossings of the PGA's release and of
+  the Cc switch's gate. The acquisition is fitted over every frame, that one included, and the lag is read from the
+  integrator's step. On the earlier deck we also tried leaving that frame out of the acquisition and reading the lag
+  from its acquired level instead. The lags then came to 176 and 32 ns at fast and 203 and 35 ns at slow, and the
+  gain-64 frame agreed worse (-1.34 mV at fast, -3.59 mV at slow, against -0.54 and -2.77 mV the first way on the
+  same runs), so the script keeps the first way.
 - The two lags are not measured apart, since their ratio comes from the feedback factors. Their difference came
   to 135, 146 and 124 ns at tt, slow and fast, where the cycle8 bench gives 133 to 153 ns.
-- cycle8_weight1 reads 1.006 to 1.012, although charge between the float and the first sample should bring it
-  below 1. Its run is the fourth after the power-up and its step only 0.0675 V, so the history described above
-  may account for it. We did not look into it further.
+- cycle8_weight1 reads 1.009 to 1.019, although charge between the float and the first sample should bring it
+  below 1. Its frame is the last of the run and its step only 0.0675 V, so the history described above may account
+  for it. We did not look into it further.
 - The comparator thresholds are the ladder taps in the deck, without the comparators' own offsets, and the deck
   has no comparators, so their kickback on the integrator and PGA outputs is not in the parameters.
 - int_offset1 is the offset of a frame that floats and reconnects at cycle 9. Forced gain-1 frames, which never
