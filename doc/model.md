@@ -190,17 +190,18 @@ above, since the bench passes no options. No transistor frame was compared with 
   model_characterise_cpu). The run has 363 MOS, 168 of them in the 12 level shifters, and about 34,000 Newton
   iterations over the power-up and 14 frames, some 2,400 a frame. One run in place of four, one for each code,
   saved a third of the 280 to 293 s that the four took, with three power-ups and two shifters fewer and 8,800 fewer
-  Newton iterations at tt. Fewer shifters cost less but moved the gain-64 frame. With FLOAT and the PGA's reset the only controls through shifters (223 MOS) the
-  run took 125 CPU s at tt and every frame read 1.2 to 2.0 mV low there, since sh_offset moved by 1.5 mV. With Cc and
-  the S/H shifted as well (251 MOS) it took 134 s at tt, 132 s at slow and 152 s at fast, and agreed within 0.68 mV
-  at tt, but the gain-64 frame read +4.52 mV at slow and -3.85 mV at fast, because the acquired level of a dark frame
-  moved by up to 0.8 mV with the units' switches driven directly. Driving those with 0.3 ns edges read -3.79 mV at
-  slow, and driving each side with a shifter's own delay and 0.4 ns edges read +4.76 mV at slow. The units
+  Newton iterations at tt. Fewer shifters cost less but moved the gain-64 frame. With FLOAT and the PGA's reset the
+  only controls through shifters (223 MOS), the run took 125 CPU s at tt and every frame read 1.2 to 2.0 mV low
+  there, since sh_offset moved by 1.5 mV. With Cc and the S/H shifted as well (251 MOS), it took 134 s at tt, 132 s
+  at slow and 152 s at fast and agreed within 0.68 mV at tt, but the gain-64 frame read +4.52 mV at slow and -3.85
+  mV at fast. With the units' switches driven directly, the dark frames' integrator step moved by 0.8 mV at slow,
+  and with 0.3 ns edges on those switches it was their acquired level that moved by 0.8 mV (-3.79 mV at gain 64).
+  Driving each side of a switch with a shifter's own delay and 0.4 ns edges read +4.76 mV at slow. The units
   therefore keep their shifters. A 50 ns largest step stopped with "timestep too small" at node vref 0.38 us into
   the run at tt, so the script keeps 20 ns.
 - In one run, the power-up is the fragile part. With 500 ns or 1 us supply ramps, runs stopped with "timestep too
-  small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the controls
-  were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly and held
+  small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the
+  controls and VREF were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly and held
   low). The deck now ramps the supplies in 200 ns and holds the integrator in reset from the start, which ran
   through at all three corners and at the trim point. A change of the power-up or of the controls needs a run at
   every corner.
