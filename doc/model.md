@@ -200,10 +200,10 @@ above, since the bench passes no options. No transistor frame was compared with 
   therefore keep their shifters. A 50 ns largest step stopped with "timestep too small" at node vref 0.38 us into
   the run at tt, so the script keeps 20 ns.
 - In one run, the power-up is the fragile part. With 500 ns or 1 us supply ramps, runs stopped with "timestep too
-  small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the
-  controls and VREF were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly and held
-  low). The deck now ramps the supplies in 200 ns and holds the integrator in reset from the start, which ran
-  through at all three corners and at the trim point. A change of the power-up or of the controls needs a run at
+  small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the controls
+  and VREF were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly
+  and held low). The deck now ramps the supplies in 200 ns and holds the integrator in reset from the start, which
+  ran through at all three corners and at the trim point. A change of the power-up or of the controls needs a run at
   every corner.
 - The acquired level of two frames with the same integrator step differed by up to 0.35 mV on the earlier deck
   when they followed frames of other light (fast), and a code-0 frame counts that 8 times. The code-0 frames come
