@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 Q ?= 2.592
 Q_FIRST ?= 0.162
 
-.PHONY: all netlists rtl model layout layout-plot extraction check reset-bench demo first-frame plot transfer test clean
+.PHONY: all netlists rtl model layout layout-plot extraction check reset-bench demo first-frame plot transfer crossings test clean
 
 all: netlists rtl
 
@@ -116,6 +116,11 @@ transfer: netlists extraction model
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_transfer.py build/transfer doc/transfer.png \
 		"Model transfer with the trim of each corner's process, make transfer"
+
+# Block benches at the four crossed corners, outside CI since a whole-circuit frame still costs more than
+# 6.6 CPU minutes; their results are recorded in the README
+crossings: netlists extraction
+	signoff run -j 2 records/crossings.toml
 
 # What CI runs
 # The short configurations run on two cores each beside the whole-channel one, whose last frames

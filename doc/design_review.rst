@@ -33,7 +33,7 @@ First review
        charge in those 3 ns counts -7 times, in frames that switch to gain 1.
      - autorange and frames8 feed the photocurrent from 1 us before each window; frames8 frame 8 (range 4 after a
        switch near cycle 99); checks "integrator released at 7 with all units" and "units float on the edge of
-       the first CDS sample, only at gain 8"; row cycle8_order
+       the first CDS sample, only at gain 8"; row cycle8_order; row agree (9.6 and 2.592 pC switch to gain 1)
    * - 3
      - Cc opening and the integrator reset on the same edge: 1 ns of overlap moves a 12 pC reading by 11 %.
      - blocks swing, autorange, agree
@@ -49,7 +49,7 @@ First review
      - blocks sweep16 and swing at the slow corner
      - Integrator feedback of 12 pF (eight 1.5 pF units): 12 pC gives 0.83 FS typical and 0.93 FS at the
        slow corner.
-     - swing at every corner (12 pC, forced range 7); sweep16 when the model lands
+     - swing at every corner (12 pC, forced range 7); sweep16_max at every corner (12 pC on the model)
    * - 6
      - Against nominal Q/C every charge reads +11 % at the slow corner and -9 % at the fast one, before any
        circuit error.
@@ -63,7 +63,7 @@ First review
      - DC-gain floors of 80 dB (integrator) and 76 dB (PGA) at every corner and output level.
      - stability bench prints the lowest DC gains of the integrator (0.6 to 1.75 V), PGA and S/H at every corner,
        each loop biased from a bias cell at the corner; ``integrator_gain`` in ``signoff/integrator.toml`` holds the
-       integrator's floor on its extracted layout; trim row when the model lands
+       integrator's floor on its extracted layout; trim row on the model (12 conditions)
    * - 8
      - CI time did not close at 30 minutes with 61 whole-circuit frames.
      - costs CI margin
@@ -122,8 +122,8 @@ Review of the model, trim and CI plan
      - blocks agree
      - The model is driven by the sequencer's own outputs and floats the units on its float edge (cycle 8 since
        finding 19).
-     - check "units float on the edge of the first CDS sample, only at gain 8"; agree at 0.162 pC and the logic bench once the model is built
-       (both listed in ``signoff/pending``)
+     - check "units float on the edge of the first CDS sample, only at gain 8"; row agree at 0.162 pC at every
+       corner, the model driven by rtl/sequencer.sv; the logic bench is not built yet (``signoff/pending``)
    * - 13
      - The CI table did not close: 60 whole-circuit frame runs at 3.1 to 3.5 CPU minutes each.
      - costs CI time
@@ -135,8 +135,8 @@ Review of the model, trim and CI plan
        the model would report as 0.
      - row can pass while the circuit misses
      - Every block gain is characterised at 0.45 and 0.9 FS, and the model carries a quadratic term per block.
-     - the trim test with a quadratic term that moves between the trim point and a corner; not built yet (listed
-       in ``signoff/pending`` with the model)
+     - check "compression in the PGA" and "compression in the integrator" of tests/trim_test.py, whose mismatch
+       must equal the hand value (0.452 and 0.525 %); the trim row, on a model with a quadratic term per block
    * - 15
      - Every single-frame run is the first frame after power-up, so an unsettled bias or V_CMI moves the frame.
        At gain 64 an input offset change of 26 uV between the CDS samples uses the whole agreement budget.
@@ -252,8 +252,7 @@ findings of both, with the fixes that were built and what is still open.
        (0.02 pC read 12.7 % high untrimmed at the fast corner).
      - costs accuracy at the bottom of range 0
      - Trim's offset per range removes it, and the datasheet gives the dark offset at each corner.
-     - row integrator_float_step; the trim tests with a known offset per range come with the trim procedure
-       (``signoff/pending``)
+     - row integrator_float_step; check "dark offset" of tests/trim_test.py (3.0 fC in every range recovered)
    * - 25
      - CI did not fit the rest of the specification: a frame cost 11 CPU minutes, and the agreement runs alone
        would have added nine frames.
@@ -269,7 +268,8 @@ findings of both, with the fixes that were built and what is still open.
      - The float before the first sample removes the cycle-8 part. What is left, 0.55 to 0.63 %, is the gain-8
        loop's lag at the second sample, where steady light still flows and LED light has ended; float timing
        cannot remove it, and the row stays listed in ``signoff/pending``.
-     - row cycle8_split; the trim row with both kinds of light comes with the model
+     - row cycle8_split; the trim row with steady and LED-timed light, missed at 0.56 to 0.61 % and listed in
+       ``signoff/pending``
    * - 27
      - The CI table assumed perfect packing and a halving of the frame that real level shifters cannot give
        alone, and the project's own two-frame overrange run ran alone for the last 20 minutes of CI.
@@ -281,7 +281,8 @@ findings of both, with the fixes that were built and what is still open.
      - The model's weight of cycle 8 was the ideal 1/8, against the circuit's 0.3.
      - costs agree margin
      - The circuit now counts cycle 8 at 1.000, and the model carries the weight as a parameter.
-     - cycle8 rows; agree comes with the model (``signoff/pending``)
+     - cycle8 rows; the model's cycle8_weight8 and cycle8_weight1 from a frame with charge only in that half
+       cycle; row agree at 0.162 pC
    * - 29
      - The noise budget missed its own stretch unless the float's share came to 0.35 fC or less.
      - goal set wrong

@@ -32,6 +32,7 @@ module kobalt_span_model (
   real first_half;
   logic counting_first_half;
   logic floating;
+  logic floated;
   logic in_reset;
 
   // PGA and S/H state
@@ -93,6 +94,7 @@ module kobalt_span_model (
     first_half = 0.0;
     counting_first_half = 1'b0;
     floating = 1'b0;
+    floated = 1'b0;
     in_reset = 1'b1;
     sample1 = 0.0;
     step = 0.0;
@@ -123,12 +125,14 @@ module kobalt_span_model (
       at_float = 0.0;
       pending = 0.0;
       floating = 1'b0;
+      floated = 1'b0;
     end
     in_reset = int_reset;
 
     // Float before the first sample, reconnect on a decision
     if (int_float && !int_float_was && !int_reset) begin
       floating = 1'b1;
+      floated = 1'b1;
       at_float = transferred;
     end
     if (!int_float && int_float_was) floating = 1'b0;
@@ -149,9 +153,11 @@ module kobalt_span_model (
 
     // Second CDS sample, with the first half cycle of cycle 8 at its characterised weight
     if (acquiring) begin
-      step = integrator_rise() - sample1 + (floating ? p.int_offset8 : p.int_offset1);
+      // A forced gain-1 frame never floats its units, so it has neither the float's nor the reconnect's step.
+      step = integrator_rise() - sample1
+          + (floating ? p.int_offset8 : floated ? p.int_offset1 : p.int_offset1_forced);
       if (!cc_connect && cc_connect_was) begin
-        step += ((floating ? p.cycle8_weight8 : p.cycle8_weight1) - 1.0) * first_half
+        step += ((floating ? p.cycle8_weight8 : floated ? p.cycle8_weight1 : 1.0) - 1.0) * first_half
             / (floating ? p.int_c8 : p.int_c1);
         acquiring = 1'b0;
       end

@@ -10,6 +10,7 @@ package kobalt_span_params;
     real int_a1;
     real int_offset8;
     real int_offset1;
+    real int_offset1_forced;
     real int_lag8;
     real int_lag1;
     real cycle8_weight8;
@@ -30,10 +31,10 @@ package kobalt_span_params;
 
   params_t p;
 
-  localparam int PARAM_COUNT = 32;
+  localparam int PARAM_COUNT = 33;
   localparam string PARAM_NAMES[PARAM_COUNT] = '{
-      "vref", "int_c8", "int_c1", "int_a8", "int_a1", "int_offset8", "int_offset1", "int_lag8", "int_lag1",
-      "cycle8_weight8", "cycle8_weight1", "range_trip", "pga_k_acq", "pga_offset_acq",
+      "vref", "int_c8", "int_c1", "int_a8", "int_a1", "int_offset8", "int_offset1", "int_offset1_forced",
+      "int_lag8", "int_lag1", "cycle8_weight8", "cycle8_weight1", "range_trip", "pga_k_acq", "pga_offset_acq",
       "pga_g0", "pga_g1", "pga_g2", "pga_g3", "pga_b0", "pga_b1", "pga_b2", "pga_b3",
       "pga_offset0", "pga_offset1", "pga_offset2", "pga_offset3",
       "flash_t1", "flash_t2", "flash_t3", "sh_g", "sh_c", "sh_offset"};
@@ -107,6 +108,7 @@ package kobalt_span_params;
       "int_a1": p.int_a1 = value;
       "int_offset8": p.int_offset8 = value;
       "int_offset1": p.int_offset1 = value;
+      "int_offset1_forced": p.int_offset1_forced = value;
       "int_lag8": p.int_lag8 = value;
       "int_lag1": p.int_lag1 = value;
       "cycle8_weight8": p.cycle8_weight8 = value;

@@ -16,13 +16,14 @@
 
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-13
 
-* Supplies ramped up in 200 ns, then the reference from 500 ns to 1 us
-* Runs stopped with "timestep too small" at node vref when VREF rose with the supplies (tt), 200 ns after the
-* controls took the reset state at 1.5 us (slow), and, over one run of all the frames, while supplies ramped in
-* 500 ns or 1 us were still rising (0.32 to 0.64 us, at each corner in some variant of the controls).
+* Supplies ramped up in 200 ns, and the reference after them or with them
+* Runs stop with "timestep too small" at node vref in the supply ramp or where the controls take their reset
+* state, at some corners and supplies for each way of powering up, so scripts/characterise.tcl retries a run that
+* stops in the power-up with the next of its power-ups (vref_rise_start, vref_rise_end, controls_at_start and
+* enable_ramp).
 vavdd avdd 0 pwl(0 0 200n {vdd})
 vdvdd dvdd 0 pwl(0 0 200n {dvdd})
-vref_source vref_bench 0 pwl(0 0 500n 0 1u 2.0)
+vref_source vref_bench 0 pwl(0 0 {vref_rise_start} 0 {vref_rise_end} 2.0)
 rref vref_bench vref 50
 xladder vref 0 vcmi vcms vrc t1 t2 t3 ladder
 
@@ -35,8 +36,9 @@ xd_c3 ib_c3 ib_c3 0 0 sg13_hv_nmos w=5u l=4u ng=1 m=1
 
 * Sequencer controls
 * The shifted controls stay low until 2 us, as the sequencer's outputs stay low in the channel until its first
-* clock edge in reset. Each level follows its supply, so that no input rises above it during the power-up.
-venable enable 0 pwl(0 0 2u 0 2.001u 1)
+* clock edge in reset, or follow DVDD from the start. Each level follows its supply, so that no input rises above
+* it during the power-up.
+venable enable 0 pwl(0 {controls_at_start} 2u {controls_at_start} {2u + enable_ramp} 1)
 
 * Controls through the channel's level shifters, each PGA unit with its own pair as in the channel. The float
 * against the PGA's release (about 3 ns) sets the weight of the first half cycle of cycle 8, and the shifters'

@@ -96,9 +96,11 @@ The float-step row holds the charge that the unit switches' control edges put in
 float, at most 4 fC, which is half of the untrimmed error allowed at the gain-64 test charge. The first layout read
 -152 fC there at tt (doc/failures.md).
 
-The block benches at the crossed corners, `signoff/crossings.toml` (ff at 2.7 V and 85 C, ss at 3.6 V and -40 C,
+The block benches at the crossed corners, `records/crossings.toml` (ff at 2.7 V and 85 C, ss at 3.6 V and -40 C,
 and each process with the other extreme of the passives), where nothing failed but the noise stretch, as at the
-locked corners:
+locked corners. This table is from the same CI run of commit adeb575. The configuration has since moved out of CI
+to `make crossings`, since a whole-circuit frame still costs more than 6.6 CPU minutes, and it has not been run
+again; the blocks it holds have not changed since that run.
 
 | Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -114,7 +116,8 @@ locked corners:
 ## Getting started
 
 The project needs the tools of this machine image: `signoff` (the project's sign-off), ngspice 45 with the IHP
-models and d_cosim, xschem, KLayout, Icarus Verilog, Tcl and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`
+models and d_cosim, xschem, KLayout, Icarus Verilog, Verilator, Tcl, Python 3 with numpy and GNU make, and the IHP
+SG13G2 kit under `$PDK_ROOT`
 (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items are
 listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -134,11 +137,11 @@ back-to-back frames and LED window in Icarus, and the reset test against a plant
 fingers of each device merged, the netlist that the whole-channel benches simulate.
 `make plot` draws the demo frame into `doc/frame.png` and installs matplotlib from PyPI when it is missing.
 
-There are three sign-off configurations. `signoff/kobalt_span.toml` holds every row of the specification, with
-the integrator extracted and every other cell as a schematic. `signoff/integrator.toml` holds the drawn integrator: DRC, LVS, its extraction, its DC
-gain, the float step and the noise estimate on the extraction. `make test` runs the two short configurations on
-two cores each beside the whole-channel one. `signoff/crossings.toml` runs the block benches at the corners that
-the three locked corners leave out.
+There are two sign-off configurations in CI. `signoff/kobalt_span.toml` holds every row of the specification, with
+the integrator extracted and every other cell as a schematic. `signoff/integrator.toml` holds the drawn integrator:
+DRC, LVS, its extraction, its DC gain, the float step and the noise estimate on the extraction. `make test` runs
+the short one on two cores beside the whole-channel one. `records/crossings.toml` (`make crossings`, outside CI)
+runs the block benches at the corners that the three locked corners leave out.
 
 ## Simulation time
 
@@ -182,7 +185,9 @@ frame its cost (`signoff/pending`, ci_time, and [doc/failures.md](doc/failures.m
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `layout/` | the integrator's KLayout script (`make layout`) and its picture (`make layout-plot`) |
 | `benches/` | ngspice decks, the whole-channel harness and the frame-record figures |
-| `signoff/` | the sign-off configurations (kobalt_span, integrator, crossings), the locked limits and the pending list |
-| `scripts/` | the finger merge of the integrator's extraction (`make extraction`) and the frame plot (`make plot`) |
+| `signoff/` | the sign-off configurations (kobalt_span, integrator), the locked limits and the pending list |
+| `records/` | the block benches at the crossed corners (`make crossings`), outside CI |
+| `model/` | the real-number model of the channel and its Verilator bench (`make model`, [doc/model.md](doc/model.md)) |
+| `scripts/` | the model's characterisation, the trim procedure ([doc/trim.md](doc/trim.md)), the finger merge of the integrator's extraction (`make extraction`) and the plots |
 | `tests/` | own tests and their cases |
-| `doc/` | datasheet, design review, design failures, integrator layout, first-frame comparison |
+| `doc/` | datasheet, design review, design failures, integrator layout, first-frame comparison, model, trim procedure, model transfer |

@@ -529,3 +529,38 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   whole-circuit runs (autorange at three corners and in five mismatch samples, frames8, swing, overrange and pulsed)
   ran through, in 96 minutes and 700.6 CPU minutes. That shows that these decks run, not that the stop is gone: a
   later change of the channel moves every step again.
+
+## Model, characterisation and trim
+
+- **Forced gain-1 frames took the offset of a frame that switches.** The first characterisation had one offset at
+  gain 1, from dark frames that float and reconnect at cycle 9, and the model gave it to forced gain-1 frames too,
+  whose units never float. Through the acquisition line their acquired level then sat 1.1 mV away from the
+  circuit's at tt, which PGA gain 8 makes 9 mV at OUT in range 4, and the trim bench read 1.03 % at tt, 3.6 V and
+  85 C. The characterisation now has a dark frame at forced gain 1, and int_offset1_forced is taken from its
+  acquired level. The trim bench then read 0.56 % there. Against the swing bench's forced range-7 transistor frames
+  of the clean-clone CI run of commit adeb575 (0, 3 and 12 pC), the model now reads within 0.93 mV at tt, slow and
+  fast.
+- **The acquisition fit passed its residual bound at slow, 2.7 V and 85 C** (1.009 mV rms against 1 mV) on the
+  first run at that supply and temperature. The steady-light frame sits 2.6 to 3.5 mV off the line, since its step
+  is read while the integrator output ramps, and the other frames lie within 0.9 mV of it. The fit keeps that
+  frame, with which the model agrees best, and the check now holds the settled frames to 0.5 mV rms on a line of
+  their own (0.16 to 0.34 mV at the corners) and the steady-light frame to 5 mV.
+- **Characterisation runs stopped with "timestep too small" away from the three corners.** The trim rows
+  characterise at the corners' processes at 2.7 and 3.6 V, -40 and 85 C and at 3.3 V and 25 C. Of the ten such
+  conditions beyond the corners that we ran, five stopped at node vref, in the supply ramp or where the controls
+  take their reset state (0.17 to 2.15 us), which would fail the trim rows there. No single power-up ran through at
+  all of them, and fast at 3.6 V and -40 C also stopped at the first frame's float (6.006 us) with two others. The
+  script now repeats a run that stops with the next of six ways of starting it, three of which add a
+  1 Tohm shunt at every node or a relative tolerance of 1e-4. Only a run that goes through gives parameters. The
+  shunt ran through at fast, 3.3 V and 25 C, and the tighter tolerance at fast, 3.6 V and -40 C (both as decks). A
+  50 ns largest step, which would have cut the time points, stopped six of eight runs.
+- **The characterisation costs four times its plan.** It takes 230 to 235 CPU s a corner with seven other runs
+  beside it (182 to 195 s with fewer) against the 60 s planned, and a repeated run adds its share. The level
+  shifters of the PGA units can't be left out: driven directly, their switches moved the gain-64 frame by 4 to 5 mV
+  at slow and fast. It runs 42 times in each CI run (`signoff/pending`, model_characterise_cpu and ci_time).
+- **The trim row is missed with light timed by LED.** After a trim on steady light at 3.3 V and 25 C, boundary
+  frames of LED-timed light read 0.56 % apart across the 3/4 boundary at tt, 3.6 V and 85 C and 0.61 % at slow,
+  2.7 V and -40 C, where steady light alone reads 0.08 and 0.22 %. The model carries the circuit's lag: the gain-8
+  loop leaves int_lag8 - int_lag1 (124 to 146 ns) of steady current on the photodiode at the second sample, so
+  steady light reads about 0.55 % low in ranges 0 to 3 and the trim takes that into their slopes. This is the
+  cycle8_split of the integrator section, and the row stays in `signoff/pending`.

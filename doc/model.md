@@ -47,9 +47,10 @@ release and q_f the part transferred before the float, the output rise is
 - at gain 1: u (1 - a1 u) with u = q / C1.
 
 The reconnect conserves charge. The CDS step is the rise at the second sample less the rise at the first, plus
-int_offset8 or int_offset1 for the gain at the second sample. Charge in the first half cycle of cycle 8, between
-the float and the first sample and just after, counts with the weight cycle8_weight8 or cycle8_weight1 of the gain
-at the second sample.
+int_offset8 or int_offset1 for the gain at the second sample, or int_offset1_forced in a forced gain-1 frame,
+whose units never float. Charge in the first half cycle of cycle 8, between the float and the first sample and
+just after, counts with the weight cycle8_weight8 or cycle8_weight1 of the gain at the second sample, and in full
+in a forced gain-1 frame.
 
 **Range comparator.** At every falling edge outside the integrator reset, RANGE_HIT is high when the rise has
 passed range_trip.
@@ -76,6 +77,7 @@ Values are those of `model.params` from the characterisations listed under Resul
 | int_a1 | quadratic term at gain 1 | 1/V | 2.90e-04 | -2.34e-04 | 7.22e-04 |
 | int_offset8 | CDS step of a dark frame at gain 8 | mV | -6.420 | -5.520 | -7.345 |
 | int_offset1 | CDS step of a dark frame that switches to gain 1 | mV | -8.966 | -7.250 | -10.491 |
+| int_offset1_forced | CDS step of a dark frame at forced gain 1, whose units never float | mV | -7.856 | -6.355 | -9.133 |
 | int_lag8 | loop lag while the units float | ns | 163.5 | 176.2 | 151.2 |
 | int_lag1 | loop lag with all units connected | ns | 28.7 | 30.2 | 27.3 |
 | cycle8_weight8 | weight of the first half cycle of cycle 8, frame at gain 8 |  | 1.00119 | 0.99875 | 0.99811 |
@@ -86,21 +88,21 @@ Values are those of `model.params` from the characterisations listed under Resul
 | pga_g0 | amplify gain at code 0 (x8) |  | 7.99934 | 7.99824 | 7.99779 |
 | pga_g1 | amplify gain at code 1 (x4) |  | 3.99957 | 3.99896 | 3.99909 |
 | pga_g2 | amplify gain at code 2 (x2) |  | 1.99986 | 1.99984 | 2.00000 |
-| pga_g3 | amplify gain at code 3 (x1) |  | 1.00000 | 1.00000 | 1.00001 |
+| pga_g3 | amplify gain at code 3 (x1) |  | 1.00000 | 0.99999 | 1.00001 |
 | pga_b0 | quadratic term at code 0 | 1/V | -1.24e-03 | -6.53e-04 | -3.16e-04 |
 | pga_b1 | quadratic term at code 1 | 1/V | -2.94e-05 | 4.04e-04 | 2.97e-04 |
 | pga_b2 | quadratic term at code 2 | 1/V | 4.21e-05 | 5.14e-05 | -7.63e-05 |
-| pga_b3 | quadratic term at code 3 | 1/V | -4.49e-15 | 2.24e-15 | -1.72e-05 |
+| pga_b3 | quadratic term at code 3 | 1/V | -2.07e-15 | 9.02e-06 | -1.70e-05 |
 | pga_offset0 | amplify offset at code 0 | mV | -0.011 | 0.038 | -0.044 |
 | pga_offset1 | amplify offset at code 1 | mV | -0.000 | -0.021 | -0.031 |
 | pga_offset2 | amplify offset at code 2 | mV | -0.010 | -0.011 | 0.000 |
-| pga_offset3 | amplify offset at code 3 | mV | 0.000 | -0.000 | -0.010 |
+| pga_offset3 | amplify offset at code 3 | mV | 0.000 | -0.004 | -0.010 |
 | flash_t1 | flash threshold T1 on the acquired level | V | 1.45925 | 1.45936 | 1.45913 |
 | flash_t2 | flash threshold T2 | V | 1.72912 | 1.72923 | 1.72898 |
 | flash_t3 | flash threshold T3 | V | 1.86406 | 1.86415 | 1.86394 |
-| sh_g | S/H gain |  | 1.00022 | 1.00015 | 1.00025 |
-| sh_c | S/H quadratic term | 1/V | -2.49e-04 | 1.70e-05 | -3.39e-04 |
-| sh_offset | S/H offset at the SAR's read | mV | -0.773 | 0.239 | -1.261 |
+| sh_g | S/H gain |  | 1.00021 | 1.00014 | 1.00024 |
+| sh_c | S/H quadratic term | 1/V | -2.44e-04 | 2.01e-05 | -3.33e-04 |
+| sh_offset | S/H offset at the SAR's read | mV | -0.776 | 0.238 | -1.264 |
 
 ## Characterisation
 
@@ -112,7 +114,7 @@ supply and temperature.
 
 The deck `benches/characterise/chain.sp` holds the bias cell, the ladder, the extracted integrator, the PGA and
 the S/H with the SAR's 4 pF through 200 ohm, and the channel's wire loads. The supplies start from 0 V and rise in
-200 ns, and VREF follows from 500 ns to 1 us. After 4.75 us of power-up the 14 shortened frames follow in one
+200 ns, and VREF follows from 500 ns to 1 us. After 4.75 us of power-up the 15 shortened frames follow in one
 ngspice run, each from cycle 3 to the end of the SAR's read (7.5 us) with a window of 10 cycles. The script writes
 every control as a logic level over all the frames, so that the kept PGA units change with each frame's code.
 
@@ -126,12 +128,15 @@ does. They hold the integrator in reset from the start of the power-up.
 | 0 | dark, 0.10125 and 0.2025 pC pulses at gain 8 | integrator gain 8, PGA code 0 |
 | 1 | dark, 0.2025 pC in the first half cycle of cycle 8, 0.405 pC pulse, at gain 8 | cycle8_weight8, integrator gain 8, PGA code 1 |
 | 2 | dark, 0.405 and 0.81 pC pulses, 0.24 uA of steady light, at gain 8 | integrator gain 8, int_lag8 and int_lag1, PGA code 2 |
-| 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9 | integrator gain 1, cycle8_weight1, PGA code 3 |
+| 3 | dark, 6.48 and 12.96 pC pulses, 0.81 pC in the first half cycle of cycle 8, reconnected at cycle 9, and dark with the units never floated | integrator gain 1, cycle8_weight1, int_offset1_forced, PGA code 3 |
 
 Charges are scaled by the corner's cmim, so that each block's output sits near 0.45 and 0.9 FS of its own range (at
 gain 8 the integrator is taken up to 0.54 V, since the range comparator switches it at about 0.71 V). Pulses last
 500 ns and end at least 1.625 us before the second sample, so the loop has taken them up by then. The PGA
-acquisition and the S/H are fitted over every frame, and the PGA at each code over the frames of that code. The
+acquisition is fitted over every frame that floats its units and the S/H over every frame, and the PGA at each code
+over the frames of that code. With all eight units connected, the PGA's release kicks the integrator output
+differently, so the step read at the release does not give what the PGA acquires, and int_offset1_forced is taken
+from the acquired level of its dark frame through the acquisition line. The
 comparator thresholds are the ladder taps as loaded in the deck, and range_trip is V_RC less the integrator output
 at the first sample of the dark frame.
 
@@ -139,9 +144,15 @@ Steady light shows only the difference of the two lags, since the charge left on
 sample (gain 1 loop) comes back at the second (gain 8 loop). The script takes their ratio from the feedback
 factors, (1 + 25.1 pF / C8) / (1 + 25.1 pF / C1), and solves the lag model for int_lag8.
 
-The script stops with exit status 1 when the run's log has "timestep too small", an aborted analysis, an error or
-a failed measure, when the run ends early, or when a fit's rms residual passes its bound (1 mV for the acquisition,
-0.5 mV for the others).
+A run that stops with "timestep too small" is run again with the next of six ways of starting it: VREF after the
+supplies and the controls from 2 us (the first), the controls following DVDD from the start, the first with a
+shunt of 1 Tohm at every node (rshunt, 0.003 fC over a window of the deck), the first and then the second with a
+relative tolerance of 1e-4 in place of 1e-3, and VREF with the supplies with the controls from the start. Where a
+run stops moves with every change of its first microseconds, and at some corners and supplies the first way
+stops (Limits). Only a run that goes through gives parameters, and `characterise.log` names every stop. The script stops with exit status 1 when every way stops, when the run's log has an aborted analysis, an
+error or a failed measure, when the run ends early, or when a fit's rms residual passes its bound (0.5 mV). The
+acquisition's bound holds the frames whose integrator output has settled at both samples, and the steady-light
+frame, which stays in the fit, is held within 5 mV of the line on its own.
 
 ## Results
 
@@ -202,29 +213,41 @@ above, since the bench passes no options. No transistor frame was compared with 
 - In one run, the power-up is the fragile part. With 500 ns or 1 us supply ramps, runs stopped with "timestep too
   small" at node vref while the supplies rose (0.32 to 0.64 us), at tt, slow or fast depending on how the controls
   and VREF were driven, and once just after the controls were released at 2 us (tt, reset and track driven directly
-  and held low). The deck now ramps the supplies in 200 ns and holds the integrator in reset from the start, which
-  ran through at all three corners and at the trim point. A change of the power-up or of the controls needs a run at
-  every corner.
+  and held low). The deck ramps the supplies in 200 ns and holds the integrator in reset from the start, which ran
+  through at the three corners and at the slow process at 3.3 V and 25 C. Over the fifteen processes, supplies and
+  temperatures that the autorange, sweep16 and trim benches use, that first way stopped at five: at node vref in the
+  supply ramp (tt at 3.6 V and -40 C, 0.17 us; slow at 3.6 V and -40 C, 0.19 us), where the controls take their
+  reset state (tt at 2.7 V and 85 C, fast at 3.6 V and -40 C and fast at 3.3 V and 25 C, 2.0 to 2.15 us). The
+  second way ran through at the first three. At fast, 3.3 V and 25 C it stopped in the supply ramp, and the shunt
+  ran through. At fast, 3.6 V and -40 C the second way stopped at the first frame's float (6.006 us) and the shunt
+  in the supply ramp, and the tighter tolerance ran through, with 68,341 Newton iterations against about 36,000. So
+  the script tries six ways in turn (Characterisation). Those two runs were run as decks, with the script's deck
+  of the stopped run and the way changed, and the full characterisation has not been run at them. A 50 ns largest
+  step, with time points every 10 ns through the first 2.6 us, stopped at six of eight conditions, mostly within the
+  frames.
 - The acquired level of two frames with the same integrator step differed by up to 0.35 mV on the earlier deck
   when they followed frames of other light (fast), and a code-0 frame counts that 8 times. The code-0 frames come
   first after the power-up, but every later frame carries such a history, while every frame of the autorange bench is
   the first after its power-up.
-- The steady-light frame's acquired level sits 3.0 to 3.3 mV off the acquisition line of the pulsed frames, because
+- The steady-light frame's acquired level sits 2.6 to 3.5 mV off the acquisition line of the pulsed frames, because
   its integrator output still moves where the step is read, at the midpoint crossings of the PGA's release and of
-  the Cc switch's gate. The acquisition is fitted over every frame, that one included, and the lag is read from the
-  integrator's step. On the earlier deck we also tried leaving that frame out of the acquisition and reading the lag
+  the Cc switch's gate. The acquisition is fitted over every frame that floats its units, that one included, and the
+  lag is read from the integrator's step. With it in the check as well, the rms residual came to 1.009 mV at slow,
+  2.7 V and 85 C, over the 1 mV bound of the first script, while the settled frames lie within 0.16 to 0.34 mV rms
+  of a line of their own. On the earlier deck we also tried leaving that frame out of the acquisition and reading the lag
   from its acquired level instead. The lags then came to 176 and 32 ns at fast and 203 and 35 ns at slow, and the
   gain-64 frame agreed worse (-1.34 mV at fast, -3.59 mV at slow, against -0.54 and -2.77 mV the first way on the
   same runs), so the script keeps the first way.
 - The two lags are not measured apart, since their ratio comes from the feedback factors. Their difference came
   to 135, 146 and 124 ns at tt, slow and fast, where the cycle8 bench gives 133 to 153 ns.
 - cycle8_weight1 reads 1.009 to 1.019, although charge between the float and the first sample should bring it
-  below 1. Its frame is the last of the run and its step only 0.0675 V, so the history described above may account
-  for it. We did not look into it further.
+  below 1. Its frame comes late in the run and its step is only 0.0675 V, so the history described above may
+  account for it. We did not look into it further.
 - The comparator thresholds are the ladder taps in the deck, without the comparators' own offsets, and the deck
   has no comparators, so their kickback on the integrator and PGA outputs is not in the parameters.
-- int_offset1 is the offset of a frame that floats and reconnects at cycle 9. Forced gain-1 frames, which never
-  float, use it too. Their own offset was not characterised.
+- Forced gain-1 frames have their own offset, int_offset1_forced. Before it was characterised they took the offset
+  of a switched frame, which sat 1.1 mV away at tt at the integrator and up to 9 mV at OUT at PGA gain 8, and the
+  trim bench read 1.03 % at tt, 3.6 V and 85 C, where it now reads 0.56 %.
 - At gain 8 the integrator is characterised up to a rise of 0.54 V, since the range comparator switches it to gain
   1 at about 0.71 V.
 - The model's S/H holds perfectly until the next frame tracks, and it has no supply or VREF droop.
