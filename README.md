@@ -26,16 +26,18 @@ power-up with a later one (`make first-frame`, outside CI).
 
 ## Results
 
-The tables are signoff's specification tables from `make test` on a clean clone of commit adeb575 (the CI run of
-2026-12-21, 96 minutes on 8 cores), with a margin column added by `scripts/results_table.py`: the distance of the
+The tables are signoff's specification tables from `make test` on a clean clone of commit ce3cd35 (the CI run of
+2026-12-21, 114 minutes on 8 cores), with a margin column added by `scripts/results_table.py`: the distance of the
 worst figure from its limit in the unit of the row, negative where a row is missed. The verdicts were SIGNOFF OPEN
-for `signoff/kobalt_span.toml` and SIGNOFF PASS for `signoff/integrator.toml` and `signoff/crossings.toml`, and
-`.ci/run` passed. Every whole-circuit run ran through its frames, the planted swapped-input fault was caught, and
-every measured row is met at the three corners and in the five mismatch samples except two that stay open in
-[signoff/pending](signoff/pending): the split between steady light and light timed by LED at gain 8 (cycle8_split,
-0.55 to 0.63 % against 0.2 %) and the noise stretch (0.63 to 0.83 fC against 0.6 fC, which gates nothing). The rows
-of the model, the trim, the agreement and the sequencer's bench and flow are not measured because those parts are
-not built.
+for `signoff/kobalt_span.toml` and SIGNOFF PASS for `signoff/integrator.toml`, and `.ci/run` passed. Every
+whole-circuit run ran through its frames, both planted faults of this configuration were caught (the swapped
+integrator inputs by the stability row, the wrong ladder tap by sweep16_min), and every measured row is met at the
+three corners and in the five mismatch samples except two that stay open in [signoff/pending](signoff/pending):
+the trim row on the model (0.31 to 1.07 % against 0.5 %, with light timed by LED at the boundary of ranges 3 and
+4) and the split between steady light and light timed by LED at gain 8 (cycle8_split, 0.55 to 0.63 % against
+0.2 %), which is its cause. The noise and trim stretches are missed and gate nothing. The rows of the sequencer's
+bench and flow are not measured because those parts are not built. Rows marked "model" are judged on the
+real-number model with parameters characterised on the transistor blocks in the same run (doc/model.md).
 
 In `signoff/kobalt_span.toml` the integrator is simulated as its merged extraction in every bench
 (`make extraction`), and the other cells as schematics. signoff writes "on the schematic" for the whole-channel
@@ -49,7 +51,7 @@ rows, since those other cells have no layout.
 | Range codes that differ from the designed range, four charges, whole circuit | at most 0 | 0 | 0 |  | tt charge_pc=9.6 | 0 | 0 | met on the schematic |
 | Untrimmed charge error of the auto-ranged output against Q/C at the corner's MIM density, of reading, whole circuit | at most 5 | 1.2583 | 3.74 | % | slow charge_pc=0.162 | 0.017708 | 1.2583 | met on the schematic |
 | Supply power over a frame, whole circuit | at most 2.1 | 1.5511 | 0.549 | mW | tt charge_pc=9.6 | 1.5497 | 1.5511 | met on the schematic |
-| Model against the whole transistor circuit on the auto-ranged output, of FS | at most 0.3 |  |  | % |  |  |  | not measured |
+| Model against the whole transistor circuit on the auto-ranged output, of FS | at most 0.3 | 0.16617 | 0.134 | % | slow charge_pc=0.162 | 0.021583 | 0.16617 | met on the schematic |
 | Lowest auto-ranged output below gain 64, fixed-seed mismatch | at least 40 | 66.722 | 26.7 | % | tt charge_pc=9.6 sample 4 | 66.722 | 71.956 | met on the schematic |
 | Highest auto-ranged output, fixed-seed mismatch | at most 100 | 71.956 | 28 | % | tt charge_pc=5.184 sample 1 | 66.722 | 71.956 | met on the schematic |
 | Range codes that differ from the designed range, one charge in each of the eight ranges | at most 0 | 0 | 0 |  | tt frame=0 | 0 | 0 | met on the schematic |
@@ -67,10 +69,10 @@ rows, since those other cells have no layout.
 | PGA loop phase margin, worst of reset, acquire and amplify at each gain | at least 60 | 79.403 | 19.4 | deg | slow | 79.403 | 80.131 | met on the schematic |
 | Sample-and-hold loop phase margin in hold, driving the 4 pF SAR input | at least 60 | 84.033 | 24 | deg | slow | 84.033 | 84.453 | met on the schematic |
 | Bias start-up: time from AVDD at 90% until the master current stays within 5% of its final value | at most 20 | 0 | 20 | us | tt | 0 | 0 | met on the schematic |
-| Lowest output below gain 64 over the 16-charge sweep, model | at least 40 |  |  | % |  |  |  | not measured |
-| Highest output over the 16-charge sweep, model | at most 100 |  |  | % |  |  |  | not measured |
-| Adjacent-range gain mismatch at the boundary charges after trim at 3.3 V and 25 C, model | at most 0.5 |  |  | % |  |  |  | not measured |
-| Adjacent-range gain mismatch after trim, stretch | at most 0.2 |  |  | % |  |  |  | not measured (stretch) |
+| Lowest output below gain 64 over the 16-charge sweep, model | at least 40 | 46.694 | 6.69 | % | fast | 46.694 | 52.646 | met on the schematic |
+| Highest output over the 16-charge sweep, model | at most 100 | 92.761 | 7.24 | % | slow | 83.502 | 92.761 | met on the schematic |
+| Adjacent-range gain mismatch at the boundary charges after trim at 3.3 V and 25 C, model | at most 0.5 | 1.0725 | -0.573 | % | slow temp=-40 vdd=3.6 | 0.31253 | 1.0725 | missed on the schematic |
+| Adjacent-range gain mismatch after trim, stretch | at most 0.2 | 1.0725 | -0.873 | % | slow temp=-40 vdd=3.6 | 0.31253 | 1.0725 | missed on the schematic (stretch) |
 | Range codes or OVR flags that differ from the designed ones, steady light past the deadline and a clipping pulse | at most 0 | 0 | 0 |  | tt frame=0 | 0 | 0 | met on the schematic |
 | OVR frames whose output does not tell a sound frame (within 0.9 FS) from a clipped one | at most 0 | 0 | 0 |  | tt frame=0 | 0 | 0 | met on the schematic |
 | Range code of a 0.162 pC pulse that follows LED 500 ns late while AVDD droops 100 mV | at most 0 | 0 | 0 |  | tt charge_pc=0.162 | 0 | 0 | met on the schematic |
@@ -130,7 +132,7 @@ Two commands do all the set-up and the work on a fresh machine:
 one whole-circuit frame: 468 CPU seconds (user plus system, `/usr/bin/time` around `signoff sim` of the demo
 bench at tt on commit d776d37, alone on the 8-core machine), which read range 5 and 2.581 pC for 2.592 pC. The
 same frame took 665 to 763 CPU seconds in the autorange runs of the CI run below, with seven other runs beside
-each. `make test` took 96 minutes of wall time on the same machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
+each. `make test` took 114 minutes of wall time on the same machine. `make check` runs only the own tests in a few seconds: the frame-record figures of
 `benches/frames.tcl`, the deck measurements of `benches/measure/` on circuits of known answer, the finger merge of
 `scripts/merge_fingers.py`, the margin column of `scripts/results_table.py`, the sequencer's frame order,
 back-to-back frames and LED window in Icarus, and the reset test against a planted missing reset. `make extraction` writes the integrator's extraction with the parallel
@@ -145,36 +147,39 @@ runs the block benches at the corners that the three locked corners leave out.
 
 ## Simulation time
 
-CPU time of each bench in the clean-clone CI run of commit adeb575 on the 8-core machine, user plus system time of
-each ngspice process, read from the kernel every 2 s while the run went on, with up to eight runs side by side.
-The reading started 25 minutes into the run, so for the benches that had ended by then the table gives the wall
-time of their signoff check instead, as marked. Every whole-circuit run starts with 4 us of power-up from 0 V and
-then runs its frames of 30.5 us.
+CPU time of each bench in the clean-clone CI run of commit ce3cd35 on the 8-core machine, user plus system time of
+each ngspice process, read from the kernel every 2 s for the whole run, with up to eight runs side by side (ten at
+the start, beside the integrator's configuration). Every whole-circuit run starts with 4 us of power-up from 0 V
+and then runs its frames of 30.5 us. A characterisation of the model is one ngspice run of the blocks over 15
+shortened frames (doc/model.md).
 
 | Bench | Contents | Runs | CPU time |
 |---|---|---|---|
-| autorange | one frame of charge_pc, three corners and five mismatch samples | 32 | 665 to 763 s a run, 377 min in all |
-| frames8 | one frame of the table of ten, tt | 10 | 679 to 747 s a run, 120 min in all |
-| swing | 3 frames, one run a corner | 3 | 32 to 34 min a run, 98 min in all |
-| overrange | one frame a run, tt | 2 | 658 and 665 s |
-| pulsed | one frame of LED-timed light with a supply droop, tt | 1 | 648 s |
-| cycle8 | integrator and PGA with their shifters, charge in cycle 8 | 3 | 176 to 287 s |
-| stability | one instance a loop with its bias cell, two AC analyses | 3 | 151 to 238 s; 215 to 337 s for the swapped-input fault |
-| settle | three PGA and S/H copies, one frame | 3 | 56 to 124 s |
-| noise | .noise of integrator, PGA and bias | 3 | 10 to 30 s |
-| comparator, startup, shifters | comparator decisions; bias ramp; shifter edges | 3 each | 22 to 25 s; 2 to 3 s; 1 to 2 s |
-| integrator configuration | DRC, LVS, extraction, gain, float_step, noise and the open-unit fault | | 838 s of wall time in all, 688 s of it for the benches on two cores |
-| crossings configuration | startup, shifters, noise, settle and comparator at four crossed corners | 20 | 544 s of wall time on two cores |
+| autorange | one frame of charge_pc, three corners and five mismatch samples; at a corner also a characterisation and the model on the same frame | 32 | 692 to 747 s a frame; 892 to 959 s a corner run, of which 183 to 215 s the characterisation; 423 min in all |
+| frames8 | one frame of the table of ten, tt | 10 | 689 to 737 s a run, 118 min in all |
+| swing | 3 frames, one run a corner | 3 | 33 to 34 min a run, 99 min in all |
+| trim | two characterisations, at 3.3 V and 25 C and at the run's supply and temperature, and 60 model frames | 12 | 347 to 620 s a run (620 s where a characterisation was repeated), 80 min in all |
+| sweep16 | a characterisation and 16 model frames | 3 | 168 to 190 s |
+| overrange | one frame a run, tt | 2 | 654 and 673 s |
+| pulsed | one frame of LED-timed light with a supply droop, tt | 1 | 660 s |
+| cycle8 | integrator and PGA with their shifters, charge in cycle 8 | 3 | 185 to 292 s |
+| stability | one instance a loop with its bias cell, two AC analyses | 3 | 146 to 222 s; 700 s in all for the swapped-input fault |
+| sweep16 with the wrong ladder tap | the planted fault, every corner | 3 | 544 s in all |
+| settle | three PGA and S/H copies, one frame | 3 | 59 to 128 s |
+| noise | .noise of integrator, PGA and bias | 3 | 12 to 30 s |
+| comparator, startup, shifters | comparator decisions; bias ramp; shifter edges | 3 each | 31 to 32 s; 3 s; up to 2 s |
+| integrator configuration | DRC, LVS, extraction, gain, float_step, noise and the open-unit fault | | 12 CPU min for its benches (gain, float_step, noise), beside DRC (228 s), LVS and extraction |
+| crossings configuration (outside CI) | startup, shifters, noise, settle and comparator at four crossed corners | 20 | 544 s of wall time on two cores in the CI run of commit adeb575 |
+| transfer (outside CI, no row uses it) | two characterisations and 216 model frames, three corners side by side | 3 | 370 to 395 s a corner, `/usr/bin/time` around `signoff sim` on commit ce3cd35 |
 | supply (outside CI, no row uses it) | AC transfer from AVDD to the held charge, three corners | 3 | 24 s for the three, `/usr/bin/time` around `signoff sim` on commit d776d37 |
 | demo (outside CI) | one frame of 2.592 pC, tt | 1 | 468 s, `/usr/bin/time` around `signoff sim` on commit d776d37, alone on the machine |
 
-The whole `make test` used 42,037 CPU seconds (700.6 CPU minutes, 41,870 s user and 167 s system) in 96 minutes
-of wall time, against the plan of about 470 CPU minutes and 75 minutes. The ngspice processes that were read add
-up to 671 CPU minutes. A whole-circuit frame costs 11 to 13 CPU minutes here, and its 48 runs took 90 % of the
-CPU time. Half of a frame's time goes into the fifteen level_up cells, which a copy of the demo run with ideal
-shifters showed (329 against 672 CPU s). Cheaper shifters and comparators cut the demo frame to 58.5 % of its
-cost, side by side, but stopped slow-corner frames at clock edges, so the channel keeps the former cells and the
-frame its cost (`signoff/pending`, ci_time, and [doc/failures.md](doc/failures.md)).
+The whole `make test` used 49,834 CPU seconds (830.6 CPU minutes, 49,655 s user and 179 s system) in 114 minutes
+of wall time, against the plan of about 470 CPU minutes and 75 minutes (`signoff/pending`, ci_time). The ngspice
+processes add up to 822 CPU minutes. The 48 whole-circuit frames took 633 CPU minutes, 76 % of the whole, and the model's 42
+characterisations (12 in autorange, 24 in trim, 3 in sweep16 and 3 in its planted fault) about 140 CPU minutes, 17 %.
+Half of a frame's time goes into the fifteen level_up cells, which a copy of the demo run with ideal shifters
+showed (329 against 672 CPU s), and the characterisation's 12 level shifters are 168 of its 363 MOS.
 
 ## Layout of the repository
 

@@ -58,7 +58,8 @@ calibrates), and G_PGA = 8, 4, 2, 1 for PGA codes 0 to 3.
 
 ## Performance
 
-Figures from the clean-clone CI run of commit adeb575 (`signoff run signoff/kobalt_span.toml`). The whole-channel
+Figures from the clean-clone CI run of commit adeb575 (`signoff run signoff/kobalt_span.toml`), and the rows
+marked "model" from that of commit ce3cd35, whose circuit is the same. The whole-channel
 benches simulate the integrator's merged extraction and every other cell as a schematic. The corners are tt (3.3 V,
 25 C), slow (ss, 2.7 V, -40 C, smallest MIM) and fast (ff, 3.6 V, 85 C, largest MIM). The autorange figures are the
 worst of the four charges. Supply power is judged at tt only.
@@ -76,12 +77,20 @@ worst of the four charges. Supply power is judged at tt only.
 | Phase margin, PGA | 80.1 deg | 79.4 deg | 80.1 deg | 60 deg |
 | Phase margin, S/H | 84.3 deg | 84.0 deg | 84.5 deg | 60 deg |
 | Bias start-up after AVDD reaches 90 % | 0 us | 0 us | 0 us | 20 us |
+| Model against the transistor frame, worst of 9.6, 2.592 and 0.162 pC (model) | 0.051 % FS | 0.166 % FS | 0.132 % FS | 0.3 % FS |
+| Lowest output below gain 64, 16-charge sweep (model) | 47.7 % FS | 52.6 % FS | 46.7 % FS | at least 40 % FS |
+| Highest output, 16-charge sweep (model) | 83.5 % FS | 92.8 % FS | 89.9 % FS | at most 100 % FS |
+| Range mismatch after trim, worst of 2.7 and 3.6 V at -40 and 85 C (model) | 0.63 % | 1.07 % | 0.70 % | 0.5 % (0.2 % stretch) |
 
 The PGA carries a 2 pF output capacitor, since the S/H input resistor hides the S/H's own load from it. Over the
 ten frames of frames8 at tt the untrimmed error is 0.11 to 2.44 %, the largest for the late pulse of frame 9. In
 the five fixed-seed mismatch samples at tt the outputs stay between 66.7 and 72.0 % FS with no range-code error.
 The pulsed frame at tt, 0.162 pC following LED 500 ns late with AVDD drooping 100 mV, reads range 0 with an
-untrimmed error of 0.39 %.
+untrimmed error of 0.39 %. The model's rows take their parameters from transistor decks of the blocks at each
+corner ([doc/model.md](model.md)). The trim row misses its limit at 8 of its 12 conditions with light timed by LED
+at the boundary of ranges 3 and 4, since a trim on steady light takes the gain-8 loop's lag into the slopes of
+ranges 0 to 3 (section Light in the first cycle of the window); the procedure and its files are in
+[doc/trim.md](trim.md).
 
 ### Dark offset
 
@@ -90,9 +99,16 @@ When the seven units float, their switches' control edges put a fixed charge on 
 `signoff/integrator.toml`, same CI run). With the units floating before the first CDS sample most of it is in
 both samples and cancels, and what is left is the offset of about 1 mV that the PGA units take while the
 integrator settles from the edge (section Light in the first cycle of the window). The dark offset of a range is
-therefore not the float step itself, and it was not measured at each corner as a dark frame of its own. Trim's
-offset per range removes whatever is left, so a system that trims each range on two charges sees no dark offset
-beyond the noise.
+therefore not the float step itself, and it was not measured at each corner as a dark frame of its own.
+
+Trim's offset per range, fitted on forced frames ([doc/trim.md](trim.md)), removes what is left in ranges 0 to 3.
+In ranges 4 to 7 an auto-ranged frame floats its units and reconnects them on the range decision, while a forced
+frame keeps them connected, and the two dark steps differ by about 13 fC at the input (1.1 mV at the integrator at
+tt on the model of commit ce3cd35, whose parameters come from the transistor blocks). After a trim on forced
+frames, an auto-ranged frame therefore reads about 1.1 % low at the bottom of range 4 and 0.8 % at the bottom of
+range 5, less as the charge grows (`make transfer`, [doc/transfer.md](transfer.md)). A system that needs better
+must add that step to the offset of ranges 4 to 7. The dark offset of range 0 also moves between the trim point
+(3.3 V, 25 C) and the corners' supply and temperature, by 0.29 fC at slow and 0.58 fC at fast on the same model.
 
 ## Noise
 

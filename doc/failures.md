@@ -564,3 +564,9 @@ are compared by iterations and devices, and only the whole frames by CPU time.
   loop leaves int_lag8 - int_lag1 (124 to 146 ns) of steady current on the photodiode at the second sample, so
   steady light reads about 0.55 % low in ranges 0 to 3 and the trim takes that into their slopes. This is the
   cycle8_split of the integrator section, and the row stays in `signoff/pending`.
+- **Auto-ranged frames of ranges 4 to 7 keep an offset after trim.** `make transfer` on commit ce3cd35 read them
+  about 1.1 % low at the bottom of range 4 at every corner, falling as the charge grows (doc/transfer.md). The
+  trim is fitted on forced frames, whose units never float, and an auto-ranged frame there floats and reconnects
+  its units: their dark steps differ by 1.1 mV at tt at the integrator, about 13 fC. No row reads it, since the
+  trim row compares forced frames. We have not tried a trim that also takes auto-ranged dark frames, and the
+  datasheet must state the offset until one is built.
