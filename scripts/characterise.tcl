@@ -348,29 +348,28 @@ for {set i 0} {$i < 60} {incr i} {
 set lag8 [expr {0.5 * ($low + $high)}]
 set lag1 [expr {$lag8 / $ratio}]
 
-# PGA acquisition over every run that floats its units
-set xs {}
-set ys {}
-foreach row $rows {
-    if {[dict get $row name] eq "forced1"} continue
-    lappend xs [step_of $row]
-    lappend ys [expr {[dict get $row acquired] - $vref}]
+# Integrator steps and acquired levels of the frames not named in skipped
+proc acquisition_points {skipped} {
+    global rows vref
+    set xs {}
+    set ys {}
+    foreach row $rows {
+        if {[dict get $row name] in $skipped} continue
+        lappend xs [step_of $row]
+        lappend ys [expr {[dict get $row acquired] - $vref}]
+    }
+    return [list $xs $ys]
 }
-lassign [model_fit::polynomial $xs $ys 1] acquisition
+
+# PGA acquisition over every run that floats its units
+lassign [model_fit::polynomial {*}[acquisition_points forced1] 1] acquisition
 lassign $acquisition offset_acq slope
 set k_acq [expr {-$slope}]
 
 # The steady-light frame's step is read while the integrator output still ramps, so its acquired level sits 2.6 to
 # 3.5 mV off the line of the others at the corners and supplies run so far. It stays in the fit, with which the
 # model agrees best with the transistor frames, and is bounded on its own.
-set xs {}
-set ys {}
-foreach row $rows {
-    if {[dict get $row name] in {forced1 steady8}} continue
-    lappend xs [step_of $row]
-    lappend ys [expr {[dict get $row acquired] - $vref}]
-}
-checked "PGA acquisition" [model_fit::polynomial $xs $ys 1] 0.5e-3
+checked "PGA acquisition" [model_fit::polynomial {*}[acquisition_points {forced1 steady8}] 1] 0.5e-3
 set steady [row_of 2 steady8]
 set steady_off [expr {[dict get $steady acquired] - $vref - [model_fit::evaluate $acquisition [step_of $steady]]}]
 checked "PGA acquisition, steady" [list [expr {abs($steady_off)}]] 5e-3

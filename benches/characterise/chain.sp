@@ -14,7 +14,8 @@
 .param thold = {tcc + 11*tclk}
 .param tframe = {thold + 1u}
 
-.options reltol=1e-3 abstol=1e-10 chgtol=1e-13
+* The relative tolerance comes with each way of starting the run (scripts/characterise.tcl).
+.options abstol=1e-10 chgtol=1e-13
 
 * Supplies ramped up in 200 ns, and the reference after them or with them
 * Runs stop with "timestep too small" at node vref in the supply ramp or where the controls take their reset
