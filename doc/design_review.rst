@@ -302,3 +302,8 @@ findings of both, with the fixes that were built and what is still open.
        NaN into the failed attempt was not found, and the cheaper shifters and comparators still stop a slow frame.
      - every whole-circuit run of the clean-clone CI run of commit adeb575 ran through; doc/failures.md, section
        Whole-channel frames at clock edges
+   * - 32
+     - A SAR that samples OUT for under 1 us may convert it before OUT recovers from the SAR's own kick.
+     - special case
+     - The datasheet names the benches' acquisition.
+     - the SAR input of ``benches/channel.inc``

@@ -206,8 +206,10 @@ the rows, read range 0 and 0.28 % high.
 
 VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALID is high, which is for 40 cycles
 (10 us), or until the S/H tracks again at cycle 111 of the next frame if that comes first. The hold capacitor
-droops, so a read after VALID has fallen is not specified. RANGE and OVR keep their values until the next frame
-updates them.
+droops, so a read after VALID has fallen is not specified. The whole-channel figures hold for a SAR whose 4 pF
+input is cleared to 0 V and then connected to OUT through 200 ohm for at least 1 us after VALID rises, as in the
+whole-channel benches, which read the SAR input at the end of that 1 us. RANGE and OVR keep their values until
+the next frame updates them.
 
 OVR is raised when the range comparator crossed V_RC after the decision deadline (cycle 99) while the integrator was
 still at gain 8, or at any time in a frame forced to gain 8. Such a frame may have clipped. An OVR frame whose
