@@ -208,7 +208,7 @@ VALID rises at cycle 119 together with RANGE and OVR. OUT may be read while VALI
 (10 us), or until the S/H tracks again at cycle 111 of the next frame if that comes first. The hold capacitor
 droops, so a read after VALID has fallen is not specified. The whole-channel figures hold for a SAR whose 4 pF
 input is cleared to 0 V and then connected to OUT through 200 ohm for at least 1 us after VALID rises, as in the
-whole-channel benches, which read the SAR input at the end of that 1 us. RANGE and OVR keep their values until
+benches that made them, which read the SAR input at the end of that 1 us. RANGE and OVR keep their values until
 the next frame updates them.
 
 OVR is raised when the range comparator crossed V_RC after the decision deadline (cycle 99) while the integrator was
