@@ -181,6 +181,10 @@ characterisations (12 in autorange, 24 in trim, 3 in sweep16 and 3 in its plante
 Half of a frame's time goes into the fifteen level_up cells, which a copy of the demo run with ideal shifters
 showed (329 against 672 CPU s), and the characterisation's 12 level shifters are 168 of its 363 MOS.
 
+The clean-clone CI run of commit bdcaa6e, with the same circuits and frames, took 47 min 44 s of wall time and
+354.8 CPU minutes (21,196 s user and 94 s system, `/usr/bin/time` around `.ci/run`) on an 8-core AMD EPYC machine.
+Its benches were not timed one by one, and why it used 43 % of the CPU time of the run above was not looked into.
+
 ## Layout of the repository
 
 | Path | Contents |
